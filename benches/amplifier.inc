@@ -1,0 +1,52 @@
+* Whole-amplifier test fixture
+.include ip/danvera.spice
+
+.param f0=915meg
+.param edge=50p
+.param code=63
+.csparam f0={f0}
+
+* supply through 0.1 ohm
+VSUP supply 0 {vdd}
+RSUP supply vdd 0.1
+
+* carrier through 50 ohm, 50 % duty at mid-swing
+VCLK carrier 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/f0-edge} {1/f0})
+RCLK carrier clk 50
+
+* code pins through 50 ohm
+VB0 code0 0 {vdd*(floor(code/1)-2*floor(code/2))}
+VB1 code1 0 {vdd*(floor(code/2)-2*floor(code/4))}
+VB2 code2 0 {vdd*(floor(code/4)-2*floor(code/8))}
+VB3 code3 0 {vdd*(floor(code/8)-2*floor(code/16))}
+VB4 code4 0 {vdd*(floor(code/16)-2*floor(code/32))}
+VB5 code5 0 {vdd*(floor(code/32)-2*floor(code/64))}
+RB0 code0 b0 50
+RB1 code1 b1 50
+RB2 code2 b2 50
+RB3 code3 b3 50
+RB4 code4 b4 50
+RB5 code5 b5 50
+
+XDUT vdd 0 clk b0 b1 b2 b3 b4 b5 rfout danvera
+RLOAD rfout 0 50
+
+* One transient per code: 8 cycles to settle, 4 recorded, 5 ps steps at most.
+* The record is the simulator's own time points, for the projection in danvera.post.
+.control
+set wr_singlescale
+set wr_vecnames
+let stop = 12 / f0
+let start = 8 / f0
+foreach code $codes
+  alterparam code=$code
+  reset
+  save rfout carrier vdd vsup#branch clk vclk#branch
+  tran 5p $&stop $&start 5p
+  let ivdd = i(vsup)
+  let iclk = i(vclk)
+  let f0_hz = f0 + 0 * time
+  wrdata code_{$code}.dat rfout carrier vdd ivdd clk iclk f0_hz
+  destroy all
+end
+.endc

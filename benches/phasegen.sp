@@ -1,0 +1,98 @@
+Danvera phase generator bench
+
+.include ip/danvera.spice
+.param f0=915meg
+.param edge=50p
+.csparam f0={f0}
+.csparam vdd={vdd}
+
+* phase generator supply through 0.1 ohm, powered up with the carrier running
+VPG pgsupply 0 pulse(0 {vdd} 0 1n 1n 1 2)
+RPG pgsupply pgvdd 0.1
+
+* bit driver supply, kept apart so that the power figure is the phase generator's
+VBD bdsupply 0 pulse(0 {vdd} 0 1n 1n 1 2)
+RBD bdsupply bdvdd 0.1
+
+* carrier through 50 ohm, 50 % duty at mid-swing
+VCLK carrier 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/f0-edge} {1/f0})
+RCLK carrier clk 50
+
+* every bit selected, through 50 ohm
+VB code 0 pulse(0 {vdd} 0 1n 1n 1 2)
+RB code b 50
+
+xdut pgvdd 0 clk up dnb phasegen
+
+* six bit drivers as at the top level; their outputs only load themselves
+xbd0 bdvdd 0 b up dnb pgi0 ngi0 bitdrv wpgi={wpgi0} wngi={wngi0}
+xbd1 bdvdd 0 b up dnb pgi1 ngi1 bitdrv wpgi={wpgi1} wngi={wngi1}
+xbd2 bdvdd 0 b up dnb pgi2 ngi2 bitdrv wpgi={wpgi2} wngi={wngi2}
+xbd3 bdvdd 0 b up dnb pgi3 ngi3 bitdrv wpgi={wpgi3} wngi={wngi3}
+xbd4 bdvdd 0 b up dnb pgi4 ngi4 bitdrv wpgi={wpgi4} wngi={wngi4}
+xbd5 bdvdd 0 b up dnb pgi5 ngi5 bitdrv wpgi={wpgi5} wngi={wngi5}
+
+* ten cycles: power-up and settling, then two whole cycles measured
+.control
+save clk up dnb pgsupply vpg#branch
+let period = 1 / f0
+let stop = 10 * period
+tran 1p $&stop 0 2p
+let tr = 8 * period
+let tf = 8.5 * period
+let t1 = 8 * period
+let t2 = 10 * period
+let half = vdd / 2
+let low = 0.1 * vdd
+let high = 0.9 * vdd
+let failed = 0
+let nonoverlap_fall = -1e9
+let nonoverlap_rise = -1e9
+let clk_up_fall = -1e9
+let clk_up_rise = -1e9
+let up_edge = -1e9
+let ppg = -1e9
+meas tran nonoverlap_fall trig v(up) val=$&half fall=1 td=$&tf targ v(dnb) val=$&half fall=1 td=$&tf
+meas tran nonoverlap_rise trig v(dnb) val=$&half rise=1 td=$&tr targ v(up) val=$&half rise=1 td=$&tr
+meas tran clk_up_fall trig v(clk) val=$&half fall=1 td=$&tf targ v(up) val=$&half fall=1 td=$&tf
+meas tran clk_up_rise trig v(clk) val=$&half rise=1 td=$&tr targ v(up) val=$&half rise=1 td=$&tr
+meas tran up_edge trig v(up) val=$&high fall=1 td=$&tf targ v(up) val=$&low fall=1 td=$&tf
+let pinst = -v(pgsupply) * i(vpg)
+meas tran ppg avg pinst from=$&t1 to=$&t2
+if nonoverlap_fall < -1e8
+  let failed = 1
+end
+if nonoverlap_rise < -1e8
+  let failed = 1
+end
+if clk_up_fall < -1e8
+  let failed = 1
+end
+if clk_up_rise < -1e8
+  let failed = 1
+end
+if up_edge < -1e8
+  let failed = 1
+end
+if ppg < -1e8
+  let failed = 1
+end
+if failed > 0
+  echo "phasegen: a measure failed, no figures"
+  quit 1
+end
+let nonoverlap_fall_ps = nonoverlap_fall * 1e12
+let nonoverlap_rise_ps = nonoverlap_rise * 1e12
+let clk_up_fall_ps = clk_up_fall * 1e12
+let clk_up_rise_ps = clk_up_rise * 1e12
+let up_edge_ps = up_edge * 1e12
+let power_mw = ppg * 1e3
+echo "nonoverlap_fall_ps = $&nonoverlap_fall_ps"
+echo "nonoverlap_rise_ps = $&nonoverlap_rise_ps"
+echo "clk_up_fall_ps = $&clk_up_fall_ps"
+echo "clk_up_rise_ps = $&clk_up_rise_ps"
+echo "up_edge_ps = $&up_edge_ps"
+echo "power_mw = $&power_mw"
+.endc
+
+.end

@@ -1,0 +1,1 @@
+"""Danvera: measurement and model code of the switched-capacitor power amplifier."""

@@ -1,0 +1,101 @@
+"""Figures of the whole-amplifier benches from their records."""
+
+import argparse
+import os
+import sys
+from pathlib import Path
+
+from . import measure
+
+COLUMNS = ("time", "rfout", "carrier", "vdd", "ivdd", "clk", "iclk", "f0_hz")
+SETTLE_CYCLES = 8
+WINDOW_CYCLES = 4
+LOAD_OHM = 50.0
+
+BENCHES = {
+    "function": (21, 42, 63),
+    "codes": (0, 4, 8, 15, 16, 32, 48, 63),
+}
+INL_CODES = (4, 8, 16, 32, 48, 63)
+AMPM_CODES = (8, 15, 16, 32, 48)
+
+
+def code_figures(path):
+    """Amplitude, phase against the carrier source, supply and carrier input power of one code's run."""
+    record = measure.read_record(path, COLUMNS)
+    f0 = float(record["f0_hz"][0])
+    time = record["time"]
+    start, stop = measure.last_cycles(time, f0, WINDOW_CYCLES, settle=SETTLE_CYCLES)
+    output = measure.phasor(time, record["rfout"], f0, start, stop)
+    carrier = measure.phasor(time, record["carrier"], f0, start, stop)
+    return {
+        "amplitude": abs(output),
+        "phase": measure.phase_degrees(output, carrier),
+        "supply": measure.supply_power(time, record["vdd"], record["ivdd"], start, stop),
+        "drive": measure.mean_power(time, record["clk"], record["iclk"], start, stop),
+    }
+
+
+def run_figures(folder, codes):
+    return {code: code_figures(Path(folder) / f"code_{code}.dat") for code in codes}
+
+
+def efficiency(run):
+    return measure.efficiency_percent(measure.output_power(run["amplitude"], LOAD_OHM), run["supply"], run["drive"])
+
+
+def function_figures(runs):
+    amplitudes = {code: run["amplitude"] for code, run in runs.items()}
+    return {
+        "track_lsb": measure.track_lsb(amplitudes, (21, 42)),
+        "pout63_dbm": measure.dbm(measure.output_power(amplitudes[63], LOAD_OHM)),
+    }
+
+
+def codes_figures(runs):
+    amplitudes = {code: run["amplitude"] for code, run in runs.items()}
+    phases = {code: run["phase"] for code, run in runs.items()}
+    inl = measure.inl_lsb(amplitudes, INL_CODES)
+    ampm = measure.ampm_degrees(phases, AMPM_CODES)
+    figures = {
+        "pout63_dbm": measure.dbm(measure.output_power(amplitudes[63], LOAD_OHM)),
+        "eff63_pct": efficiency(runs[63]),
+        "ps63_mw": runs[63]["supply"] * 1e3,
+        "inl_lsb": measure.worst(inl),
+        "ampm_deg": measure.worst(ampm),
+        "leak_db": measure.leakage_db(amplitudes),
+        "eff32_pct": efficiency(runs[32]),
+        "pout32_dbm": measure.dbm(measure.output_power(amplitudes[32], LOAD_OHM)),
+        "drive63_uw": runs[63]["drive"] * 1e6,
+    }
+    for code in INL_CODES:
+        figures[f"inl_code{code}_lsb"] = inl[code]
+    for code in AMPM_CODES:
+        figures[f"ampm_code{code}_deg"] = ampm[code]
+    for code, run in runs.items():
+        figures[f"amplitude_code{code}_v"] = run["amplitude"]
+        figures[f"supply_code{code}_mw"] = run["supply"] * 1e3
+    return figures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="danvera.post", description=__doc__)
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR"), help="the run's folder (default: $SIGNOFF_DIR)")
+    arguments = parser.parse_args(argv)
+    if not arguments.folder:
+        print("danvera.post: no run folder: set SIGNOFF_DIR or pass --folder", file=sys.stderr)
+        return 2
+    try:
+        runs = run_figures(arguments.folder, BENCHES[arguments.bench])
+        figures = (function_figures if arguments.bench == "function" else codes_figures)(runs)
+    except measure.MeasurementError as error:
+        print(f"danvera.post: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,40 @@
+* Danvera top level
+
+* bit driver sizes
+* Each path's inverter nfet width is its load over 4.34 fF/um x 3.5: 2^k unit
+* inputs (20.5 fF on PGI, 7.5 fF on NGI), the bit's route (20 fF + 1 fF a unit) and
+* 8 fF for the driver's own parasitics that do not scale with its width. Without
+* that term bit 0 lagged bit 5 by 10 ps at tt.
+.param cpgi_unit=20.5 cngi_unit=7.5 croute=20 croute_unit=1 cfixed=8 inverter_ff_um=4.34 fanout=3.5
+.param wpgi0={(1*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+.param wpgi1={(2*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+.param wpgi2={(4*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+.param wpgi3={(8*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+.param wpgi4={(16*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+.param wpgi5={(32*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+.param wngi0={(1*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+.param wngi1={(2*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+.param wngi2={(4*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+.param wngi3={(8*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+.param wngi4={(16*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+.param wngi5={(32*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+
+.subckt danvera VDD VSS CLK B0 B1 B2 B3 B4 B5 RFOUT
+
+* non-overlapping phases
+xpg VDD VSS CLK UP DNB phasegen
+
+* bit drivers
+xbd0 VDD VSS B0 UP DNB PGI0 NGI0 bitdrv wpgi={wpgi0} wngi={wngi0}
+xbd1 VDD VSS B1 UP DNB PGI1 NGI1 bitdrv wpgi={wpgi1} wngi={wngi1}
+xbd2 VDD VSS B2 UP DNB PGI2 NGI2 bitdrv wpgi={wpgi2} wngi={wngi2}
+xbd3 VDD VSS B3 UP DNB PGI3 NGI3 bitdrv wpgi={wpgi3} wngi={wngi3}
+xbd4 VDD VSS B4 UP DNB PGI4 NGI4 bitdrv wpgi={wpgi4} wngi={wngi4}
+xbd5 VDD VSS B5 UP DNB PGI5 NGI5 bitdrv wpgi={wpgi5} wngi={wngi5}
+
+* switched-capacitor array
+xarr VDD VSS PGI0 PGI1 PGI2 PGI3 PGI4 PGI5 NGI0 NGI1 NGI2 NGI3 NGI4 NGI5 TOP array
+
+* series tuning and matching to the load
+xout TOP RFOUT VSS outnet
+.ends danvera

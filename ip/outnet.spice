@@ -1,0 +1,18 @@
+* Danvera output network
+
+.subckt outnet TOP RFOUT VSS
+* Coils are lumped with Q = 10 because they sit outside the drawn core.
+
+* series tuning coil, resonates 63 Cu plus 0.1 pF at 915 MHz
+l1 TOP COIL1 4.73n
+r1 COIL1 X 2.72 $ w0 L1 / 10
+
+* matching coil
+l2 X COIL2 4.33n
+r2 COIL2 RFOUT 2.49 $ w0 L2 / 10
+
+* matching capacitor, 3.84 pF as three 25.15 um squares (kit generator limit 30 um a side)
+xcm1 RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=25.15 l=25.15 $ 2 fF/um^2 x 25.3^2 = 1.28 pF
+xcm2 RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=25.15 l=25.15 $ 1.28 pF
+xcm3 RFOUT VSS sky130_fd_pr__cap_mim_m3_1 w=25.15 l=25.15 $ 1.28 pF
+.ends outnet

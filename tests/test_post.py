@@ -1,0 +1,107 @@
+"""Tests of the whole-amplifier figures from bench records."""
+
+import math
+import shutil
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from danvera import measure, post
+
+CASES = Path(__file__).parent / "cases"
+F0 = 915e6
+
+
+def write_record(folder, code, amplitude, phase_deg, supply_w=0.036, drive_w=200e-6, cycles=12, f0=F0):
+    """A record as the deck writes it: an ideal output, a square carrier at 0 deg, steady supply and drive."""
+    time = np.arange(0, cycles / f0, 1e-12)
+    time[-1] = cycles / f0
+    omega = 2 * math.pi * f0
+    rfout = amplitude * np.cos(omega * time + math.radians(phase_deg))
+    carrier = 1.8 * (np.cos(omega * time) > 0)
+    vdd = np.full_like(time, 1.8)
+    ivdd = np.full_like(time, -supply_w / 1.8)
+    clk = np.full_like(time, 0.9)
+    iclk = np.full_like(time, -drive_w / 0.9)
+    columns = [time, rfout, carrier, vdd, ivdd, clk, iclk, np.full_like(time, f0)]
+    lines = ["".join(f" {name:<18}" for name in post.COLUMNS)]
+    lines += ["".join(f" {value: .10e}" for value in row) for row in zip(*columns)]
+    (Path(folder) / f"code_{code}.dat").write_text("\n".join(lines) + "\n")
+
+
+def ideal_amplitude(code):
+    return 1.2 * code / 63
+
+
+def test_codes_figures_of_an_ideal_amplifier(tmp_path):
+    bends = {16: -0.4 * 1.2 / 63, 48: 0.25 * 1.2 / 63}
+    phases = {8: 12.0, 15: 11.0, 16: 10.5, 32: 9.0, 48: 7.0, 63: 10.0}
+    for code in post.BENCHES["codes"]:
+        amplitude = ideal_amplitude(code) + bends.get(code, 0.0)
+        if code == 0:
+            amplitude = 1.2e-3
+        write_record(tmp_path, code, amplitude, phases.get(code, 0.0))
+    figures = post.codes_figures(post.run_figures(tmp_path, post.BENCHES["codes"]))
+    assert figures["pout63_dbm"] == pytest.approx(10 * math.log10(1.2 ** 2 / 100 / 1e-3), abs=0.01)
+    assert figures["ps63_mw"] == pytest.approx(36.0, rel=1e-4)
+    pout = 1.2 ** 2 / 100
+    assert figures["eff63_pct"] == pytest.approx(100 * pout / (0.036 + 200e-6), rel=1e-3)
+    lsb = (1.2 - 1.2e-3) / 63
+    bent16 = (ideal_amplitude(16) + bends[16] - (1.2e-3 + 16 * lsb)) / lsb
+    assert bent16 == pytest.approx(-0.45, abs=0.01)
+    assert figures["inl_code16_lsb"] == pytest.approx(bent16, abs=1e-3)
+    assert figures["inl_lsb"] == pytest.approx(abs(bent16), abs=1e-3)
+    assert figures["ampm_deg"] == pytest.approx(3.0, abs=0.05)
+    assert figures["leak_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_function_figures(tmp_path):
+    for code, amplitude in ((21, ideal_amplitude(21)), (42, 1.2 * 42.7 / 63), (63, 1.2)):
+        write_record(tmp_path, code, amplitude, 0.0)
+    figures = post.function_figures(post.run_figures(tmp_path, post.BENCHES["function"]))
+    assert figures["track_lsb"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_phase_reads_against_the_carrier(tmp_path):
+    write_record(tmp_path, 63, 1.0, -35.0)
+    assert post.code_figures(tmp_path / "code_63.dat")["phase"] == pytest.approx(-35.0, abs=0.05)
+
+
+def test_short_record_fails(tmp_path):
+    write_record(tmp_path, 63, 1.0, 0.0, cycles=10)
+    with pytest.raises(measure.MeasurementError, match="settled"):
+        post.code_figures(tmp_path / "code_63.dat")
+
+
+@pytest.mark.parametrize("case, message", [
+    ("garbled_record.dat", "unreadable number"),
+    ("truncated_record.dat", "columns"),
+    ("missing_column_record.dat", "no column ivdd"),
+])
+def test_bad_records_fail(case, message):
+    with pytest.raises(measure.MeasurementError, match=message):
+        measure.read_record(CASES / case, post.COLUMNS)
+
+
+def test_missing_record_fails_the_run(tmp_path, capsys):
+    for code in (21, 63):
+        write_record(tmp_path, code, ideal_amplitude(code), 0.0)
+    assert post.main(["function", "--folder", str(tmp_path)]) == 1
+    assert "code_42.dat: no such record" in capsys.readouterr().err
+
+
+def test_run_prints_figures(tmp_path, capsys):
+    for code in post.BENCHES["function"]:
+        write_record(tmp_path, code, ideal_amplitude(code), 0.0)
+    assert post.main(["function", "--folder", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "track_lsb = " in printed and "pout63_dbm = " in printed
+
+
+def test_garbled_record_fails_the_run(tmp_path, capsys):
+    for code in post.BENCHES["function"]:
+        write_record(tmp_path, code, ideal_amplitude(code), 0.0)
+    shutil.copy(CASES / "garbled_record.dat", tmp_path / "code_42.dat")
+    assert post.main(["function", "--folder", str(tmp_path)]) == 1
+    assert "unreadable number" in capsys.readouterr().err
