@@ -1,4 +1,4 @@
-* Danvera transfer and power, eight codes
+Danvera transfer and power, eight codes
 .control
 set codes = ( 0 4 8 15 16 32 48 63 )
 .endc

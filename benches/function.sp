@@ -1,4 +1,4 @@
-* Danvera main function, codes 21, 42 and 63
+Danvera main function, codes 21, 42 and 63
 .control
 set codes = ( 21 42 63 )
 .endc

@@ -3,9 +3,13 @@
 .subckt outnet TOP RFOUT VSS
 * Coils are lumped with Q = 10 because they sit outside the drawn core.
 
-* series tuning coil, resonates 63 Cu plus 0.1 pF at 915 MHz
-l1 TOP COIL1 4.73n
-r1 COIL1 X 2.72 $ w0 L1 / 10
+* series tuning coil, below resonance on purpose
+* 4.77 nH would resonate the array's 6.34 pF at 915 MHz. At 2.7 nH the loop stays
+* capacitive, so the tank current opposes the bottom plates' edges at high codes
+* and delays them as much as the low codes' edges are delayed by their switches.
+* AM-PM at code 8, ss_cold: 9.0 deg at 4.73 nH, 4.4 deg at 2.7 nH.
+l1 TOP COIL1 2.7n
+r1 COIL1 X 1.552 $ w0 L1 / 10
 
 * matching coil
 l2 X COIL2 4.33n

@@ -4,7 +4,7 @@
 * starts on a falling NAND output (UPN, DNN), so the two NAND outputs share one
 * sense while UP and DNB have opposite senses. The odd inversion is the first
 * delay inverter of the DNN leg: UP leaves the latch at UPN and DNB at DNP, each
-* through the same three-stage buffer. Each edge's non-overlap is then one NAND
+* through a three-stage buffer of equal fanouts. Each edge's non-overlap is one NAND
 * fall plus one delay-inverter rise, less the slower end of the other phase.
 .subckt phasegen VDD VSS CLK UP DNB
 
@@ -25,8 +25,8 @@ xnu_pa UPN DND VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0
 xnu_pb UPN CLKD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow rise ends UP late
 
 * DN NAND, DNN = not(CLKB and UPN); UPN reaches it directly
-xnd_na DNN UPN nd_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ non-overlap trim, UP-fall to DNB-fall edge
-xnd_nb nd_stack CLKB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58 $ matches the stacked nfet
+xnd_na DNN UPN nd_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 $ non-overlap trim, UP-fall to DNB-fall edge
+xnd_nb nd_stack CLKB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 $ matches the stacked nfet
 xnd_pa DNN UPN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the UP NAND
 xnd_pb DNN CLKB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the UP NAND
 
@@ -34,7 +34,7 @@ xnd_pb DNN CLKB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=
 xd1_n DNP DNN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, slow fall ends DNB late
 xd1_p DNP DNN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fast rise starts DNB
 xd2_n DND DNP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fall not timed
-xd2_p DND DNP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.8 nf=1 ad=1.392 as=1.392 pd=10.18 ps=10.18 $ non-overlap trim, DNB-rise to UP-rise edge
+xd2_p DND DNP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.2 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ non-overlap trim, DNB-rise to UP-rise edge
 
 * UP buffer, fanout about 3.3 to 4 a stage into about 185 fF
 xu1_n up1 UPN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ light load on the latch
@@ -44,19 +44,15 @@ xu2_p up2 up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=2 ad=1.044 as=2.08
 xu3_n UP up2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ six NAND inputs, 164 fF, and route
 xu3_p UP up2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ twice the nfet
 
-* DNB buffer, the same as the UP buffer
-xv1_n dn1 DNP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ matches the UP buffer
-xv1_p dn1 DNP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.2 nf=1 ad=0.638 as=0.638 pd=4.98 ps=4.98 $ matches the UP buffer
-xv2_n dn2 dn1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.6 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78 $ matches the UP buffer
-xv2_p dn2 dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=7.2 nf=2 ad=1.044 as=2.088 pd=7.78 ps=15.56 $ matches the UP buffer
-xv3_n DNB dn2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=4 ad=1.74 as=2.61 pd=13.16 ps=19.74 $ matches the UP buffer
-xv3_p DNB dn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=24 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74 $ matches the UP buffer
-
-* DNB load balance
-* The drivers' UP gates are larger than their DNB gates (PGI carries the bigger
-* load), so DNB carries this gate load, the difference, to keep both buffers equal.
-xpad_n VSS DNB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=27 nf=4 ad=1.958 as=3.915 pd=14.66 ps=29.32 $ 0.5 x 54 um, as the NAND nfets
-xpad_p VDD DNB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=44.5 nf=4 ad=3.226 as=6.453 pd=23.4 ps=46.8 $ 0.825 x 54 um, as the NAND pfets
+* DNB buffer, the UP buffer's fanouts into its own 96 fF
+* The drivers' DNB gates are about half their UP gates, since NGI carries the
+* smaller load, so this buffer is about half the UP buffer's width.
+xv1_n dn1 DNP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ about half the UP buffer
+xv1_p dn1 DNP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=1.2 nf=1 ad=0.348 as=0.348 pd=2.98 ps=2.98 $ about half the UP buffer
+xv2_n dn2 dn1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.9 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38 $ about half the UP buffer
+xv2_p dn2 dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.8 nf=1 ad=1.102 as=1.102 pd=8.18 ps=8.18 $ about half the UP buffer
+xv3_n DNB dn2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=6.2 nf=2 ad=0.899 as=1.798 pd=6.78 ps=13.56 $ about half the UP buffer
+xv3_p DNB dn2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=12.4 nf=2 ad=1.798 as=3.596 pd=12.98 ps=25.96 $ about half the UP buffer
 
 * routes to the six drivers
 cup UP VSS 20f $ estimated wire load, about 150 um of metal 2 at 0.13 fF/um

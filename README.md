@@ -3,11 +3,12 @@
 Danvera is a 6-bit switched-capacitor RF power amplifier for the transmit path of a
 915 MHz ISM radio on SKY130, run from one 1.8 V supply (1.7 to 1.9 V, -40 to 85 C).
 The amplitude code of a polar transmitter drives its six bit pins directly, and it
-delivers 12 dBm into 50 ohm at code 63. The array holds 63 unit capacitors of 100 fF
+delivers 11.8 dBm into 50 ohm at code 63. The array holds 63 unit capacitors of 100 fF
 in binary-weighted groups. The bottom plates of the n selected units switch between
 VDD and ground at the carrier, the others stay grounded, so the fundamental on the
 shared top plate is 2 VDD / pi times n / 63. L1 tunes the array in series, and an
-L2 and Cm low-pass network transforms 50 ohm down to 25 ohm.
+L2 and Cm low-pass network transforms 50 ohm down to 25 ohm. L1 sits below resonance,
+so the loop stays capacitive at every corner, which keeps AM-PM within 5 deg.
 
 ```
           UP, DNB               PGI[k], NGI[k]          TOP          X
@@ -28,30 +29,34 @@ B[5:0] -------------------^                                              Cm
 
 ## Results
 
-From `signoff run signoff/danvera.toml` on 2026-12-21, schematic netlists, at the
-four locked corners (tt 1.8 V 27 C; ss 1.7 V 85 C and -40 C; ff 1.9 V -40 C) and 8
-mismatch samples at tt. Worst corner shown; every figure is from the schematic.
+From `signoff run signoff/danvera.toml` on 2026-12-21 (SIGNOFF OPEN), on schematic
+netlists, at the four locked corners (tt 1.8 V 27 C; ss 1.7 V 85 C and -40 C; ff 1.9 V
+-40 C) and 8 mismatch samples at tt. The worst corner is shown; every figure is from
+the schematic.
 
 | figure | limit | result | where | bench | status |
 |---|---|---|---|---|---|
-| output amplitude follows codes 21 and 42 | at most 1 LSB | 0.43 LSB | ss_hot | `function` | met |
-| output power at code 63 | at least 8 dBm | 11.44 dBm (12.09 at tt) | ss_hot | `codes` | met |
-| overall efficiency at code 63 | at least 25 % | 34.1 % (34.9 at tt) | ss_hot | `codes` | met |
-| INL at codes 4 to 63 | at most 0.75 LSB | 0.40 LSB | ss_hot | `codes` | met |
-| INL under mismatch, 8 samples | at most 0.75 LSB | 0.17 LSB | tt | `codes` | met |
-| AM-PM, codes 8 to 63 | at most 5 deg | 8.92 deg (4.15 at tt) | ss_cold | `codes` | missed at ss_cold and ss_hot |
-| carrier leakage at code 0 | at least 45 dB | 130.8 dB | ss_hot | `codes` | met |
-| supply power at code 63 | at most 50 mW | 46.3 mW | tt | `codes` | met |
-| model against transistors at code 32 | at most 0.5 dB | not measured | | `model` | the model is not built yet |
-| stretch: efficiency at code 32 | at least 15 % | 17.1 % | ss_hot | `codes` | met |
+| output amplitude follows codes 21 and 42 | at most 1 LSB | 0.15 LSB | ss_hot | `function` | met |
+| output power at code 63 | at least 8 dBm | 11.68 dBm (11.81 at tt) | ss_hot | `codes` | met |
+| overall efficiency at code 63 | at least 25 % | 31.7 % (33.1 at tt) | ff_cold | `codes` | met |
+| INL at codes 4 to 63 | at most 0.75 LSB | 0.14 LSB | ss_hot | `codes` | met |
+| INL under mismatch, 8 samples | at most 0.75 LSB | 0.08 LSB | tt | `codes` | met |
+| AM-PM, codes 8 to 63 | at most 5 deg | 3.84 deg (1.75 at tt) | ss_cold | `codes` | met |
+| carrier leakage at code 0 | at least 45 dB | 133.7 dB | ss_hot | `codes` | met |
+| supply power at code 63 | at most 50 mW | 45.8 mW | tt | `codes` | met |
+| model against transistors at code 32 | at most 0.5 dB | not measured | | `model` | open: the model is not built yet |
+| stretch: efficiency at code 32 | at least 15 % | 16.0 % | ff_cold | `codes` | met |
 | stretch: INL over 64 codes, model | at most 0.5 LSB | not measured | | `model` | the model is not built yet |
 
 The leakage figure has no substrate or wiring coupling, since the schematic has none.
-The project's own rows on the blocks (dead time, crowbar charge, bit skew, path
-spread, TOP parasitic, divider ratio, impedance at X, phase generator power) are in
-the run's table; the misses are listed in signoff/pending with their reasons. The
-design's failures and the AM-PM attempts are in docs/design-notes.md, and the review
-findings R1 to R10 with the runs that show them in docs/review.md.
+The project's own rows on the blocks come from the plan's budgets: dead time (29.5 ps
+at most, ss_cold), crowbar charge (0.02 %), bit skew (9.0 ps at ff_cold, open against
+5 ps), path spread (9.4 ps), TOP parasitic (50 fF), divider ratio (0.991), impedance
+at X (25.02 + j0.02 ohm at tt) and phase generator power (1.45 mW at tt). Every miss
+and every part not built yet is listed in signoff/pending with its reason. The
+datasheet is docs/datasheet.md; the design's failures, with the AM-PM attempts, are in
+docs/design-notes.md; the review findings R1 to R10 and the runs that show them are in
+docs/review.md.
 
 ## Sign-off
 
@@ -85,6 +90,6 @@ power as -mean(v i) over the same cycles.
 
 | run | time, 8 cores |
 |---|---|
-| one code of the whole amplifier (a transient of 12 cycles) | about 15 s |
-| `signoff run signoff/danvera.toml` | 5 min 20 s |
-| CI (`.ci/run`) | about 7 min |
+| one code of the whole amplifier (a transient of 12 cycles) | about 13 s alone, 20 s with 8 runs side by side |
+| `signoff run signoff/danvera.toml` | 4 min 52 s |
+| CI (`.ci/run`), a fresh clone | 5 min 10 s |

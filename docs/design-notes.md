@@ -26,9 +26,11 @@ at tt (DN NAND nfets 3 um, second delay-inverter pfet 4.8 um), for a dead time o
 costs 0.003 % crowbar charge.
 
 **Unequal loads on UP and DNB.** The scaled bit drivers load UP with 164 fF and DNB
-with 76 fF, since PGI carries the larger load. DNB now carries a gate load of the
-difference, so both buffers stay equal. This raised the phase generator's power to
-1.83 mW at tt, over the plan's 1.5 mW (listed in signoff/pending).
+with 76 fF, since PGI carries the larger load. A gate load of the difference on DNB
+kept both buffers equal but raised the phase generator's power to 1.83 mW at tt, over
+the plan's 1.5 mW. The DNB buffer is now about half the UP buffer, at the same
+fanouts, with no balance load: 1.45 mW at tt, and the non-overlap retuned to 27.8 and
+27.3 ps (DN NAND nfets 2.85 um, second delay-inverter pfet 5.2 um).
 
 ## Bit drivers
 
@@ -43,6 +45,14 @@ its real load, in both paths. AM-PM at code 8 at ss_cold went from -15.9 to -11.
 **Small bits still late.** The scaled copies left bit 0 about 10 ps behind bit 5 at
 tt, because a driver's junction perimeters and wiring do not shrink with its width.
 The sizing formula now carries 8 fF of such fixed load, and the skew is 1.2 ps at tt.
+
+**Skew at ff_cold.** The skew is 9 ps at ff_cold, with the bits' delays out of order
+by up to 7 ps, and it did not change with an ideal supply. The kit's models are binned
+by finger width, and the six bits' devices fall in different bins, which move apart at
+the fast corner. Building every device of 0.7 um fingers, so that all share one bin,
+made it worse (14 to 20 ps at every corner): the narrow bin is slower, and whole
+fingers round the small bits' widths by up to 25 %. The continuous widths are kept and
+the row stays open.
 
 **Bench faults.** ngspice's control language has no max() or min() of two values
 (vecmax and vecmin of a vector serve). A DC sweep of the threshold copies solved the
@@ -86,7 +96,27 @@ Attempts, AM-PM at code 8 against code 63 from a two-code run of the whole ampli
 | switches and final inverters 1.25 times (built) | -4.1 deg | -9.0 deg | 45.9 mW |
 | switches and final inverters 1.5 times | -2.9 deg | -7.0 deg | 50.1 mW |
 
-The 1.25 times design meets AM-PM at tt and ff_cold and misses it at ss_hot and
-ss_cold. More switch width runs into the supply limit of 50 mW before ss_cold reaches
-5 deg, so the row stays open until the model can weigh the unit capacitance against
-the switch size.
+| 1.25 times, nfet 9 um and NG inverter 1.5 times | -3.3 deg | -7.3 deg | 49.2 mW |
+| 1.25 times, nfet 12 um and NG inverter 2 times | -3.0 deg | -6.7 deg | 52.1 mW |
+
+More switch width runs into the supply limit of 50 mW before ss_cold reaches 5 deg.
+The slow corners are also the ones where the capacitor corner puts the array's
+resonance with L1 at 859 MHz, below the carrier: the loop is inductive there, and
+during the dead time the tank current pulls the bottom plates towards their next
+level at high codes, which makes code 63 switch early. At ff the loop is capacitive
+and AM-PM was 2.6 deg. So L1 is now tuned below resonance, and the loop is capacitive
+at every corner; the tank current then opposes the edges at high codes and delays
+them about as much as the switches delay the low codes' edges:
+
+| L1 | tt | ss_hot | ss_cold | output power at 63, tt |
+|---|---|---|---|---|
+| 4.73 nH (resonant at tt) | -4.1 deg | | -9.0 deg | 12.09 dBm |
+| 3.6 nH | -3.1 deg | -5.9 deg | -6.4 deg | |
+| 3.0 nH | -2.6 deg | -5.0 deg | -5.1 deg | |
+| 2.7 nH (built) | -2.3 deg | -4.5 deg | -4.4 deg | 11.77 dBm |
+| 2.4 nH | -2.2 deg | -4.1 deg | -3.8 deg | |
+
+At 2.7 nH the whole `codes` bench meets AM-PM at every corner (3.84 deg at ss_cold
+with the phase generator's final sizes)
+for 0.3 dB of output power and 2.3 points of efficiency at tt. The array's leftover
+reactance is about -j12 ohm at tt (15.5 ohm of L1 against 27.4 ohm of the array) in series with the 25 ohm at X.
