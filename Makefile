@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES := $(patsubst benches/tables/%.sp,tables/%.csv,$(wildcard benches/tables/*.sp))
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 
-.PHONY: setup test check run tables clean
+.PHONY: setup test check run tables plots clean
 
 # Python environment
 setup: $(VENV)/ready
@@ -43,6 +43,10 @@ tables/%.csv: benches/tables/%.sp
 	rm -f build/tables/$*.csv
 	cd build/tables && ngspice -b $(CURDIR)/$< > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	python3 -m danvera.table build/tables/$*.csv $@ $<
+
+# Datasheet curves: every code at tt on the schematic, outside CI
+plots: setup
+	python3 -m danvera.sweep --folder build/sweep --out docs/plots
 
 clean:
 	rm -rf build

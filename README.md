@@ -79,7 +79,8 @@ make check
 `make check` runs the unit tests of the measurement code and then `signoff run` on
 every configuration in signoff/. `make run` simulates the whole amplifier at tt and
 prints its table. `make tables` remakes the sizing tables in tables/ from the decks
-in benches/tables/.
+in benches/tables/, and `make plots` the datasheet's curves in docs/plots/ from every
+code at tt (about 3 minutes on 8 cores).
 
 The whole-amplifier benches drive CLK from a 50 ohm source with 50 ps edges, the code
 pins through 50 ohm and VDD through 0.1 ohm, and load RFOUT with 50 ohm. Each code is

@@ -35,6 +35,17 @@ Whole amplifier (`codes` and `function` benches, 4 cycles after 8 to settle, sch
 Under mismatch (8 samples at tt) the INL stays within 0.08 LSB. The leakage figure
 has no substrate or wiring coupling.
 
+## Curves
+
+Every code at tt, schematic, from `make plots` (danvera.sweep, which runs the same
+whole-amplifier fixture as the `codes` bench). INL over all 64 codes is within
+0.034 LSB of the endpoint line, and the phase moves by at most 2.1 deg against code 63
+over codes 1 to 62.
+
+![INL and phase against code](plots/transfer_tt.png)
+
+![Output power and overall efficiency against code](plots/power_tt.png)
+
 ## Code window
 
 The IP has no retiming. A bit may change only while UP is low at the drivers'
