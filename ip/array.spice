@@ -8,7 +8,7 @@ xcap TOP BOT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
 cbot BOT VSS 4f
 
 * switches, 127 ohm each at tt from the on-resistance table
-* Sized 1.25 times the 160 ohm of the plan: at code 8 each switch slews its own
+* Sized 1.25 times the 160 ohm of the architecture's first sizing: at code 8 each switch slews its own
 * unit against a TOP that the other units hold, in saturation, and the later
 * edge costs AM-PM. 1.25 times took AM-PM at code 8 from -5.8 to -4.1 deg at tt.
 xswp BOT PG VDD VDD sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 nf=6 ad=3.698 as=4.93 pd=27.24 ps=36.32 $ 3260 ohm*um / 128 ohm, six 4.25 um fingers, drains inside

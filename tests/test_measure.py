@@ -47,11 +47,11 @@ def clock(time, edge=50e-12):
 def test_delayed_clock_lags_by_its_delay():
     time = uneven_time(8)
     delay = 50e-12
-    lead = measure.phasor(time, clock(time), F0, 4 * PERIOD, 8 * PERIOD)
+    early = measure.phasor(time, clock(time), F0, 4 * PERIOD, 8 * PERIOD)
     lag = measure.phasor(time, clock(time - delay), F0, 4 * PERIOD, 8 * PERIOD)
     edge = math.pi * F0 * 50e-12
-    assert abs(lead) == pytest.approx(2 / math.pi * math.sin(edge) / edge, rel=1e-3)
-    assert measure.phase_degrees(lag, lead) == pytest.approx(-360 * F0 * delay, abs=0.05)
+    assert abs(early) == pytest.approx(2 / math.pi * math.sin(edge) / edge, rel=1e-3)
+    assert measure.phase_degrees(lag, early) == pytest.approx(-360 * F0 * delay, abs=0.05)
 
 
 def test_phasor_needs_whole_cycles():

@@ -49,7 +49,7 @@ the schematic.
 | stretch: INL over 64 codes, model | at most 0.5 LSB | not measured | | `model` | the model is not built yet |
 
 The leakage figure has no substrate or wiring coupling, since the schematic has none.
-The project's own rows on the blocks come from the plan's budgets: dead time (29.5 ps
+The project's own rows on the blocks come from the architecture's budgets (its section Budgets and its timing list): dead time (29.5 ps
 at most, ss_cold), crowbar charge (0.02 %), bit skew (9.0 ps at ff_cold, open against
 5 ps), path spread (9.4 ps), TOP parasitic (50 fF), divider ratio (0.991), impedance
 at X (25.02 + j0.02 ohm at tt) and phase generator power (1.45 mW at tt). Every miss
@@ -68,7 +68,7 @@ OPEN means that everything that failed is on the list in signoff/pending.
 
 ## Use
 
-Set up the Python environment (numpy, scipy and pytest, pinned in requirements.txt),
+Set up the Python environment (numpy, scipy, pytest and matplotlib, pinned in requirements.txt),
 then run the test command, which is what CI runs:
 
 ```

@@ -115,7 +115,7 @@ inverters' nfet widths (pfets 2.5 times):
 | 5 | 47.14 um | 19.75 um |
 
 The bit-to-bit skew is 1.3 ps at tt and 3.0 ps at ss_cold, but 6.1 ps at ss_hot and
-9.0 ps at ff_cold, over the plan's 5 ps (`bitdrv`). The six drivers draw 10.0 mW at tt.
+9.0 ps at ff_cold, over the architecture's 5 ps (`bitdrv`). The six drivers draw 10.0 mW at tt.
 
 **Phase generator.** A cross-coupled NAND latch with the odd inversion in the DN
 leg, and three-stage buffers of equal fanouts to UP (185 fF) and DNB (96 fF). The

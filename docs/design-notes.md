@@ -28,7 +28,7 @@ costs 0.003 % crowbar charge.
 **Unequal loads on UP and DNB.** The scaled bit drivers load UP with 164 fF and DNB
 with 76 fF, since PGI carries the larger load. A gate load of the difference on DNB
 kept both buffers equal but raised the phase generator's power to 1.83 mW at tt, over
-the plan's 1.5 mW. The DNB buffer is now about half the UP buffer, at the same
+the architecture's 1.5 mW. The DNB buffer is now about half the UP buffer, at the same
 fanouts, with no balance load: 1.45 mW at tt, and the non-overlap retuned to 27.8 and
 27.3 ps (DN NAND nfets 2.85 um, second delay-inverter pfet 5.2 um).
 

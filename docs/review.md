@@ -8,7 +8,7 @@ switches 1.25 times the planned size, both for AM-PM (design notes, AM-PM).
 
 | finding | severity | fix | shown by | status |
 |---|---|---|---|---|
-| R1. Dead time makes AM-PM and INL depend on the code | high | dead time by conduction at the gates, about 20 ps at tt, at most 40 ps at the slow corners, at least 0 at ff_cold with overlap bounded by crowbar charge | `bitdrv` rows dead_time and crowbar (29.5 ps at ss_cold; -4.1 ps and 0.02 % at ff_cold); `codes` rows ampm (3.84 deg at ss_cold) and inl | shown. The dead time is 7 to 10 ps at tt, below the plan's 20 ps, since the offset from mid-swing to the thresholds shrinks at ss_cold. AM-PM had a second cause, the switches' slewing at low codes, met by L1 below resonance (design notes, AM-PM). The model's sweep against dead time waits for the model |
+| R1. Dead time makes AM-PM and INL depend on the code | high | dead time by conduction at the gates, about 20 ps at tt, at most 40 ps at the slow corners, at least 0 at ff_cold with overlap bounded by crowbar charge | `bitdrv` rows dead_time and crowbar (29.5 ps at ss_cold; -4.1 ps and 0.02 % at ff_cold); `codes` rows ampm (3.84 deg at ss_cold) and inl | shown. The dead time is 7 to 10 ps at tt, below the architecture's 20 ps, since the offset from mid-swing to the thresholds shrinks at ss_cold. AM-PM had a second cause, the switches' slewing at low codes, met by L1 below resonance (design notes, AM-PM). The model's sweep against dead time waits for the model |
 | R2. Dummy capacitors hung on TOP | high | both plates of every dummy on VSS, TOP's parasitic budgeted at 0.1 pF | `array_ac` rows top_parasitic (50 fF) and top_divider (0.991 or more); `codes` row pout63 at ss_hot (11.68 dBm) | shown on the schematic; LVS with no dummy on TOP waits for the layout |
 | R3. The reference paper's model is a different network | high | the model written for the series network, empty groups dropped, ideal switches as a limit | model tests at n = 0, 1, 62, 63 and Cp = 0; `model` row model_pout32 | pending: the model is not built yet |
 | R4. L2 and Cm were the lossless values | medium | the Q = 10 formulas: 4.33 nH and 3.84 pF | `outnet_ac` rows x_resistance and x_reactance (25.02 + j0.02 ohm at tt) | shown; the model's impedance test waits for the model |
