@@ -93,4 +93,4 @@ power as -mean(v i) over the same cycles.
 |---|---|
 | one code of the whole amplifier (a transient of 12 cycles) | about 13 s alone, 20 s with 8 runs side by side |
 | `signoff run signoff/danvera.toml` | 4 min 52 s |
-| CI (`.ci/run`), a fresh clone | 5 min 10 s |
+| CI (`.ci/run`), a fresh clone | 5 min 40 s |
