@@ -74,6 +74,10 @@ switches were resized for the same resistance.
 a plain `.include`, since ngspice reads it as a device. Every file in ip/ begins with
 a comment line.
 
+**A table with a text column.** The first table copier required every cell to be a
+number and refused the delay table, whose first column names the cell. It now checks
+each column that starts with a number, and refuses empty cells and ragged rows.
+
 **Vectors lost between analyses.** Table and bench decks lost values made by `let`
 after one analysis once the next one ran. They are carried in control variables.
 
@@ -95,7 +99,6 @@ Attempts, AM-PM at code 8 against code 63 from a two-code run of the whole ampli
 | scaled drivers, 27 ps non-overlap | -5.8 deg | -11.9 deg | 41.6 mW |
 | switches and final inverters 1.25 times (built) | -4.1 deg | -9.0 deg | 45.9 mW |
 | switches and final inverters 1.5 times | -2.9 deg | -7.0 deg | 50.1 mW |
-
 | 1.25 times, nfet 9 um and NG inverter 1.5 times | -3.3 deg | -7.3 deg | 49.2 mW |
 | 1.25 times, nfet 12 um and NG inverter 2 times | -3.0 deg | -6.7 deg | 52.1 mW |
 
@@ -117,6 +120,6 @@ them about as much as the switches delay the low codes' edges:
 | 2.4 nH | -2.2 deg | -4.1 deg | -3.8 deg | |
 
 At 2.7 nH the whole `codes` bench meets AM-PM at every corner (3.84 deg at ss_cold
-with the phase generator's final sizes)
-for 0.3 dB of output power and 2.3 points of efficiency at tt. The array's leftover
-reactance is about -j12 ohm at tt (15.5 ohm of L1 against 27.4 ohm of the array) in series with the 25 ohm at X.
+with the phase generator's final sizes) for 0.3 dB of output power and 2.3 points of
+efficiency at tt. The array's leftover reactance is about -j12 ohm at tt (15.5 ohm of
+L1 against 27.4 ohm of the array) in series with the 25 ohm at X.
