@@ -60,7 +60,53 @@ xvtp vtdrain_p vtgate_p vtsource_p vtsource_p sky130_fd_pr__pfet_01v8 w=25.5 l=0
 .save v(up) v(dnb) v(bdvdd) i(vbd) v(vtgate_n) v(vtgate_p) i(vtdn) i(vtdp)
 .save v(xarr.xb0_0.pg) v(xarr.xb1_0.pg) v(xarr.xb2_0.pg) v(xarr.xb3_0.pg) v(xarr.xb4_0.pg) v(xarr.xb5_0.pg)
 .save v(xarr.xb0_0.ng) v(xarr.xb1_0.ng) v(xarr.xb2_0.ng) v(xarr.xb3_0.ng) v(xarr.xb4_0.ng) v(xarr.xb5_0.ng)
-.save @m.xarr.xb5_0.xswp.msky130_fd_pr__pfet_01v8[id]
+
+* crowbar replicas, one switch pair per bit outside the array
+* Each pair copies a unit's switches, with its gates following that unit's PG and NG
+* and half the supply across each switch from a fixed middle node. While both gates
+* are past their conduction thresholds, the smaller drain current is the overlap
+* conduction. Outside that overlap the gates' ringing couples a few uA through the
+* gate-drain capacitance, which is not crowbar and is left out. Sense sources stand
+* in for device names, which the extracted array does not keep.
+VCB cbsupply 0 {vdd}
+VCBM cbmid 0 {vdd/2}
+bcbpg0 cbpg0 0 v=v(xarr.xb0_0.pg)
+bcbng0 cbng0 0 v=v(xarr.xb0_0.ng)
+xcbp0 cbpdrain0 cbpg0 cbsupply cbsupply sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 nf=6 ad=3.698 as=4.93 pd=27.24 ps=36.32 $ the unit's pfet switch
+VCBS0 cbpdrain0 cbmid 0
+VCBD0 cbmid cbndrain0 0
+xcbn0 cbndrain0 cbng0 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the unit's nfet switch
+bcbpg1 cbpg1 0 v=v(xarr.xb1_0.pg)
+bcbng1 cbng1 0 v=v(xarr.xb1_0.ng)
+xcbp1 cbpdrain1 cbpg1 cbsupply cbsupply sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 nf=6 ad=3.698 as=4.93 pd=27.24 ps=36.32 $ the unit's pfet switch
+VCBS1 cbpdrain1 cbmid 0
+VCBD1 cbmid cbndrain1 0
+xcbn1 cbndrain1 cbng1 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the unit's nfet switch
+bcbpg2 cbpg2 0 v=v(xarr.xb2_0.pg)
+bcbng2 cbng2 0 v=v(xarr.xb2_0.ng)
+xcbp2 cbpdrain2 cbpg2 cbsupply cbsupply sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 nf=6 ad=3.698 as=4.93 pd=27.24 ps=36.32 $ the unit's pfet switch
+VCBS2 cbpdrain2 cbmid 0
+VCBD2 cbmid cbndrain2 0
+xcbn2 cbndrain2 cbng2 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the unit's nfet switch
+bcbpg3 cbpg3 0 v=v(xarr.xb3_0.pg)
+bcbng3 cbng3 0 v=v(xarr.xb3_0.ng)
+xcbp3 cbpdrain3 cbpg3 cbsupply cbsupply sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 nf=6 ad=3.698 as=4.93 pd=27.24 ps=36.32 $ the unit's pfet switch
+VCBS3 cbpdrain3 cbmid 0
+VCBD3 cbmid cbndrain3 0
+xcbn3 cbndrain3 cbng3 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the unit's nfet switch
+bcbpg4 cbpg4 0 v=v(xarr.xb4_0.pg)
+bcbng4 cbng4 0 v=v(xarr.xb4_0.ng)
+xcbp4 cbpdrain4 cbpg4 cbsupply cbsupply sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 nf=6 ad=3.698 as=4.93 pd=27.24 ps=36.32 $ the unit's pfet switch
+VCBS4 cbpdrain4 cbmid 0
+VCBD4 cbmid cbndrain4 0
+xcbn4 cbndrain4 cbng4 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the unit's nfet switch
+bcbpg5 cbpg5 0 v=v(xarr.xb5_0.pg)
+bcbng5 cbng5 0 v=v(xarr.xb5_0.ng)
+xcbp5 cbpdrain5 cbpg5 cbsupply cbsupply sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 nf=6 ad=3.698 as=4.93 pd=27.24 ps=36.32 $ the unit's pfet switch
+VCBS5 cbpdrain5 cbmid 0
+VCBD5 cbmid cbndrain5 0
+xcbn5 cbndrain5 cbng5 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the unit's nfet switch
+.save i(var) i(vcbs0) i(vcbs1) i(vcbs2) i(vcbs3) i(vcbs4) i(vcbs5) i(vcbd0) i(vcbd1) i(vcbd2) i(vcbd3) i(vcbd4) i(vcbd5)
 
 .control
 
@@ -161,14 +207,27 @@ echo "dead_max_ps = $&dead_max_ps"
 echo "skew_ps = $&skew_ps"
 echo "spread_ps = $&spread_ps"
 
-* Crowbar: bit 5's first pfet while its nfet is above threshold, over one cycle
+* Crowbar: each bit's replica charge over one cycle, against one unit's share of the
+* array's supply charge (all 63 units switch at code 63)
 let stop = start + period
-let pfet_current = -@m.xarr.xb5_0.xswp.msky130_fd_pr__pfet_01v8[id]
-let nfet_on = v(xarr.xb5_0.ng) gt vtn_v
-let crowbar_current = pfet_current*nfet_on
-meas tran pfet_charge integ pfet_current from=$&start to=$&stop
-meas tran crowbar_charge integ crowbar_current from=$&start to=$&stop
-let crowbar_pct = 100*crowbar_charge/pfet_charge
+meas tran array_charge integ i(var) from=$&start to=$&stop
+let unit_charge = -array_charge/63
+let crowbar_pct = 0
+foreach bit 0 1 2 3 4 5
+  unlet replica_charge
+  let pfet_current = i(vcbs{$bit})
+  let nfet_current = i(vcbd{$bit})
+  let both_on = (v(xarr.xb{$bit}_0.pg) lt vpth)*(v(xarr.xb{$bit}_0.ng) gt vtn_v)
+  let smaller = (pfet_current lt nfet_current)*pfet_current + (pfet_current ge nfet_current)*nfet_current
+  let through = both_on*(smaller gt 0)*smaller
+  meas tran replica_charge integ through from=$&start to=$&stop
+  let share = 100*replica_charge/unit_charge
+  echo "crowbar_b{$bit}_pct = $&share"
+  let shares = vector(2)
+  let shares[0] = share
+  let shares[1] = crowbar_pct
+  let crowbar_pct = vecmax(shares)
+end
 echo "crowbar_pct = $&crowbar_pct"
 
 * Driver power over two whole cycles

@@ -93,6 +93,19 @@ echo "clk_up_fall_ps = $&clk_up_fall_ps"
 echo "clk_up_rise_ps = $&clk_up_rise_ps"
 echo "up_edge_ps = $&up_edge_ps"
 echo "power_mw = $&power_mw"
+
+* Code window at the pins from CLK's falling edge, 10 ps inside UP's edges
+let overlaps = vector(2)
+let overlaps[0] = nonoverlap_fall_ps
+let overlaps[1] = nonoverlap_rise_ps
+let nonoverlap_min_ps = vecmin(overlaps)
+let window_open_ps = clk_up_fall_ps + 10
+let window_close_ps = period * 0.5e12 + clk_up_rise_ps - 10
+let window_ps = window_close_ps - window_open_ps
+echo "nonoverlap_min_ps = $&nonoverlap_min_ps"
+echo "window_open_ps = $&window_open_ps"
+echo "window_close_ps = $&window_close_ps"
+echo "window_ps = $&window_ps"
 .endc
 
 .end
