@@ -6,8 +6,11 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES := $(patsubst benches/tables/%.sp,tables/%.csv,$(wildcard benches/tables/*.sp))
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
+CROSSINGS := ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_hot_1v7
+CROSSING_BENCHES := phasegen bitdrv array_ac outnet_ac step codes
+CROSSING_JOBS ?= 2
 
-.PHONY: setup test check run tables plots clean
+.PHONY: setup test check run tables plots crossings layout layout-plot clean
 
 # Python environment
 setup: $(VENV)/ready
@@ -22,7 +25,7 @@ test: setup
 	python3 -m pytest -q tests
 
 # CI's test command: unit tests, then every sign-off configuration whole
-check: test
+check: test layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -47,6 +50,25 @@ tables/%.csv: benches/tables/%.sp
 # Datasheet curves: every code at tt on the schematic, outside CI
 plots: setup
 	python3 -m danvera.sweep --folder build/sweep --out docs/plots
+
+# Shortest benches at the crossings of the ranges, outside CI; the report keeps
+# failed rows too, and a run that leaves no figures fails
+crossings: setup
+	rm -rf build/crossings
+	-signoff sim crossings/danvera.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
+	python3 -m danvera.crossings build/crossings $(CROSSINGS) \
+	  "signoff sim crossings/danvera.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" --out docs/crossings.md
+
+# Array layout from its gdstk script, and the copy of the array schematic that LVS
+# reads: the schematic without its estimated wire loads
+layout: setup
+	@mkdir -p build/layout build/layoutwork
+	python3 layout/array.py build/layout/array.gds
+	sed -E '/^(cbot|cpg|cng|ctop|cpgi[0-5]|cngi[0-5]) /d' ip/array.spice > build/layoutwork/array.spice
+
+# Layout plot for the docs, docs/plots/array_layout.png, by layout/plot.py
+layout-plot: layout
+	python3 layout/plot.py build/layout/array.gds docs/plots/array_layout.png
 
 clean:
 	rm -rf build

@@ -174,3 +174,39 @@ def leakage_db(amplitudes, off=0, full=63):
     if amplitudes[off] <= 0:
         raise MeasurementError(f"leakage: code {off} has no measurable carrier")
     return 20 * math.log10(amplitudes[full] / amplitudes[off])
+
+
+# Switch stress
+
+def plate_stress(time, plate, vdd, start, stop):
+    """Stress of one switched bottom plate over [start, stop], in V: above VDD, below VSS, off switch |VDS|.
+
+    VSS is 0 V and vdd is the array's supply pin, sample by sample. An excursion is max(0, farthest
+    distance beyond the rail): zero while the plate stays between the rails, never negative.
+    """
+    inside = (time >= start) & (time <= stop)
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError(f"no samples of the plate between {start:.4g} s and {stop:.4g} s")
+    level = plate[inside]
+    supply = vdd[inside]
+    swing = float(np.max(level) - np.min(level))
+    if swing < 0.5 * float(np.mean(supply)):
+        raise MeasurementError(f"plate swings {swing:.3g} V, less than half the supply: it is not switching")
+    above = max(0.0, float(np.max(level - supply)))
+    below = max(0.0, float(np.max(0.0 - level)))
+    # While the plate is high the nfet is off, with the plate on its drain and VSS on its source; while it
+    # is low the pfet is off, between VDD and the plate. The larger of both over the cycle is the off
+    # switch's |VDS|, and it reaches past the supply exactly when the plate leaves a rail.
+    vds = float(max(np.max(level), np.max(supply - level)))
+    return {"above": above, "below": below, "vds": vds}
+
+
+def worst_stress(stresses):
+    """Largest of each stress figure over a mapping of plate stresses, with the key that gave it."""
+    if not stresses:
+        raise MeasurementError("no plates to pick the worst of")
+    result = {}
+    for name in ("above", "below", "vds"):
+        key = max(stresses, key=lambda item: stresses[item][name])
+        result[name] = (stresses[key][name], key)
+    return result

@@ -19,25 +19,37 @@ BENCHES = {
 INL_CODES = (4, 8, 16, 32, 48, 63)
 AMPM_CODES = (8, 15, 16, 32, 48)
 
+# Switch stress: the bits selected at each code, one recorded plate each
+STRESS_BITS = {8: (3,), 63: (0, 1, 2, 3, 4, 5)}
 
-def code_figures(path):
-    """Amplitude, phase against the carrier source, supply and carrier input power of one code's run."""
-    record = measure.read_record(path, COLUMNS)
+
+def code_figures(path, bits=()):
+    """Amplitude, phase against the carrier source, supply and carrier input power of one code's run,
+    and the bottom-plate stress of each bit in bits (one recorded plate a bit, columns bot0 to bot5)."""
+    record = measure.read_record(path, COLUMNS + tuple(f"bot{bit}" for bit in bits))
     f0 = float(record["f0_hz"][0])
     time = record["time"]
     start, stop = measure.last_cycles(time, f0, WINDOW_CYCLES, settle=SETTLE_CYCLES)
     output = measure.phasor(time, record["rfout"], f0, start, stop)
     carrier = measure.phasor(time, record["carrier"], f0, start, stop)
+    stress = {}
+    for bit in bits:
+        try:
+            stress[bit] = measure.plate_stress(time, record[f"bot{bit}"], record["vdd"], start, stop)
+        except measure.MeasurementError as error:
+            raise measure.MeasurementError(f"{path}: bit {bit}: {error}") from None
     return {
         "amplitude": abs(output),
         "phase": measure.phase_degrees(output, carrier),
         "supply": measure.supply_power(time, record["vdd"], record["ivdd"], start, stop),
         "drive": measure.mean_power(time, record["clk"], record["iclk"], start, stop),
+        "stress": stress,
     }
 
 
-def run_figures(folder, codes):
-    return {code: code_figures(Path(folder) / f"code_{code}.dat") for code in codes}
+def run_figures(folder, codes, stress_bits=None):
+    stress_bits = stress_bits or {}
+    return {code: code_figures(Path(folder) / f"code_{code}.dat", stress_bits.get(code, ())) for code in codes}
 
 
 def efficiency(run):
@@ -75,6 +87,29 @@ def codes_figures(runs):
     for code, run in runs.items():
         figures[f"amplitude_code{code}_v"] = run["amplitude"]
         figures[f"supply_code{code}_mw"] = run["supply"] * 1e3
+    figures.update(stress_figures(runs))
+    return figures
+
+
+def stress_figures(runs):
+    """Bottom-plate excursions and off-switch |VDS| over the selected bits of the stress codes."""
+    plates = {}
+    for code, bits in STRESS_BITS.items():
+        if code not in runs or sorted(runs[code].get("stress", {})) != sorted(bits):
+            raise measure.MeasurementError(f"switch stress: no plate record of bits {bits} at code {code}")
+        plates.update({(code, bit): stress for bit, stress in runs[code]["stress"].items()})
+    worst = measure.worst_stress(plates)
+    figures = {
+        "bot_above_vdd_v": worst["above"][0],
+        "bot_below_vss_v": worst["below"][0],
+        "switch_vds_v": worst["vds"][0],
+    }
+    for code in STRESS_BITS:
+        of_code = measure.worst_stress(runs[code]["stress"])
+        figures[f"bot_above_vdd_code{code}_v"] = of_code["above"][0]
+        figures[f"bot_below_vss_code{code}_v"] = of_code["below"][0]
+        figures[f"switch_vds_code{code}_v"] = of_code["vds"][0]
+        figures[f"switch_vds_code{code}_bit"] = of_code["vds"][1]
     return figures
 
 
@@ -87,7 +122,8 @@ def main(argv=None):
         print("danvera.post: no run folder: set SIGNOFF_DIR or pass --folder", file=sys.stderr)
         return 2
     try:
-        runs = run_figures(arguments.folder, BENCHES[arguments.bench])
+        stress_bits = STRESS_BITS if arguments.bench == "codes" else None
+        runs = run_figures(arguments.folder, BENCHES[arguments.bench], stress_bits)
         figures = (function_figures if arguments.bench == "function" else codes_figures)(runs)
     except measure.MeasurementError as error:
         print(f"danvera.post: {error}", file=sys.stderr)

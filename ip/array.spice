@@ -1,8 +1,11 @@
 * Danvera unit array
 
 .subckt unit VDD VSS PGI NGI TOP
-* unit capacitor, 2 fF/um^2 over (6.92+0.15)^2 = 100 fF
-xcap TOP BOT sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+* unit capacitor, 2 fF/um^2 over (5.327+0.15)^2 = 60 fF
+* 60 fF in place of the planned 100 fF: each selected switch slews less charge at low codes,
+* which buys the AM-PM that the short non-overlap and the tuning near resonance spend on
+* keeping the bottom plates near the rails. The dummies below are the same size.
+xcap TOP BOT sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
 * bottom-plate parasitic, estimate: met3 plate 52 um^2 at 12.4 aF/um^2 and 29 um of edge at 41 aF/um,
 * plus about 15 um of met1 down to the switch drains, about 3.2 fF, rounded up
 cbot BOT VSS 4f
@@ -103,43 +106,43 @@ xb5_30 VDD VSS PGI5 NGI5 TOP unit
 xb5_31 VDD VSS PGI5 NGI5 TOP unit
 
 * dummies, both plates on VSS: one spare grid position and a ring of 36 around the 8 x 8 grid
-xdummy1 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy2 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy3 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy4 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy5 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy6 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy7 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy8 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy9 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy10 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy11 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy12 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy13 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy14 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy15 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy16 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy17 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy18 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy19 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy20 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy21 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy22 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy23 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy24 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy25 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy26 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy27 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy28 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy29 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy30 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy31 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy32 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy33 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy34 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy35 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy36 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
-xdummy37 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=6.92 l=6.92
+xdummy1 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy2 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy3 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy4 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy5 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy6 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy7 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy8 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy9 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy10 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy11 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy12 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy13 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy14 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy15 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy16 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy17 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy18 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy19 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy20 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy21 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy22 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy23 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy24 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy25 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy26 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy27 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy28 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy29 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy30 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy31 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy32 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy33 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy34 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy35 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy36 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
+xdummy37 VSS VSS sky130_fd_pr__cap_mim_m3_1 w=5.327 l=5.327
 
 * top plate, estimated wire load: met4 strips over the grid, about 450 um of 2 um line outside the caps
 * (900 um^2 at 8.4 aF/um^2 and 900 um of edge at 37 aF/um, 41 fF), plus about 100 um of 4 um met4 to L1 (11 fF)

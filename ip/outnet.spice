@@ -4,12 +4,12 @@
 * Coils are lumped with Q = 10 because they sit outside the drawn core.
 
 * series tuning coil, below resonance on purpose
-* 4.77 nH would resonate the array's 6.34 pF at 915 MHz. At 2.7 nH the loop stays
-* capacitive, so the tank current opposes the bottom plates' edges at high codes
-* and delays them as much as the low codes' edges are delayed by their switches.
-* AM-PM at code 8, ss_cold: 9.0 deg at 4.73 nH, 4.4 deg at 2.7 nH.
-l1 TOP COIL1 2.7n
-r1 COIL1 X 1.552 $ w0 L1 / 10
+* 7.9 nH would resonate the array's 3.83 pF at 915 MHz. At 7.0 nH the loop stays
+* capacitive by 5 ohm, so the tank current opposes the bottom plates' edges at high
+* codes and delays them as much as the low codes' edges are delayed by their switches.
+* Closer to resonance the bottom plates swing less beyond the rails, but AM-PM grows.
+l1 TOP COIL1 7.0n
+r1 COIL1 X 4.024 $ w0 L1 / 10
 
 * matching coil
 l2 X COIL2 4.33n

@@ -6,6 +6,9 @@
 * delay inverter of the DNN leg: UP leaves the latch at UPN and DNB at DNP, each
 * through a three-stage buffer of equal fanouts. Each edge's non-overlap is one NAND
 * fall plus one delay-inverter rise, less the slower end of the other phase.
+* The non-overlap is short on purpose: the switches overlap by up to 16 ps at their
+* thresholds at ff_cold, within the crowbar limit, so that a bottom plate at code 63
+* does not float while the outgoing switch's gate charge drives it beyond the rails.
 .subckt phasegen VDD VSS CLK UP DNB
 
 * input inverter, the only load on CLK
@@ -25,8 +28,8 @@ xnu_pa UPN DND VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0
 xnu_pb UPN CLKD VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ slow rise ends UP late
 
 * DN NAND, DNN = not(CLKB and UPN); UPN reaches it directly
-xnd_na DNN UPN nd_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 $ non-overlap trim, UP-fall to DNB-fall edge
-xnd_nb nd_stack CLKB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.85 nf=1 ad=0.8265 as=0.8265 pd=6.28 ps=6.28 $ matches the stacked nfet
+xnd_na DNN UPN nd_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ non-overlap trim, UP-fall to DNB-fall edge
+xnd_nb nd_stack CLKB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ matches the stacked nfet
 xnd_pa DNN UPN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the UP NAND
 xnd_pb DNN CLKB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ matches the UP NAND
 
@@ -34,7 +37,7 @@ xnd_pb DNN CLKB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.84 nf=1 ad=0.2436 as=
 xd1_n DNP DNN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, slow fall ends DNB late
 xd1_p DNP DNN VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=2.5 nf=1 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ fast rise starts DNB
 xd2_n DND DNP VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=0.6 nf=1 ad=0.174 as=0.174 pd=1.78 ps=1.78 $ fall not timed
-xd2_p DND DNP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.2 nf=1 ad=1.508 as=1.508 pd=10.98 ps=10.98 $ non-overlap trim, DNB-rise to UP-rise edge
+xd2_p DND DNP VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=9 nf=1 ad=2.61 as=2.61 pd=18.58 ps=18.58 $ non-overlap trim, DNB-rise to UP-rise edge
 
 * UP buffer, fanout about 3.3 to 4 a stage into about 185 fF
 xu1_n up1 UPN VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.1 nf=1 ad=0.319 as=0.319 pd=2.78 ps=2.78 $ light load on the latch

@@ -136,3 +136,73 @@ def test_tracking_and_leakage():
     assert measure.leakage_db(amplitudes) == pytest.approx(60.0)
     with pytest.raises(measure.MeasurementError, match="code 21"):
         measure.track_lsb({63: 1.0}, [21])
+
+
+def plate(time, vdd, above=0.0, below=0.0, low=0.0, high=None):
+    """A switched bottom plate, high in the first half cycle, with flat-topped spikes of known height
+    away from the next rail: above VDD 60 ps before it falls, below VSS 60 ps before it rises."""
+    high = vdd if high is None else high
+    level = low + (high - low) * clock(time)
+    phase = np.mod(time * F0, 1.0) * PERIOD
+
+    def spike(centre):
+        return np.clip((20e-12 - np.abs(phase - centre)) / 10e-12, 0, 1)
+
+    return level + above * spike(PERIOD / 2 - 60e-12) - below * spike(PERIOD - 60e-12)
+
+
+def test_plate_stress_of_known_spikes():
+    time = np.arange(0, 12 * PERIOD, 1e-12)
+    vdd = np.full_like(time, 1.8)
+    stress = measure.plate_stress(time, plate(time, 1.8, above=0.3, below=0.2), vdd, 8 * PERIOD, 12 * PERIOD)
+    assert stress["above"] == pytest.approx(0.3, abs=1e-3)
+    assert stress["below"] == pytest.approx(0.2, abs=1e-3)
+    assert stress["vds"] == pytest.approx(2.1, abs=1e-3)
+
+
+def test_plate_stress_keeps_each_rail_and_sign():
+    time = np.arange(0, 4 * PERIOD, 1e-12)
+    vdd = np.full_like(time, 1.8)
+    only_above = measure.plate_stress(time, plate(time, 1.8, above=0.4), vdd, 0, 4 * PERIOD)
+    assert (only_above["above"], only_above["below"]) == pytest.approx((0.4, 0.0), abs=1e-3)
+    assert only_above["vds"] == pytest.approx(2.2, abs=1e-3)
+    only_below = measure.plate_stress(time, plate(time, 1.8, below=0.4), vdd, 0, 4 * PERIOD)
+    assert (only_below["above"], only_below["below"]) == pytest.approx((0.0, 0.4), abs=1e-3)
+    assert only_below["vds"] == pytest.approx(2.2, abs=1e-3)
+
+
+def test_plate_inside_the_rails_reads_zero_not_negative():
+    time = np.arange(0, 4 * PERIOD, 1e-12)
+    vdd = np.full_like(time, 1.8)
+    stress = measure.plate_stress(time, plate(time, 1.8, low=0.05, high=1.7), vdd, 0, 4 * PERIOD)
+    assert stress["above"] == 0.0
+    assert stress["below"] == 0.0
+    assert stress["vds"] == pytest.approx(1.75, abs=1e-3)
+
+
+def test_plate_stress_against_the_supply_pin():
+    time = np.arange(0, 4 * PERIOD, 1e-12)
+    pin = np.full_like(time, 1.75)
+    stress = measure.plate_stress(time, plate(time, 1.75, above=0.1), pin, 0, 4 * PERIOD)
+    assert stress["above"] == pytest.approx(0.1, abs=1e-3)
+    assert stress["vds"] == pytest.approx(1.85, abs=1e-3)
+
+
+def test_plate_that_does_not_switch_fails():
+    time = np.arange(0, 4 * PERIOD, 1e-12)
+    vdd = np.full_like(time, 1.8)
+    with pytest.raises(measure.MeasurementError, match="not switching"):
+        measure.plate_stress(time, np.full_like(time, 0.01), vdd, 0, 4 * PERIOD)
+    with pytest.raises(measure.MeasurementError, match="no samples"):
+        measure.plate_stress(time, plate(time, 1.8), vdd, 5 * PERIOD, 6 * PERIOD)
+
+
+def test_worst_stress_in_either_order():
+    low = {"above": 0.1, "below": 0.3, "vds": 2.1}
+    high = {"above": 0.4, "below": 0.2, "vds": 2.2}
+    first = measure.worst_stress({3: low, 5: high})
+    second = measure.worst_stress({3: high, 5: low})
+    assert (first["above"], first["below"], first["vds"]) == ((0.4, 5), (0.3, 3), (2.2, 5))
+    assert (second["above"], second["below"], second["vds"]) == ((0.4, 3), (0.3, 5), (2.2, 3))
+    with pytest.raises(measure.MeasurementError, match="no plates"):
+        measure.worst_stress({})

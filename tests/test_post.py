@@ -13,8 +13,22 @@ CASES = Path(__file__).parent / "cases"
 F0 = 915e6
 
 
-def write_record(folder, code, amplitude, phase_deg, supply_w=0.036, drive_w=200e-6, cycles=12, f0=F0):
-    """A record as the deck writes it: an ideal output, a square carrier at 0 deg, steady supply and drive."""
+def plate_wave(time, above=0.0, below=0.0, f0=F0):
+    """A bottom plate switched 0 to 1.8 V, high in the first half cycle, with flat-topped spikes of
+    known height: above VDD 60 ps before it falls, below VSS 60 ps before it rises."""
+    period = 1 / f0
+    phase = np.mod(time, period)
+    level = 1.8 * (phase < period / 2)
+
+    def spike(centre):
+        return np.clip((20e-12 - np.abs(phase - centre)) / 10e-12, 0, 1)
+
+    return level + above * spike(period / 2 - 60e-12) - below * spike(period - 60e-12)
+
+
+def write_record(folder, code, amplitude, phase_deg, supply_w=0.036, drive_w=200e-6, cycles=12, f0=F0, plates=None):
+    """A record as the deck writes it: an ideal output, a square carrier at 0 deg, steady supply and drive,
+    and the bottom plates of bit: (above, below) in plates, every other bit's grounded."""
     time = np.arange(0, cycles / f0, 1e-12)
     time[-1] = cycles / f0
     omega = 2 * math.pi * f0
@@ -25,9 +39,19 @@ def write_record(folder, code, amplitude, phase_deg, supply_w=0.036, drive_w=200
     clk = np.full_like(time, 0.9)
     iclk = np.full_like(time, -drive_w / 0.9)
     columns = [time, rfout, carrier, vdd, ivdd, clk, iclk, np.full_like(time, f0)]
-    lines = ["".join(f" {name:<18}" for name in post.COLUMNS)]
+    names = list(post.COLUMNS)
+    if plates is not None:
+        for bit in range(6):
+            spikes = plates.get(bit)
+            columns.append(plate_wave(time, *spikes, f0=f0) if spikes else np.zeros_like(time))
+            names.append(f"bot{bit}")
+    lines = ["".join(f" {name:<18}" for name in names)]
     lines += ["".join(f" {value: .10e}" for value in row) for row in zip(*columns)]
     (Path(folder) / f"code_{code}.dat").write_text("\n".join(lines) + "\n")
+
+
+# plates that stay on the rails: bit 3 at code 8, every bit at code 63
+STILL_PLATES = {8: {3: (0.0, 0.0)}, 63: {bit: (0.0, 0.0) for bit in range(6)}}
 
 
 def ideal_amplitude(code):
@@ -41,8 +65,8 @@ def test_codes_figures_of_an_ideal_amplifier(tmp_path):
         amplitude = ideal_amplitude(code) + bends.get(code, 0.0)
         if code == 0:
             amplitude = 1.2e-3
-        write_record(tmp_path, code, amplitude, phases.get(code, 0.0))
-    figures = post.codes_figures(post.run_figures(tmp_path, post.BENCHES["codes"]))
+        write_record(tmp_path, code, amplitude, phases.get(code, 0.0), plates=STILL_PLATES.get(code))
+    figures = post.codes_figures(post.run_figures(tmp_path, post.BENCHES["codes"], post.STRESS_BITS))
     assert figures["pout63_dbm"] == pytest.approx(10 * math.log10(1.2 ** 2 / 100 / 1e-3), abs=0.01)
     assert figures["ps63_mw"] == pytest.approx(36.0, rel=1e-4)
     pout = 1.2 ** 2 / 100
@@ -54,6 +78,8 @@ def test_codes_figures_of_an_ideal_amplifier(tmp_path):
     assert figures["inl_lsb"] == pytest.approx(abs(bent16), abs=1e-3)
     assert figures["ampm_deg"] == pytest.approx(3.0, abs=0.05)
     assert figures["leak_db"] == pytest.approx(60.0, abs=0.01)
+    assert (figures["bot_above_vdd_v"], figures["bot_below_vss_v"]) == (0.0, 0.0)
+    assert figures["switch_vds_v"] == pytest.approx(1.8, abs=1e-6)
 
 
 def test_function_figures(tmp_path):
@@ -129,3 +155,59 @@ def test_sweep_deck_runs_the_fixture(tmp_path):
     assert "set codes = ( 3 11 )" in deck
     assert deck.index("ip/outnet.spice") < deck.index("benches/amplifier.inc")
     assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
+
+
+def write_codes(folder, plates):
+    for code in post.BENCHES["codes"]:
+        write_record(folder, code, 1.2e-3 if code == 0 else ideal_amplitude(code), 0.0, plates=plates.get(code))
+
+
+@pytest.mark.parametrize("worse, bit", [(8, 0), (8, 5), (63, 0), (63, 5)])
+def test_stress_picks_the_worst_code_and_bit_in_either_order(tmp_path, worse, bit):
+    mild = {each: (0.05, 0.02) for each in range(6)}
+    spiked = {**mild, bit: (0.35, 0.15)}
+    plates = {8: {3: mild[3]}, 63: spiked} if worse == 63 else {8: {3: (0.45, 0.25)}, 63: spiked}
+    write_codes(tmp_path, plates)
+    figures = post.codes_figures(post.run_figures(tmp_path, post.BENCHES["codes"], post.STRESS_BITS))
+    above, below = (0.35, 0.15) if worse == 63 else (0.45, 0.25)
+    assert figures["bot_above_vdd_v"] == pytest.approx(above, abs=2e-3)
+    assert figures["bot_below_vss_v"] == pytest.approx(below, abs=2e-3)
+    assert figures["switch_vds_v"] == pytest.approx(1.8 + above, abs=2e-3)
+    assert figures["switch_vds_code63_v"] == pytest.approx(2.15, abs=2e-3)
+    assert figures["switch_vds_code63_bit"] == bit
+    assert figures["bot_above_vdd_code8_v"] == pytest.approx(0.05 if worse == 63 else 0.45, abs=2e-3)
+
+
+def test_stress_reads_only_the_selected_bits(tmp_path):
+    plates = {8: {3: (0.1, 0.1), 5: (0.9, 0.9)}, 63: {bit: (0.1, 0.1) for bit in range(6)}}
+    write_codes(tmp_path, plates)
+    figures = post.codes_figures(post.run_figures(tmp_path, post.BENCHES["codes"], post.STRESS_BITS))
+    assert figures["bot_above_vdd_v"] == pytest.approx(0.1, abs=2e-3)
+
+
+def test_stress_of_an_unswitched_plate_fails(tmp_path):
+    write_codes(tmp_path, {8: {5: (0.1, 0.1)}, 63: {bit: (0.1, 0.1) for bit in range(6)}})
+    with pytest.raises(measure.MeasurementError, match="code_8.dat: bit 3: .*not switching"):
+        post.run_figures(tmp_path, post.BENCHES["codes"], post.STRESS_BITS)
+
+
+def test_codes_figures_need_the_stress_records(tmp_path):
+    write_codes(tmp_path, {8: {3: (0.0, 0.0)}, 63: {bit: (0.0, 0.0) for bit in range(6)}})
+    runs = post.run_figures(tmp_path, post.BENCHES["codes"])
+    with pytest.raises(measure.MeasurementError, match="no plate record"):
+        post.codes_figures(runs)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("missing_plate_record.dat", "no column bot3"),
+    ("garbled_plate_record.dat", "unreadable number"),
+])
+def test_bad_plate_records_fail(case, message):
+    with pytest.raises(measure.MeasurementError, match=message):
+        post.code_figures(CASES / case, bits=(3,))
+
+
+def test_codes_run_without_plates_fails(tmp_path, capsys):
+    write_codes(tmp_path, {})
+    assert post.main(["codes", "--folder", str(tmp_path)]) == 1
+    assert "no column bot3" in capsys.readouterr().err

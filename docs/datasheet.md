@@ -11,7 +11,7 @@ estimated wire loads, and names its bench and corner. The array is not drawn yet
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.7 to 1.9 V), one domain for every block |
 | CLK | input | carrier, a 0 to VDD square wave at 915 MHz, 50 % duty; about 2 fF |
-| B0 to B5 | input | amplitude code, B5 the MSB, CMOS levels; change only inside the code window |
+| B0 to B5 | input | amplitude code, B5 the MSB, CMOS levels; 1.85 fF each; edges of at most 250 ps; change only inside the code window |
 | RFOUT | output | into 50 ohm; DC-blocked by the array; swings 1.23 V peak around 0 V at code 63 (tt), 1.25 V at ss_cold |
 
 RFOUT swings below VSS, so the pad and its ESD protection must allow about -1.3 V.
@@ -49,19 +49,39 @@ over codes 1 to 62.
 ## Code window
 
 The IP has no retiming. A bit may change only while UP is low at the drivers'
-NAND inputs, with 10 ps of margin, so that no pfet gate moves. At the pins the window
-opens after CLK's falling edge by the CLK-to-UP-fall delay plus 10 ps, and closes
-after CLK's next rising edge by the CLK-to-UP-rise delay less 10 ps (`phasegen`):
+NAND inputs, with 10 ps of margin, so that no pfet gate moves. At the NAND inputs this
+window opens after CLK's falling edge by the CLK-to-UP-fall delay plus 10 ps, and
+closes after CLK's next rising edge by the CLK-to-UP-rise delay less 10 ps (`phasegen`,
+schematic). Each pin reaches its NAND inputs through a chain of inverters whose delay
+tracks the CLK-to-UP delay (`step`, pin to NAND input at mid-swing, schematic), so the
+window at the pins opens at or before CLK's falling edge at every corner:
 
-| corner | CLK fall to UP fall | CLK rise to UP rise | window after CLK falls |
-|---|---|---|---|
-| tt | 437 ps | 484 ps | 447 to 1020 ps |
-| ss_hot | 564 ps | 639 ps | 574 to 1176 ps |
-| ss_cold | 586 ps | 640 ps | 596 to 1176 ps |
-| ff_cold | 355 ps | 376 ps | 365 to 912 ps |
+| corner | CLK fall to UP fall | CLK rise to UP rise | pin to NAND input | window at the pins, after CLK falls |
+|---|---|---|---|---|
+| tt | 437 ps | 484 ps | 490 to 499 ps | -42 to 521 ps |
+| ss_hot | 564 ps | 639 ps | 654 to 672 ps | -81 to 504 ps |
+| ss_cold | 586 ps | 640 ps | 634 to 655 ps | -38 to 521 ps |
+| ff_cold | 355 ps | 376 ps | 383 to 391 ps | -19 to 521 ps |
 
-The window common to every corner runs from 596 to 912 ps after CLK falls. Stop the
-carrier low.
+Change the pins between CLK's falling edge and 500 ps after it (mid-swing), with
+edges of at most 250 ps (10 to 90 %), and stop the carrier low. Each pin is one
+minimum inverter input, 1.85 fF at tt (1.71 fF at ss_cold, 1.86 fF at ff_cold), so a
+kit flip-flop (sky130_fd_sc_hd__dfxtp_1) clocked on CLK's falling edge drives it
+directly. The `step` bench launches code 31 to 32 and back from such flip-flops and
+measures, at the NAND inputs, the margins from UP's fall to the first bit leaving its
+rail and from the last bit reaching its rail to UP's rise (schematic):
+
+| corner | flip-flop clock to pin | margin to UP's fall | margin to UP's rise | crowbar | settling | with 250 to 292 ps pin edges |
+|---|---|---|---|---|---|---|
+| tt | 190 to 212 ps | 184 ps | 293 ps | 0 % | 2 cycles | 322 and 158 ps |
+| ss_hot | 260 to 292 ps | 284 ps | 183 ps | 0 % | 2 cycles | 423 and 39 ps |
+| ss_cold | 264 to 302 ps | 261 ps | 203 ps | 0 % | 2 cycles | 418 and 67 ps |
+| ff_cold | 149 to 161 ps | 130 ps | 349 ps | 0 % | 2 cycles | 255 and 228 ps |
+
+Settling counts the carrier cycles from the launch until the output amplitude stays
+within half an LSB of its final value. Launched on CLK's rising edge instead, the code
+reaches the NAND inputs 201 to 366 ps after UP has risen, while the pfets conduct, and
+the step draws 0.03 to 1.9 % of a cycle's charge as crowbar current.
 
 ## Design choices
 

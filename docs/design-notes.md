@@ -54,12 +54,54 @@ made it worse (14 to 20 ps at every corner): the narrow bin is slower, and whole
 fingers round the small bits' widths by up to 25 %. The continuous widths are kept and
 the row stays open.
 
+A third attempt put every finger of the NAND2s and inverters into one bin of the
+kit's models (`bitdrv`, schematic, skew with path spread in brackets):
+
+| fingers | tt | ss_hot | ss_cold | ff_cold |
+|---|---|---|---|---|
+| one each, continuous widths (built) | 1.23 (4.43) | 6.09 (5.19) | 3.05 (6.57) | 9.03 (9.35) |
+| in the 1 to 3 um bin, w/nf with nf = int(w/2.9)+1, no rounding | 3.39 (5.20) | 7.91 (8.31) | 7.90 (9.97) | 3.05 (3.77) |
+| in the 3 to 5 um bin, widths under 3 um rounded up to one 3 um finger | 32.6 (20.3) | 41.8 (24.8) | 35.5 (24.0) | 24.2 (16.2) |
+
+One bin takes the fast corner to 3.05 ps, but the shared drains of the wide bits'
+fingers drop their junction load, so the small bits now lag at the slow corners,
+and the path spread at ss_cold reaches 9.97 ps against its 10 ps. The driver sizing's
+8 fF of fixed load no longer fits the fingered layout: at 12 fF (a copy of the sizes)
+the 1 to 3 um bin gave 4.82 ps (spread 9.94) at ss_cold and 6.64 ps (4.56) at ff_cold.
+The 3 to 5 um bin rounds bit 0's 1.2 to 2.7 um devices up by as much as 150 % and
+breaks every row. Dead time stayed within 33 ps and crowbar at 0 % in the first two.
+The single fingers are kept, since the 1 to 3 um bin lowers the worst skew only from
+9.03 to 7.91 ps and leaves no margin on the path spread. The row stays open at 9.03 ps.
+
 **Bench faults.** ngspice's control language has no max() or min() of two values
 (vecmax and vecmin of a vector serve). A DC sweep of the threshold copies solved the
 whole amplifier with gmin stepping at every point and had not finished after 11
 minutes at ff_cold; the thresholds now come from slow gate ramps inside the transient.
 At 50 mV across the copies the thresholds read 0.67 and 0.81 V at tt; the switch turns
 on with the supply across it, so the copies now have the full supply.
+
+**Heavy code pins.** Each code pin drove its NAND2s' static inputs directly, 88.6 um
+of gate (about 110 fF) on B5. A kit flip-flop (sky130_fd_sc_hd__dfxtp_1) into 110 fF
+takes about 1 ns from clock to Q, and its edge is as long, so a code launched on CLK's
+falling edge was still moving while UP was high. Each driver now takes its pin on one
+minimum inverter (1.85 fF, `step` at tt) and carries the code through six inverters
+(three at a fanout of 6 with gate loads, then a taper at a fanout of 4) to the
+static inputs. The chain's delay is close to the CLK-to-UP delay and tracks it over
+the corners. In the first chain the smaller bits' pads loaded a minimum stage to bit
+5's load, and their codes arrived 170 ps after bit 5's (760 against 590 ps from pin to
+NAND2 input, `step`, tt). The stage before the last is now bit 5's in every bit, and
+the bits arrive within 9 ps of each other (490 to 499 ps at tt).
+
+**A supply node named vdd in a bench.** A deck whose supply node is `vdd` gets a
+vector of that name from each transient, which hides the `vdd` parameter in the
+control language, so `let half = vdd/2` became a waveform and every measure failed.
+Benches name their supply nodes otherwise.
+
+**Threshold copies at ff, 85 C and 1.7 V.** The crossings run (docs/crossings.md) gave
+no `bitdrv` or `step` figures at ff_hot_1v7: the threshold copies' gate ramps start at
+0.3 V of gate drive, where the fast, hot pfet copy already draws its 13.6 uA, so the
+threshold measure failed and both benches stopped. The `step` bench's ramps now start
+at 0.1 V; the `bitdrv` bench still starts at 0.3 V.
 
 ## Array and output network
 
@@ -123,3 +165,149 @@ At 2.7 nH the whole `codes` bench meets AM-PM at every corner (3.84 deg at ss_co
 with the phase generator's final sizes) for 0.3 dB of output power and 2.3 points of
 efficiency at tt. The array's leftover reactance is about -j12 ohm at tt (15.5 ohm of
 L1 against 27.4 ohm of the array) in series with the 25 ohm at X.
+
+## Array layout
+
+The array is drawn by layout/array.py (`make layout`). Each tile is 19 x 9 um: the
+MIM unit, then the switch pair with the PG inverter and the NG inverter, each pfet
+above its nfet with the gate bars, the BOT, PG and NG routes and the PGI and NGI stubs
+in a 1.65 um channel between the rows, then half of a bit bus. Tiles are mirrored in
+pairs of columns, which share a bus of met3 bit lines, and in pairs of rows, which
+share the met1 rails and the taps. A ring of dummy units surrounds the 8 x 8 grid, and
+TOP runs on met4 over the active units only. The figures below are from Magic's
+capacitance extraction (`signoff extract`, drawn array) unless a bench is named.
+
+**Local interconnect apart at the mirror line.** The first array failed li.3 in both
+decks (20 places in KLayout's, 120 in Magic's), all on the line between mirrored
+tiles: the substrate tap's li strip stopped 0.04 um short of the tile edge, so the
+two strips were 0.08 um apart. The strip now runs to the tile edge and merges with
+its mirror.
+
+**Bench probe lost in the extraction.** `array_ac` could not run on the first
+extracted array: ngspice had no vector xdut.xb5_0_bot. The 32 bit-5 units are
+interchangeable, so the match cannot tell which drawn unit is xb5_0, and their inner
+nets kept Magic's names (only the one bit-0 unit got its schematic names). Every
+unit's BOT, PG and NG now carry a met2 label with the schematic's name (xb5_0_BOT),
+and the extracted netlist has all 189 inner nets by name.
+
+**Bit lines longer than needed.** In the first cut every trunk line ran to the left
+edge and the bus lines sat at the least pitch, 0.74 um: the bit lines' wiring came to
+432 fF, each capacitor counted once and without the coupling between the two lines of
+one bit, which switch together. The trunk lines now span only their own bit's bus
+lines, 1.2 um apart, and the bus lines spread over the bus region: 388 fF, against the
+366 fF estimated. Bit 5's lines carry 151 fF (PGI5) and 120 fF (NGI5) each, with the
+other lines grounded, against 52 fF estimated.
+
+**Device wiring above the schematic's estimates.** The extracted loads per unit are
+BOT 9.9 fF against the 4 fF estimated, PG 7.1 fF against 1 fF and NG 4.2 fF against 1
+fF, because each drain stripe of the finger layout lies 0.21 um (met1) and 0.27 um
+(li) from its source stripes over the whole finger width, and the gate fingers couple
+to those stripes too. All switched wiring, each capacitor counted once, comes to 1.49
+pF against the 0.74 pF estimated (cbot, cpg, cng and the bit-line loads), 0.75 pF
+more, inside the 1.4 pF that the supply power at code 63 has room for. TOP to VSS is
+52 fF in `array_ac` on the extracted array (52.1 to 52.6 fF over the four corners),
+against the array row's limit of 100 fF and the 50 fF estimated. BOT to TOP adds 2.3
+fF per unit outside the capm, the same on every unit.
+
+## Switch stress
+
+The selected bottom plates left the rails just before each edge. Bench `codes` records
+the bottom plate of one unit of every bit and prints, over the selected bits at codes 8
+and 63, the largest excursion above the VDD pin, the largest below VSS, and the largest
+|VDS| of an off switch (rows switch_vds, bot_above_vdd and bot_below_vss, the kit's
+SPICE-model domain for the 1.8 V devices). As built, on the schematic:
+
+| `codes`, schematic | above VDD | below VSS | off-switch VDS |
+|---|---|---|---|
+| tt | 0.373 V | 0.438 V | 2.229 V |
+| ss_cold | 0.261 V | 0.354 V | 2.047 V |
+| ss_hot | 0.187 V | 0.359 V | 2.052 V |
+| ff_cold | 0.415 V | 0.370 V | 2.309 V |
+
+**Cause.** At code 63 TOP follows all 63 plates, so nothing holds a selected plate but
+its own switches. As PG rises, the pfet's gate charge leaves through its channel into the
+plate (by estimate about 0.8 mA a unit for the 40 ps edge of the 25.5 um pfet) and drops
+across the pfet's growing resistance: at ff_cold the plate is 0.05 V above VDD while PG
+is still at 0.26 V, and it keeps rising until the nfet conducts. NG's fall and the start of PG's fall
+push the plate below VSS at the other edge in the same way, and the capacitive loop's
+tank current adds to both. At code 8 the unit's own capacitor against a TOP that the
+other units hold takes most of that charge, and the excursions are 2 to 6 times smaller.
+L1 at resonance alone (4.73 nH) took ff_cold from 2.309 to 2.240 V only (two-code copy of
+`codes`, codes 8 and 63, ff_cold, schematic), because the gate charge dominates.
+
+**What moves it.** From two-code copies of `codes` and copies of `bitdrv` (schematic):
+- A shorter non-overlap lets the incoming switch conduct before the plate has gone far.
+  20 ps of overlap at tt took both excursions under 0.2 V (0.071 and 0.195 V at code 63),
+  but the dead time moves by about 25 ps from ss_cold to ff_cold, and that overlap gave
+  10.7 % crowbar charge at ff_cold.
+- With more than about 13 ps of overlap on the UP-fall edge the dead-time measure of
+  `bitdrv` finds the next cycle's NG edge and reads about 1080 ps. A shorter DNB-rise
+  edge than in the attempts below takes the path spread past 10 ps at ff_cold (10.09 ps
+  with the second delay pfet at 10 um). Their trims sit at both bounds.
+- Faster incoming than outgoing gate edges (final inverters reshaped) took the plate
+  below VSS to 0.04 V at ss_cold, but put the pfet and nfet paths 23 to 50 ps apart.
+- Every cure makes code 63 switch earlier and costs AM-PM. Smaller unit capacitors buy
+  it back, since each selected switch slews less charge at low codes: 80 fF in place of
+  100 fF gained 1.0 deg at code 8, ss_cold.
+
+Attempts, each `codes` and `bitdrv` at the four corners on the schematic (worst corner
+in brackets; Ps63 at tt):
+
+| design point | AM-PM | above VDD | below VSS | off-switch VDS | Ps63 | Pout63 |
+|---|---|---|---|---|---|---|
+| as built: Cu 100 fF, L1 2.7 nH, DN NAND nfets 2.85 um, second delay pfet 5.2 um | 3.84 deg (ss_cold) | 0.415 V (ff_cold) | 0.438 V (tt) | 2.309 V (ff_cold) | 45.8 mW | 11.68 dBm (ss_hot) |
+| 1: Cu 80 fF, L1 3.88 nH (the same 12 ohm below resonance), DN NAND nfets 5 um, second delay pfet 9 um | 4.17 deg (ss_hot) | 0.275 V (tt) | 0.447 V (ss_cold) | 2.138 V (ss_cold) | 44.0 mW | 10.90 dBm (ss_hot) |
+| 2: as 1, Cu 60 fF, L1 5.83 nH (12 ohm below) | 3.03 deg (ss_hot) | 0.281 V (tt) | 0.413 V (ss_cold) | 2.126 V (tt) | 43.4 mW | 10.65 dBm (ss_hot) |
+| 3 (built): as 2, L1 7.0 nH (5 ohm below) | 3.97 deg (ss_hot) | 0.215 V (tt) | 0.284 V (tt) | 2.101 V (ff_cold) | 44.3 mW | 10.56 dBm (ss_hot) |
+
+Attempt 1 cut the plates' float at tt and ff_cold, but its shorter UP-fall edge raised
+the plate below VSS at ss_cold. Attempt 2 spent the smaller units on AM-PM margin and
+lowered ss_cold a little. Attempt 3 spent that margin on tuning 7 ohm closer to
+resonance. Its overlap at ff_cold is 4 to 16 ps by conduction (`bitdrv`, dead time
+-15.5 to -4.2 ps), with 1.55 % crowbar charge on bit 5 and a path spread of 9.69 ps;
+the dead time is 21.4 ps at most (ss_cold). The mid-swing non-overlap of UP and DNB is
+5.2 ps at ff_cold and 9.98 ps at ss_hot (`phasegen`), under the 10 ps of the project's
+non-overlap row, because the switches are meant to overlap there, and the phase
+generator draws 1.499 mW at tt against its 1.5 mW. Overall efficiency at code 63 is 29.7 % at
+worst (ss_hot) and INL 0.55 LSB (ss_hot), against 31.7 % and 0.14 LSB as built; the
+INL's cause was not isolated.
+
+The design point of attempt 3 at each corner (`codes`, schematic):
+
+| corner | above VDD | below VSS | off-switch VDS | code 8 above VDD | AM-PM |
+|---|---|---|---|---|---|
+| tt | 0.215 V | 0.284 V | 2.074 V | 0.172 V | 1.08 deg |
+| ss_cold | 0.129 V | 0.258 V | 1.952 V | 0.129 V | 3.88 deg |
+| ss_hot | 0.139 V | 0.140 V | 1.839 V | 0.139 V | 3.97 deg |
+| ff_cold | 0.211 V | 0.200 V | 2.101 V | 0.124 V | 0.90 deg |
+
+The plate below VSS is now inside its 0.3 V at every corner. The off switch's VDS is
+met at ss_hot only (1.952 V at ss_cold), and the plate above VDD is over its 0.1 V at
+every corner, at code 8 as well, where the unit's gate charge alone lifts it 0.12 to
+0.17 V. At ff_cold the supply leaves 0.05 V of VDS for any excursion. Both rows stay
+open: a cure needs the switches to overlap at every corner, which the crowbar charge at
+ff_cold and the path spread bound, or a tuning near resonance, which AM-PM bounds.
+
+## Power room for extraction
+
+Before the array is drawn, `codes` ran at tt and ss_cold with every estimated wire load
+doubled (cbot, cpg, cng, ctop and the twelve bit-route capacitors in the array, the UP
+and DNB routes in the phase generator), on a copy of the schematic cells of the design
+point above; the drivers kept their sizes.
+
+| `codes`, schematic | estimated loads: tt | doubled: tt | estimated loads: ss_cold | doubled: ss_cold |
+|---|---|---|---|---|
+| supply power at code 63 | 44.3 mW | 46.3 mW | 39.1 mW | 40.5 mW |
+| AM-PM | 1.08 deg | 3.15 deg (code 15) | 3.88 deg | 6.99 deg (code 15) |
+| output power at code 63 | 11.35 dBm | 11.34 dBm | 11.09 dBm | 11.02 dBm |
+| INL | 0.16 LSB | 0.15 LSB | 0.54 LSB | 0.62 LSB |
+| off-switch VDS | 2.074 V | 1.967 V | 1.952 V | 1.813 V |
+
+The supply has 5.7 mW of room at tt, and doubling every load costs 2.0 mW of it. AM-PM
+has none: at ss_cold code 15 goes from 3.53 to 6.99 deg and code 8 from 3.88 to 6.11
+deg, since the drivers are sized for the estimated routes and the small bits' routes
+weigh most. The design as first built (Cu 100 fF, L1 2.7 nH) loses as much under the
+same doubling (`codes`, ss_cold, schematic copy: AM-PM 3.84 to 6.35 deg, supply power
+42.6 to 44.3 mW), so the stress cure above costs 0.6 deg of it. The layout must keep
+its route capacitance near the estimates, and the drivers' sizing formula must take the
+extracted routes. The larger plate capacitance also keeps the bottom plates nearer the rails.
