@@ -47,8 +47,9 @@ tables/%.csv: benches/tables/%.sp
 	cd build/tables && ngspice -b $(CURDIR)/$< > $*.log 2>&1 || { tail -20 $*.log; exit 1; }
 	python3 -m danvera.table build/tables/$*.csv $@ $<
 
-# Datasheet curves: every code at tt on the schematic, outside CI
-plots: setup
+# Datasheet curves: every code at tt with the extracted array, outside CI
+plots: layout
+	signoff extract signoff/array.toml array
 	python3 -m danvera.sweep --folder build/sweep --out docs/plots
 
 # Shortest benches at the crossings of the ranges, outside CI; the report keeps
@@ -59,12 +60,10 @@ crossings: setup
 	python3 -m danvera.crossings build/crossings $(CROSSINGS) \
 	  "signoff sim crossings/danvera.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" --out docs/crossings.md
 
-# Array layout from its gdstk script, and the copy of the array schematic that LVS
-# reads: the schematic without its estimated wire loads
+# Array layout from its gdstk script
 layout: setup
-	@mkdir -p build/layout build/layoutwork
+	@mkdir -p build/layout
 	python3 layout/array.py build/layout/array.gds
-	sed -E '/^(cbot|cpg|cng|ctop|cpgi[0-5]|cngi[0-5]) /d' ip/array.spice > build/layoutwork/array.spice
 
 # Layout plot for the docs, docs/plots/array_layout.png, by layout/plot.py
 layout-plot: layout

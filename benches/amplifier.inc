@@ -28,12 +28,9 @@ RB3 code3 b3 50
 RB4 code4 b4 50
 RB5 code5 b5 50
 
-XDUT vdd 0 clk b0 b1 b2 b3 b4 b5 rfout danvera
-RLOAD rfout 0 50
-
 * One transient per code: 8 cycles to settle, 4 recorded, 5 ps steps at most.
-* The record is the simulator's own time points, for the projection and the bottom
-* plates' stress in danvera.post.
+* The record is the simulator's own time points, for the projection in danvera.post,
+* with the nodes that the deck names in plates.
 .control
 set wr_singlescale
 set wr_vecnames
@@ -42,20 +39,12 @@ let start = 8 / f0
 foreach code $codes
   alterparam code=$code
   reset
-  save rfout carrier vdd vsup#branch clk vclk#branch
-  save xdut.xarr.xb0_0.bot xdut.xarr.xb1_0.bot xdut.xarr.xb2_0.bot xdut.xarr.xb3_0.bot xdut.xarr.xb4_0.bot xdut.xarr.xb5_0.bot
+  save rfout carrier vdd vsup#branch clk vclk#branch $plates
   tran 5p $&stop $&start 5p
   let ivdd = i(vsup)
   let iclk = i(vclk)
   let f0_hz = f0 + 0 * time
-  * first unit's bottom plate of every bit, for the switch stress
-  let bot0 = v(xdut.xarr.xb0_0.bot)
-  let bot1 = v(xdut.xarr.xb1_0.bot)
-  let bot2 = v(xdut.xarr.xb2_0.bot)
-  let bot3 = v(xdut.xarr.xb3_0.bot)
-  let bot4 = v(xdut.xarr.xb4_0.bot)
-  let bot5 = v(xdut.xarr.xb5_0.bot)
-  wrdata code_{$code}.dat rfout carrier vdd ivdd clk iclk f0_hz bot0 bot1 bot2 bot3 bot4 bot5
+  wrdata code_{$code}.dat rfout carrier vdd ivdd clk iclk f0_hz $plates
   destroy all
 end
 .endc

@@ -14,5 +14,6 @@ xbd4 bdvdd 0 b4 up dnb pgi4 ngi4 bitdrv wpgi={wpgi4} wngi={wngi4}
 xbd5 bdvdd 0 b5 up dnb pgi5 ngi5 bitdrv wpgi={wpgi5} wngi={wngi5}
 
 xarr arvdd 0 pgi0 pgi1 pgi2 pgi3 pgi4 pgi5 ngi0 ngi1 ngi2 ngi3 ngi4 ngi5 top array
+xwire pgi0 pgi1 pgi2 pgi3 pgi4 pgi5 ngi0 ngi1 ngi2 ngi3 ngi4 ngi5 top 0 wires
 xout top rfout 0 outnet
 RLOAD rfout 0 50

@@ -15,6 +15,7 @@ LOAD_OHM = 50.0
 BENCHES = {
     "function": (21, 42, 63),
     "codes": (0, 4, 8, 15, 16, 32, 48, 63),
+    "stress": (8, 63),
 }
 INL_CODES = (4, 8, 16, 32, 48, 63)
 AMPM_CODES = (8, 15, 16, 32, 48)
@@ -87,7 +88,6 @@ def codes_figures(runs):
     for code, run in runs.items():
         figures[f"amplitude_code{code}_v"] = run["amplitude"]
         figures[f"supply_code{code}_mw"] = run["supply"] * 1e3
-    figures.update(stress_figures(runs))
     return figures
 
 
@@ -113,6 +113,9 @@ def stress_figures(runs):
     return figures
 
 
+FIGURES = {"function": function_figures, "codes": codes_figures, "stress": stress_figures}
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="danvera.post", description=__doc__)
     parser.add_argument("bench", choices=sorted(BENCHES))
@@ -122,9 +125,9 @@ def main(argv=None):
         print("danvera.post: no run folder: set SIGNOFF_DIR or pass --folder", file=sys.stderr)
         return 2
     try:
-        stress_bits = STRESS_BITS if arguments.bench == "codes" else None
+        stress_bits = STRESS_BITS if arguments.bench == "stress" else None
         runs = run_figures(arguments.folder, BENCHES[arguments.bench], stress_bits)
-        figures = (function_figures if arguments.bench == "function" else codes_figures)(runs)
+        figures = FIGURES[arguments.bench](runs)
     except measure.MeasurementError as error:
         print(f"danvera.post: {error}", file=sys.stderr)
         return 1

@@ -1,4 +1,4 @@
-"""Every code of the whole amplifier at tt, and the datasheet's plots from it."""
+"""Every code of the whole amplifier at tt, with the extracted array, and the datasheet's plots from it."""
 
 import argparse
 import os
@@ -10,18 +10,20 @@ from pathlib import Path
 from . import measure, post
 
 ROOT = Path(__file__).resolve().parent.parent
-CELLS = ("phasegen", "bitdrv", "array", "outnet")
+CELLS = ("phasegen", "bitdrv", "outnet")
+EXTRACTED = ROOT / "build" / "extracted" / "array.spice"
 FULL = 63
 
 
-def write_group(folder, codes, kit):
+def write_group(folder, codes, kit, array=EXTRACTED):
     """A deck and start-up file that run these codes through the whole-amplifier fixture."""
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( $sourcepath {ROOT} )\n")
     lines = [f"Danvera sweep, codes {codes[0]} to {codes[-1]}", f".lib {kit} tt", ".temp 27", ".param vdd=1.8"]
-    lines += [f".include {ROOT / 'ip' / cell}.spice" for cell in CELLS]
-    lines += [".control", f"set codes = ( {' '.join(map(str, codes))} )", ".endc"]
-    lines += [f".include {ROOT / 'benches' / 'amplifier.inc'}", ".end"]
+    lines += [f".include {ROOT / 'ip' / cell}.spice" for cell in CELLS] + [f".include {array}"]
+    lines += [".control", f"set codes = ( {' '.join(map(str, codes))} )", 'set plates = ""', ".endc"]
+    lines += [f".include {ROOT / 'benches' / 'amplifier.inc'}"]
+    lines += ["XDUT vdd 0 clk b0 b1 b2 b3 b4 b5 rfout danvera", "RLOAD rfout 0 50", ".end"]
     (folder / "sweep.sp").write_text("\n".join(lines) + "\n")
 
 
@@ -32,6 +34,8 @@ def simulate(folder):
 
 
 def run(folder, jobs, kit):
+    if not EXTRACTED.is_file():
+        raise measure.MeasurementError(f"no extracted array at {EXTRACTED}: run signoff extract signoff/array.toml array")
     groups = [list(range(start, FULL + 1, jobs)) for start in range(jobs)]
     folders = [folder / f"group{index}" for index in range(len(groups))]
     for part, codes in zip(folders, groups):
@@ -61,7 +65,7 @@ def plot(codes, inl, ampm, power, efficiency, out):
     from matplotlib import pyplot
 
     out.mkdir(parents=True, exist_ok=True)
-    source = "schematic, whole amplifier at tt (make plots)"
+    source = "extracted array, whole amplifier at tt (make plots)"
 
     # Transfer
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 5), sharex=True)

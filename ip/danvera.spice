@@ -2,22 +2,48 @@
 
 * bit driver sizes
 * Each path's inverter nfet width is its load over 4.34 fF/um x 3.5: 2^k unit
-* inputs (20.5 fF on PGI, 7.5 fF on NGI), the bit's route (20 fF + 1 fF a unit) and
-* 8 fF for the driver's own parasitics that do not scale with its width. Without
-* that term bit 0 lagged bit 5 by 10 ps at tt.
-.param cpgi_unit=20.5 cngi_unit=7.5 croute=20 croute_unit=1 cfixed=8 inverter_ff_um=4.34 fanout=3.5
-.param wpgi0={(1*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
-.param wpgi1={(2*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
-.param wpgi2={(4*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
-.param wpgi3={(8*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
-.param wpgi4={(16*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
-.param wpgi5={(32*(cpgi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
-.param wngi0={(1*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
-.param wngi1={(2*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
-.param wngi2={(4*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
-.param wngi3={(8*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
-.param wngi4={(16*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
-.param wngi5={(32*(cngi_unit+croute_unit)+croute+cfixed)/(inverter_ff_um*fanout)}
+* inputs (20.5 fF on PGI, 7.5 fF on NGI), the bit's line in the drawn array, its
+* route from the driver to the array's edge, and 8 fF for the driver's own
+* parasitics that do not scale with its width. Without that term bit 0 lagged bit 5
+* by 10 ps at tt.
+.param cpgi_unit=20.5 cngi_unit=7.5 cedge=5 cfixed=8 inverter_ff_um=4.34 fanout=3.5
+
+* bit lines in the drawn array, fF, each line's whole capacitance from its C-only
+* extraction (signoff extract signoff/array.toml array)
+.param pline0=15.3 pline1=31.7 pline2=40.8 pline3=59.8 pline4=82.8 pline5=150.9
+.param nline0=11.8 nline1=27.9 nline2=35.8 nline3=49.0 nline4=62.8 nline5=120.3
+
+.param wpgi0={(1*cpgi_unit+pline0+cedge+cfixed)/(inverter_ff_um*fanout)}
+.param wpgi1={(2*cpgi_unit+pline1+cedge+cfixed)/(inverter_ff_um*fanout)}
+.param wpgi2={(4*cpgi_unit+pline2+cedge+cfixed)/(inverter_ff_um*fanout)}
+.param wpgi3={(8*cpgi_unit+pline3+cedge+cfixed)/(inverter_ff_um*fanout)}
+.param wpgi4={(16*cpgi_unit+pline4+cedge+cfixed)/(inverter_ff_um*fanout)}
+.param wpgi5={(32*cpgi_unit+pline5+cedge+cfixed)/(inverter_ff_um*fanout)}
+.param wngi0={(1*cngi_unit+nline0+cedge+cfixed)/(inverter_ff_um*fanout)}
+.param wngi1={(2*cngi_unit+nline1+cedge+cfixed)/(inverter_ff_um*fanout)}
+.param wngi2={(4*cngi_unit+nline2+cedge+cfixed)/(inverter_ff_um*fanout)}
+.param wngi3={(8*cngi_unit+nline3+cedge+cfixed)/(inverter_ff_um*fanout)}
+.param wngi4={(16*cngi_unit+nline4+cedge+cfixed)/(inverter_ff_um*fanout)}
+.param wngi5={(32*cngi_unit+nline5+cedge+cfixed)/(inverter_ff_um*fanout)}
+
+* wiring outside the drawn array, estimated
+* Each bit's two lines run about 40 um of metal 2 from the drivers to the array's
+* edge at about 0.12 fF/um; TOP runs about 100 um of 4 um metal 4 to L1.
+.subckt wires PGI0 PGI1 PGI2 PGI3 PGI4 PGI5 NGI0 NGI1 NGI2 NGI3 NGI4 NGI5 TOP VSS
+cpgi0 PGI0 VSS {cedge*1e-15}
+cpgi1 PGI1 VSS {cedge*1e-15}
+cpgi2 PGI2 VSS {cedge*1e-15}
+cpgi3 PGI3 VSS {cedge*1e-15}
+cpgi4 PGI4 VSS {cedge*1e-15}
+cpgi5 PGI5 VSS {cedge*1e-15}
+cngi0 NGI0 VSS {cedge*1e-15}
+cngi1 NGI1 VSS {cedge*1e-15}
+cngi2 NGI2 VSS {cedge*1e-15}
+cngi3 NGI3 VSS {cedge*1e-15}
+cngi4 NGI4 VSS {cedge*1e-15}
+cngi5 NGI5 VSS {cedge*1e-15}
+ctop TOP VSS 11f
+.ends wires
 
 .subckt danvera VDD VSS CLK B0 B1 B2 B3 B4 B5 RFOUT
 
@@ -34,6 +60,7 @@ xbd5 VDD VSS B5 UP DNB PGI5 NGI5 bitdrv wpgi={wpgi5} wngi={wngi5}
 
 * switched-capacitor array
 xarr VDD VSS PGI0 PGI1 PGI2 PGI3 PGI4 PGI5 NGI0 NGI1 NGI2 NGI3 NGI4 NGI5 TOP array
+xwire PGI0 PGI1 PGI2 PGI3 PGI4 PGI5 NGI0 NGI1 NGI2 NGI3 NGI4 NGI5 TOP VSS wires
 
 * series tuning and matching to the load
 xout TOP RFOUT VSS outnet

@@ -6,7 +6,7 @@ import sys
 import gdstk
 
 # device sizes of the array schematic, um: total width and fingers; LVS adds parallel fingers
-CAP = 6.92             # unit MIM side, 100 fF in the kit's model
+CAP = 5.33             # unit MIM side, 60 fF in the kit's model
 L = 0.15               # every gate, the kit's shortest 1.8 V length
 PSW = (25.5, 6)        # pfet switch, six 4.25 um fingers as the schematic draws it
 NSW = (6.0, 3)         # nfet switch, three fingers to fit the 2 um nfet row

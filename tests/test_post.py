@@ -65,8 +65,8 @@ def test_codes_figures_of_an_ideal_amplifier(tmp_path):
         amplitude = ideal_amplitude(code) + bends.get(code, 0.0)
         if code == 0:
             amplitude = 1.2e-3
-        write_record(tmp_path, code, amplitude, phases.get(code, 0.0), plates=STILL_PLATES.get(code))
-    figures = post.codes_figures(post.run_figures(tmp_path, post.BENCHES["codes"], post.STRESS_BITS))
+        write_record(tmp_path, code, amplitude, phases.get(code, 0.0))
+    figures = post.codes_figures(post.run_figures(tmp_path, post.BENCHES["codes"]))
     assert figures["pout63_dbm"] == pytest.approx(10 * math.log10(1.2 ** 2 / 100 / 1e-3), abs=0.01)
     assert figures["ps63_mw"] == pytest.approx(36.0, rel=1e-4)
     pout = 1.2 ** 2 / 100
@@ -78,6 +78,12 @@ def test_codes_figures_of_an_ideal_amplifier(tmp_path):
     assert figures["inl_lsb"] == pytest.approx(abs(bent16), abs=1e-3)
     assert figures["ampm_deg"] == pytest.approx(3.0, abs=0.05)
     assert figures["leak_db"] == pytest.approx(60.0, abs=0.01)
+
+
+def test_stress_of_plates_on_the_rails(tmp_path):
+    for code in post.BENCHES["stress"]:
+        write_record(tmp_path, code, ideal_amplitude(code), 0.0, plates=STILL_PLATES.get(code))
+    figures = post.stress_figures(post.run_figures(tmp_path, post.BENCHES["stress"], post.STRESS_BITS))
     assert (figures["bot_above_vdd_v"], figures["bot_below_vss_v"]) == (0.0, 0.0)
     assert figures["switch_vds_v"] == pytest.approx(1.8, abs=1e-6)
 
@@ -154,12 +160,14 @@ def test_sweep_deck_runs_the_fixture(tmp_path):
     assert ".lib /kit/sky130.lib.spice tt" in deck
     assert "set codes = ( 3 11 )" in deck
     assert deck.index("ip/outnet.spice") < deck.index("benches/amplifier.inc")
+    assert "build/extracted/array.spice" in deck and "ip/array.spice" not in deck
+    assert deck.index("benches/amplifier.inc") < deck.index("XDUT vdd 0 clk")
     assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
 
 
-def write_codes(folder, plates):
-    for code in post.BENCHES["codes"]:
-        write_record(folder, code, 1.2e-3 if code == 0 else ideal_amplitude(code), 0.0, plates=plates.get(code))
+def write_stress_records(folder, plates):
+    for code in post.BENCHES["stress"]:
+        write_record(folder, code, ideal_amplitude(code), 0.0, plates=plates.get(code))
 
 
 @pytest.mark.parametrize("worse, bit", [(8, 0), (8, 5), (63, 0), (63, 5)])
@@ -167,8 +175,8 @@ def test_stress_picks_the_worst_code_and_bit_in_either_order(tmp_path, worse, bi
     mild = {each: (0.05, 0.02) for each in range(6)}
     spiked = {**mild, bit: (0.35, 0.15)}
     plates = {8: {3: mild[3]}, 63: spiked} if worse == 63 else {8: {3: (0.45, 0.25)}, 63: spiked}
-    write_codes(tmp_path, plates)
-    figures = post.codes_figures(post.run_figures(tmp_path, post.BENCHES["codes"], post.STRESS_BITS))
+    write_stress_records(tmp_path, plates)
+    figures = post.stress_figures(post.run_figures(tmp_path, post.BENCHES["stress"], post.STRESS_BITS))
     above, below = (0.35, 0.15) if worse == 63 else (0.45, 0.25)
     assert figures["bot_above_vdd_v"] == pytest.approx(above, abs=2e-3)
     assert figures["bot_below_vss_v"] == pytest.approx(below, abs=2e-3)
@@ -180,22 +188,22 @@ def test_stress_picks_the_worst_code_and_bit_in_either_order(tmp_path, worse, bi
 
 def test_stress_reads_only_the_selected_bits(tmp_path):
     plates = {8: {3: (0.1, 0.1), 5: (0.9, 0.9)}, 63: {bit: (0.1, 0.1) for bit in range(6)}}
-    write_codes(tmp_path, plates)
-    figures = post.codes_figures(post.run_figures(tmp_path, post.BENCHES["codes"], post.STRESS_BITS))
+    write_stress_records(tmp_path, plates)
+    figures = post.stress_figures(post.run_figures(tmp_path, post.BENCHES["stress"], post.STRESS_BITS))
     assert figures["bot_above_vdd_v"] == pytest.approx(0.1, abs=2e-3)
 
 
 def test_stress_of_an_unswitched_plate_fails(tmp_path):
-    write_codes(tmp_path, {8: {5: (0.1, 0.1)}, 63: {bit: (0.1, 0.1) for bit in range(6)}})
+    write_stress_records(tmp_path, {8: {5: (0.1, 0.1)}, 63: {bit: (0.1, 0.1) for bit in range(6)}})
     with pytest.raises(measure.MeasurementError, match="code_8.dat: bit 3: .*not switching"):
-        post.run_figures(tmp_path, post.BENCHES["codes"], post.STRESS_BITS)
+        post.run_figures(tmp_path, post.BENCHES["stress"], post.STRESS_BITS)
 
 
-def test_codes_figures_need_the_stress_records(tmp_path):
-    write_codes(tmp_path, {8: {3: (0.0, 0.0)}, 63: {bit: (0.0, 0.0) for bit in range(6)}})
-    runs = post.run_figures(tmp_path, post.BENCHES["codes"])
+def test_stress_figures_need_the_plate_records(tmp_path):
+    write_stress_records(tmp_path, {8: {3: (0.0, 0.0)}, 63: {bit: (0.0, 0.0) for bit in range(6)}})
+    runs = post.run_figures(tmp_path, post.BENCHES["stress"])
     with pytest.raises(measure.MeasurementError, match="no plate record"):
-        post.codes_figures(runs)
+        post.stress_figures(runs)
 
 
 @pytest.mark.parametrize("case, message", [
@@ -207,7 +215,7 @@ def test_bad_plate_records_fail(case, message):
         post.code_figures(CASES / case, bits=(3,))
 
 
-def test_codes_run_without_plates_fails(tmp_path, capsys):
-    write_codes(tmp_path, {})
-    assert post.main(["codes", "--folder", str(tmp_path)]) == 1
+def test_stress_run_without_plates_fails(tmp_path, capsys):
+    write_stress_records(tmp_path, {})
+    assert post.main(["stress", "--folder", str(tmp_path)]) == 1
     assert "no column bot3" in capsys.readouterr().err
