@@ -2,11 +2,14 @@
 
 * bit driver sizes
 * Each path's inverter nfet width is its load over 4.34 fF/um x 3.5: 2^k unit
-* inputs (20.5 fF on PGI, 7.5 fF on NGI), the bit's line in the drawn array, its
-* route from the driver to the array's edge, and 8 fF for the driver's own
-* parasitics that do not scale with its width. Without that term bit 0 lagged bit 5
-* by 10 ps at tt.
-.param cpgi_unit=20.5 cngi_unit=7.5 cedge=5 cfixed=8 inverter_ff_um=4.34 fanout=3.5
+* inputs (20.5 fF on PGI, 7.5 fF on NGI, each with 4 fF of coupling in its tile),
+* the bit's line in the drawn array, its route from the driver to the array's edge,
+* and 8 fF for the driver's own parasitics that do not scale with its width.
+* Without that term bit 0 lagged bit 5 by 10 ps at tt.
+* The coupling term stands for the tile's input stub beside the PG and BOT tracks,
+* which swing against it: without it the large bits lagged by 12.9 ps at tt on the
+* extracted array, with it by 9.2 ps.
+.param cpgi_unit={20.5+ctile} cngi_unit={7.5+ctile} ctile=4 cedge=5 cfixed=8 inverter_ff_um=4.34 fanout=3.5
 
 * bit lines in the drawn array, fF, each line's whole capacitance from its C-only
 * extraction (signoff extract signoff/array.toml array)

@@ -100,8 +100,45 @@ Benches name their supply nodes otherwise.
 **Threshold copies at ff, 85 C and 1.7 V.** The crossings run (docs/crossings.md) gave
 no `bitdrv` or `step` figures at ff_hot_1v7: the threshold copies' gate ramps start at
 0.3 V of gate drive, where the fast, hot pfet copy already draws its 13.6 uA, so the
-threshold measure failed and both benches stopped. The `step` bench's ramps now start
-at 0.1 V; the `bitdrv` bench still starts at 0.3 V.
+threshold measure failed and both benches stopped. The ramps of both benches now
+start at 0.1 V; they are shared in benches/switches.inc.
+
+**Drivers on the extracted array.** The drawn bit lines carry 15 to 151 fF (PGI) and
+12 to 120 fF (NGI), against the 21 to 52 fF estimated, and every unit's gate nets are
+heavier (PG 7.1 fF, NG 4.2 fF against 1 fF). With the schematic's sizes the skew on
+the extracted array was 24.6 ps at tt (`bitdrv`), bit 5 the latest. The sizing formula
+now takes each bit's extracted line (C-only, `signoff extract`), plus 5 fF of route
+from the driver to the array's edge:
+
+| `bitdrv`, extracted array | skew tt | skew worst | path spread worst | Ps63 tt (`codes`) | phase generator tt |
+|---|---|---|---|---|---|
+| schematic's sizes | 24.6 ps | | 12.8 ps (tt) | | |
+| extracted lines | 12.9 ps | 16.9 ps (ss_cold) | 13.9 ps (ss_hot) | 48.1 mW | 1.63 mW |
+| extracted lines and 4 fF a unit (built) | 9.2 ps | 11.9 ps (ss_cold) | 12.7 ps (ss_hot) | 49.1 mW | 1.80 mW |
+| extracted lines and 8 fF a unit | 6.5 ps | | 10.3 ps (tt) | | 1.96 mW |
+
+The large bits still lag, since each unit's input stub runs beside its PG and BOT
+tracks, which swing against it. The 4 fF a unit stands for that coupling; it took
+AM-PM at ss_cold from 4.71 to 4.17 deg (`codes`, extracted) for 1.0 mW of supply
+power. 8 fF would take the phase generator and the supply power further over their
+budgets. The bit_skew, path_spread and phasegen_power rows stay open.
+
+**Probes below the top level.** signoff renames a probe of the array's inner nets
+(xarr.xb5_0.bot becomes xarr.xb5_0_bot in the extracted netlist) only where the deck
+itself instantiates the array. Through the danvera cell (xdut.xarr.xb5_0.bot) the
+vector did not exist and the run failed. The benches that probe the array's nets
+(`bitdrv`, `step` and `stress`) therefore assemble the amplifier from its blocks at
+their top level (benches/blocks.inc), and copy the gate and plate nets through B
+sources, whose names a control loop can build; `codes` and `function` keep the danvera
+cell and probe no inner net.
+
+**Crowbar on every bit.** `bitdrv` measured crowbar on bit 5's first pfet by its
+device name, which the extracted array does not keep, and on a bit without overlap.
+A replica switch pair per bit, outside the array, now follows that bit's gate nets
+with half the supply across each switch; the smaller drain current while both gates
+are past their thresholds is the overlap conduction. Counting the smaller current at
+all times read 0.9 % at tt with positive dead time, from the gates' ringing coupled
+through the gate-drain capacitance, so the overlap window was added.
 
 ## Array and output network
 
