@@ -7,7 +7,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 TABLES := $(patsubst benches/tables/%.sp,tables/%.csv,$(wildcard benches/tables/*.sp))
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CROSSINGS := ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_hot_1v7
-CROSSING_BENCHES := phasegen bitdrv array_ac outnet_ac step codes
+CROSSING_BENCHES := phasegen bitdrv array_ac outnet_ac step codes stress
 CROSSING_JOBS ?= 2
 
 .PHONY: setup test check run tables plots crossings layout layout-plot clean
@@ -32,7 +32,7 @@ check: test layout
 	done
 
 # Whole amplifier at typical, with its table
-run: setup
+run: layout
 	signoff sim signoff/danvera.toml function --corner tt --samples 0
 	signoff sim signoff/danvera.toml codes --corner tt --samples 0
 	@cat build/signoff/danvera.sim.codes/spec/table.md

@@ -3,12 +3,14 @@
 Danvera is a 6-bit switched-capacitor RF power amplifier for the transmit path of a
 915 MHz ISM radio on SKY130, run from one 1.8 V supply (1.7 to 1.9 V, -40 to 85 C).
 The amplitude code of a polar transmitter drives its six bit pins directly, and it
-delivers 11.8 dBm into 50 ohm at code 63. The array holds 63 unit capacitors of 100 fF
-in binary-weighted groups. The bottom plates of the n selected units switch between
-VDD and ground at the carrier, the others stay grounded, so the fundamental on the
-shared top plate is 2 VDD / pi times n / 63. L1 tunes the array in series, and an
-L2 and Cm low-pass network transforms 50 ohm down to 25 ohm. L1 sits below resonance,
-so the loop stays capacitive at every corner, which keeps AM-PM within 5 deg.
+delivers 11.4 dBm into 50 ohm at code 63 (tt). The array holds 63 unit capacitors of
+60 fF in binary-weighted groups. The bottom plates of the n selected units switch
+between VDD and ground at the carrier, the others stay grounded, so the fundamental on
+the shared top plate is 2 VDD / pi times n / 63. L1 tunes the array in series, and an
+L2 and Cm low-pass network transforms 50 ohm down to 25 ohm. L1 sits 5 ohm below
+resonance, so the loop stays capacitive at every corner, which keeps AM-PM within 5 deg.
+The array is drawn by one gdstk script, and every whole-amplifier figure is simulated
+with its extraction.
 
 ```
           UP, DNB               PGI[k], NGI[k]          TOP          X
@@ -22,41 +24,62 @@ B[5:0] -------------------^                                              Cm
 | block | file | what it holds |
 |---|---|---|
 | `phasegen` | ip/phasegen.spice | input inverter, cross-coupled NAND latch, equal buffers to UP and DNB |
-| `bitdrv` | ip/bitdrv.spice | PGI = B.UP and NGI = B.DNB, a NAND2 and an inverter each, scaled per bit |
-| `array` | ip/array.spice | 63 `unit` cells (MIM capacitor, pfet and nfet switch, final inverters), 37 dummies |
+| `bitdrv` | ip/bitdrv.spice | the code pin's buffer chain, then PGI = B.UP and NGI = B.DNB, a NAND2 and an inverter each, scaled per bit |
+| `array` | ip/array.spice, layout/array.py | 63 `unit` cells (MIM capacitor, pfet and nfet switch, final inverters), 37 dummies; drawn, C-only extraction |
 | `outnet` | ip/outnet.spice | L1 and L2 as lumped coils of Q = 10, Cm as three MIM capacitors |
-| `danvera` | ip/danvera.spice | the top level, with the bit drivers' sizes |
+| `danvera` | ip/danvera.spice | the top level, with the bit drivers' sizes and the estimated wiring outside the array |
 
 ## Results
 
-From `signoff run signoff/danvera.toml` on 2026-12-21 (SIGNOFF OPEN), on schematic
-netlists, at the four locked corners (tt 1.8 V 27 C; ss 1.7 V 85 C and -40 C; ff 1.9 V
--40 C) and 8 mismatch samples at tt. The worst corner is shown; every figure is from
-the schematic.
+From `signoff run signoff/danvera.toml` on 2026-12-21 (SIGNOFF OPEN), at the four
+locked corners (tt 1.8 V 27 C; ss 1.7 V 85 C and -40 C; ff 1.9 V -40 C) and 8 mismatch
+samples at tt. The worst corner is shown. "Extracted" means that the array is its C-only
+extraction from layout/array.py, while the phase generator, bit drivers and output
+network are schematics with estimated wire loads (signoff's table says "on the
+schematic" for such a mix).
+
+| figure | limit | result | where | bench | source | status |
+|---|---|---|---|---|---|---|
+| output amplitude follows codes 21 and 42 | at most 1 LSB | 0.59 LSB (0.17 at tt) | ss_hot | `function` | extracted | met |
+| output power at code 63 | at least 8 dBm | 10.45 dBm (11.35 at tt) | ss_hot | `codes` | extracted | met |
+| overall efficiency at code 63 | at least 25 % | 26.3 % (27.8 at tt) | ss_hot | `codes` | extracted | met |
+| INL at codes 4 to 63 | at most 0.75 LSB | 0.62 LSB | ss_hot | `codes` | extracted | met |
+| INL under mismatch, 8 samples | at most 0.75 LSB | 0.24 LSB | tt | `codes` | extracted | met |
+| AM-PM, codes 8 to 63 | at most 5 deg | 4.31 deg (1.54 at tt) | ss_hot | `codes` | extracted | met |
+| carrier leakage at code 0 | at least 45 dB | 120.7 dB | ss_hot | `codes` | extracted | met |
+| supply power at code 63 | at most 50 mW | 49.07 mW | tt | `codes` | extracted | met |
+| model against transistors at code 32 | at most 0.5 dB | not measured | | `model` | model | open: the model is not built yet |
+| stretch: efficiency at code 32 | at least 15 % | 13.8 % (14.8 at tt) | ss_hot | `codes` | extracted | missed (stretch) |
+| stretch: INL over 64 codes, model | at most 0.5 LSB | not measured | | `model` | model | the model is not built yet |
+
+The project's own rows, from the architecture's budgets and the kit's model domain:
 
 | figure | limit | result | where | bench | status |
 |---|---|---|---|---|---|
-| output amplitude follows codes 21 and 42 | at most 1 LSB | 0.15 LSB | ss_hot | `function` | met |
-| output power at code 63 | at least 8 dBm | 11.68 dBm (11.81 at tt) | ss_hot | `codes` | met |
-| overall efficiency at code 63 | at least 25 % | 31.7 % (33.1 at tt) | ff_cold | `codes` | met |
-| INL at codes 4 to 63 | at most 0.75 LSB | 0.14 LSB | ss_hot | `codes` | met |
-| INL under mismatch, 8 samples | at most 0.75 LSB | 0.08 LSB | tt | `codes` | met |
-| AM-PM, codes 8 to 63 | at most 5 deg | 3.84 deg (1.75 at tt) | ss_cold | `codes` | met |
-| carrier leakage at code 0 | at least 45 dB | 133.7 dB | ss_hot | `codes` | met |
-| supply power at code 63 | at most 50 mW | 45.8 mW | tt | `codes` | met |
-| model against transistors at code 32 | at most 0.5 dB | not measured | | `model` | open: the model is not built yet |
-| stretch: efficiency at code 32 | at least 15 % | 16.0 % | ff_cold | `codes` | met |
-| stretch: INL over 64 codes, model | at most 0.5 LSB | not measured | | `model` | the model is not built yet |
+| off switch's largest VDS, codes 8 and 63 | at most 1.95 V | 2.13 V (2.00 at tt) | ff_cold | `stress` | open, three attempts |
+| bottom plate above VDD | at most 0.1 V | 0.23 V | ff_cold | `stress` | open, three attempts |
+| bottom plate below VSS | at most 0.3 V | 0.22 V | ss_cold | `stress` | met |
+| conduction dead time | at most 40 ps | 21.0 ps | ss_cold | `bitdrv` | met |
+| crowbar charge, worst bit | at most 3 % | 0.97 % | ff_cold | `bitdrv` | met |
+| bit-to-bit skew | at most 5 ps | 11.9 ps (9.2 at tt) | ss_cold | `bitdrv` | open |
+| pfet and nfet paths inside a bit | at most 10 ps | 12.7 ps | ss_hot | `bitdrv` | open |
+| phase generator power | at most 1.5 mW | 1.80 mW | tt | `phasegen` | open |
+| UP and DNB non-overlap at mid-swing | at least 0 ps | 1.7 ps | ss_hot | `phasegen` | met |
+| TOP parasitic | at most 100 fF | 56.7 fF | ff_cold | `array_ac` | met (also in signoff/array.toml) |
+| divider ratio | at least 0.98 | 0.983 | ff_cold | `array_ac` | met |
+| impedance at X | 24 to 26 ohm, within 1 ohm of real | 25.02 + j0.02 ohm | tt | `outnet_ac` | met (schematic) |
+| code step from a kit flip-flop: margins to UP's edges | at least 10 ps | 74 ps | ff_cold | `step` | met |
+| code step: crowbar charge | at most 3 % | 0.79 % | ff_cold | `step` | met |
 
-The leakage figure has no substrate or wiring coupling, since the schematic has none.
-The project's own rows on the blocks come from the architecture's budgets (its section Budgets and its timing list): dead time (29.5 ps
-at most, ss_cold), crowbar charge (0.02 %), bit skew (9.0 ps at ff_cold, open against
-5 ps), path spread (9.4 ps), TOP parasitic (50 fF), divider ratio (0.991), impedance
-at X (25.02 + j0.02 ohm at tt) and phase generator power (1.45 mW at tt). Every miss
-and every part not built yet is listed in signoff/pending with its reason. The
-datasheet is docs/datasheet.md; the design's failures, with the AM-PM attempts, are in
-docs/design-notes.md; the review findings R1 to R10 and the runs that show them are in
-docs/review.md.
+Every miss and every part not built yet is listed in signoff/pending with its reason.
+`signoff run signoff/array.toml` signs off the drawn array alone: DRC clean in KLayout's
+deck and in Magic's full rules, LVS matched, and its TOP parasitic row (SIGNOFF PASS).
+Two planted faults are caught: a spare dummy joined to TOP in the layout script (LVS of
+the array) and the phase generator's delay inverters bypassed (row
+phasegen_nonoverlap). The datasheet is docs/datasheet.md; the design's failures and
+attempts are in docs/design-notes.md; the review findings R1 to R16 and the runs that
+show them are in docs/review.md; the crossings of the corner ranges are in
+docs/crossings.md.
 
 ## Sign-off
 
@@ -68,29 +91,37 @@ OPEN means that everything that failed is on the list in signoff/pending.
 
 ## Use
 
-Set up the Python environment (numpy, scipy, pytest and matplotlib, pinned in requirements.txt),
-then run the test command, which is what CI runs:
+The machine provides ngspice, Magic, Netgen, KLayout, the SKY130 kit under PDK_ROOT
+and `signoff`. Set up the Python environment (numpy, scipy, pytest, matplotlib and
+gdstk, pinned in requirements.txt), then run the test command, which is what CI runs:
 
 ```
 make setup
 make check
 ```
 
-`make check` runs the unit tests of the measurement code and then `signoff run` on
-every configuration in signoff/. `make run` simulates the whole amplifier at tt and
-prints its table. `make tables` remakes the sizing tables in tables/ from the decks
-in benches/tables/, and `make plots` the datasheet's curves in docs/plots/ from every
-code at tt (about 3 minutes on 8 cores).
+`make check` runs the unit tests of the measurement code, draws the array
+(`make layout`, build/layout/array.gds from layout/array.py) and then runs `signoff run`
+on every configuration in signoff/. `make run` simulates the whole amplifier at tt and
+prints its table. `make tables` remakes the sizing tables in tables/ from the decks in
+benches/tables/, `make layout-plot` the layout picture, and `make plots` the
+datasheet's curves in docs/plots/ from every code at tt. `make crossings` runs each
+block's shortest bench, `codes` and `stress` at the crossings of the corner ranges,
+outside CI, and writes docs/crossings.md.
 
 The whole-amplifier benches drive CLK from a 50 ohm source with 50 ps edges, the code
 pins through 50 ohm and VDD through 0.1 ohm, and load RFOUT with 50 ohm. Each code is
 a transient of its own: 8 carrier cycles to settle, then 4 whole cycles recorded at
 steps of at most 5 ps. danvera.post projects v(RFOUT) on the carrier's cosine and sine
 (A = |I - jQ|), takes the phase against the CLK source, and takes supply and carrier
-power as -mean(v i) over the same cycles.
+power as -mean(v i) over the same cycles. The benches that probe the array's inner nets
+(`bitdrv`, `step`, `stress`) assemble the amplifier from its blocks at their own top
+level (benches/blocks.inc), because signoff renames those probes for the extracted
+array only there.
 
 | run | time, 8 cores |
 |---|---|
-| one code of the whole amplifier (a transient of 12 cycles) | about 13 s alone, 20 s with 8 runs side by side |
-| `signoff run signoff/danvera.toml` | 4 min 52 s |
-| CI (`.ci/run`), a fresh clone | 5 min 40 s |
+| `signoff run signoff/array.toml` (DRC, LVS, extraction, `array_ac`, one fault) | 22 s |
+| `signoff run signoff/danvera.toml`, extracted array | 14 min 33 s |
+| `make crossings` | CROSSINGS_TIME |
+| CI (`.ci/run`), a fresh clone | CI_TIME |

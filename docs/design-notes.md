@@ -325,6 +325,13 @@ every corner, at code 8 as well, where the unit's gate charge alone lifts it 0.1
 open: a cure needs the switches to overlap at every corner, which the crowbar charge at
 ff_cold and the path spread bound, or a tuning near resonance, which AM-PM bounds.
 
+On the extracted array (`stress`, the sign-off run named in the README) the same
+design point, with the drivers sized for the extracted lines, gives 0.14 to 0.23 V above
+VDD, 0.13 to 0.22 V below VSS and an off-switch VDS of 1.84 to 2.13 V, the worst at
+ff_cold. The stress figures moved to a bench of their own, `stress`, because `codes`
+reaches the array through the danvera cell, where signoff does not rename the plates'
+probes for the extracted netlist.
+
 ## Power room for extraction
 
 Before the array is drawn, `codes` ran at tt and ss_cold with every estimated wire load
@@ -348,3 +355,9 @@ same doubling (`codes`, ss_cold, schematic copy: AM-PM 3.84 to 6.35 deg, supply 
 42.6 to 44.3 mW), so the stress cure above costs 0.6 deg of it. The layout must keep
 its route capacitance near the estimates, and the drivers' sizing formula must take the
 extracted routes. The larger plate capacitance also keeps the bottom plates nearer the rails.
+
+**Smaller units in the same tiles.** The switch-stress attempts took the unit from
+100 to 60 fF (5.33 um capm). The script's CAP value changed and nothing else: the tile
+keeps its 19 x 9 um pitch, set by the devices, so the plates now sit further apart.
+TOP to VSS reads 56.4 to 56.7 fF and each BOT 10.9 fF (`array_ac` and the extraction,
+signoff/array.toml), and the array stays DRC clean and matched.

@@ -1,20 +1,28 @@
 # Design review
 
-The plan was reviewed once, before any circuit existed, and fixed. Each finding below
-has the run or test that shows the fault gone, and its status. Figures are from the
-sign-off run named in the README, on the schematic. Two changes after the review have
-not been reviewed in the same way: L1 below resonance (2.7 nH in place of 4.73 nH) and
-switches 1.25 times the planned size, both for AM-PM (design notes, AM-PM).
+The plan was reviewed before any circuit existed, and the first build was reviewed
+again (R11 to R16). Each finding below has the run or test that shows the fault gone,
+and its status. The first ten rows quote the first build's sign-off run on the
+schematic where they say so; R11 to R16 quote the sign-off run named in the README,
+with the array extracted. The changes made after the second round (unit capacitance
+60 fF, L1 7.0 nH, a shorter non-overlap, drivers sized for the extracted lines) have
+not been reviewed in the same way.
 
 | finding | severity | fix | shown by | status |
 |---|---|---|---|---|
-| R1. Dead time makes AM-PM and INL depend on the code | high | dead time by conduction at the gates, about 20 ps at tt, at most 40 ps at the slow corners, at least 0 at ff_cold with overlap bounded by crowbar charge | `bitdrv` rows dead_time and crowbar (29.5 ps at ss_cold; -4.1 ps and 0.02 % at ff_cold); `codes` rows ampm (3.84 deg at ss_cold) and inl | shown. The dead time is 7 to 10 ps at tt, below the architecture's 20 ps, since the offset from mid-swing to the thresholds shrinks at ss_cold. AM-PM had a second cause, the switches' slewing at low codes, met by L1 below resonance (design notes, AM-PM). The model's sweep against dead time waits for the model |
-| R2. Dummy capacitors hung on TOP | high | both plates of every dummy on VSS, TOP's parasitic budgeted at 0.1 pF | `array_ac` rows top_parasitic (50 fF) and top_divider (0.991 or more); `codes` row pout63 at ss_hot (11.68 dBm) | shown on the schematic; LVS with no dummy on TOP waits for the layout |
+| R1. Dead time makes AM-PM and INL depend on the code | high | dead time by conduction at the gates, at most 40 ps at the slow corners, overlap bounded by crowbar charge | `bitdrv` rows dead_time and crowbar (21.0 ps at ss_cold; overlap on every edge at ff_cold with 0.97 % crowbar); `codes` rows ampm (4.31 deg at ss_hot) and inl (0.62 LSB at ss_hot), extracted | shown. The non-overlap was later shortened for the switch stress (R11), so the switches now overlap at ff_cold and on some edges at tt and ss_hot; the crowbar row bounds it. The model's sweep against dead time waits for the model |
+| R2. Dummy capacitors hung on TOP | high | both plates of every dummy on VSS, TOP's metal over the active units only, TOP's parasitic budgeted at 0.1 pF | `array_ac` rows top_parasitic (56.7 fF) and top_divider (0.983 or more), extracted; LVS of the drawn array, and the planted fault spare_dummy_on_top caught by it; `codes` row pout63 (10.45 dBm at ss_hot) | shown |
 | R3. The reference paper's model is a different network | high | the model written for the series network, empty groups dropped, ideal switches as a limit | model tests at n = 0, 1, 62, 63 and Cp = 0; `model` row model_pout32 | pending: the model is not built yet |
 | R4. L2 and Cm were the lossless values | medium | the Q = 10 formulas: 4.33 nH and 3.84 pF | `outnet_ac` rows x_resistance and x_reactance (25.02 + j0.02 ohm at tt) | shown; the model's impedance test waits for the model |
 | R5. The model bench would compare a re-derived design | medium | the model evaluates the as-built values with Cu, TOP parasitic and Cm at the corner | `model` row model_pout32 at ff_cold and ss_hot; a planted change of Cm | pending: the model is not built yet |
-| R6. Bit skew from routes that don't scale with the weight | high | each bit's last stage sized for its units and its route; code 15 in the AM-PM set | `bitdrv` row bit_skew; `codes` includes code 15 | partly shown: 1.3 ps at tt and 3.0 ps at ss_cold; open at ff_cold (9.0 ps) and ss_hot (6.1 ps), where the kit's width bins move the bits apart |
+| R6. Bit skew from routes that don't scale with the weight | high | each bit's last stage sized for its units and its extracted line; code 15 in the AM-PM set | `bitdrv` row bit_skew; `codes` includes code 15 | open: 9.2 ps at tt and 11.9 ps at ss_cold on the extracted array, where the large bits lag (design notes, Drivers on the extracted array); AM-PM is met |
 | R7. Figure definitions that pass a failing design | high | magnitude maxima of INL and wrapped phase, A = \|I - jQ\|, one f0, Ps = -mean(v i) | tests/test_measure.py and tests/test_post.py | shown |
 | R8. The code window against a falling-edge launch | medium | window "UP low at the NAND inputs" with 10 ps margin, stated for every corner | `step` bench with a kit flip-flop at ff_cold and ss_cold | pending: the window's edges are in the datasheet from `phasegen`; the `step` bench is not built yet |
 | R9. Dead time at mid-swing, unequal UP and DNB parity | medium | conduction thresholds per edge, equal parity | `bitdrv` prints both definitions per edge at every corner | shown: UP and DNB leave the latch through equal buffers |
-| R10. Driver power underestimated | budget | budget corrected | `codes` rows ps63 (45.8 mW at tt) and eff63 (31.7 % or more); `phasegen` row phasegen_power (1.45 mW) | shown |
+| R10. Driver power underestimated | budget | budget corrected | `codes` rows ps63 (49.07 mW at tt) and eff63 (26.3 % or more), extracted; `phasegen` row phasegen_power (1.80 mW at tt) | shown for the supply; the phase generator is over its 1.5 mW budget and listed in signoff/pending |
+| R11. Bottom plates driven beyond the rails | high | project rows switch_vds, bot_above_vdd and bot_below_vss at every corner; three design points tried (design notes, Switch stress) | `stress` at codes 8 and 63, extracted: above VDD 0.14 to 0.23 V, below VSS 0.13 to 0.22 V, off-switch VDS 1.84 to 2.13 V | open: below VSS met at every corner; above VDD (0.23 V at ff_cold) and VDS (2.13 V at ff_cold, 2.00 at tt) listed in signoff/pending with their best figures |
+| R12. The code pins are a heavy load for the code window | medium | each bit driver takes its pin on one minimum inverter and a six-inverter chain that tracks the CLK-to-UP delay | `step` with kit flip-flops on CLK's falling edge at every corner: pins 1.71 to 1.87 fF, margins 74 ps or more, crowbar 0.79 % at most | shown |
+| R13. Supply power has little room for the extracted array | budget | `codes` with every estimated load doubled before drawing; drivers sized from the extracted lines | design notes, Power room for extraction (AM-PM 6.99 deg at ss_cold with doubled loads); `codes` extracted: Ps63 49.07 mW at tt, AM-PM 4.31 deg at ss_hot | shown: met, with 0.93 mW and 0.69 deg of margin. The drivers' resizing leaves bit_skew (11.9 ps) and path_spread (12.7 ps) open |
+| R14. Crowbar measured on a bit without overlap | medium | a replica switch pair per bit outside the array, sensed by its own sources | `bitdrv` row crowbar on every bit, extracted: 0.97 % at ff_cold, worst bit | shown |
+| R15. The datasheet's code window at three corners has no run behind it | low | `phasegen` row phasegen_nonoverlap at every corner; `step` rows at every corner | `phasegen` and `step` at the four corners; the datasheet's window table quotes them | shown |
+| R16. The output is still settling in the measured cycles | minor | the model compares in the same window | `model` bench | pending: the model is not built yet |
