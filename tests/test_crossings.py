@@ -26,7 +26,7 @@ def test_report_carries_status_and_command():
     text = crossings.report(CASES / "crossings", ["ss_lowrc_cold"], "signoff sim x")
     assert "met on the schematic" in text
     assert "`signoff sim x`" in text
-    assert "schematic netlist" in text
+    assert "(signoff's netlist labels:\nschematic)" in text
 
 
 def test_garbled_values_fail():

@@ -361,3 +361,21 @@ extracted routes. The larger plate capacitance also keeps the bottom plates near
 keeps its 19 x 9 um pitch, set by the devices, so the plates now sit further apart.
 TOP to VSS reads 56.4 to 56.7 fF and each BOT 10.9 fF (`array_ac` and the extraction,
 signoff/array.toml), and the array stays DRC clean and matched.
+
+## Crossings
+
+`make crossings` ran each block's shortest bench, `codes` and `stress` on the extracted
+array at the four crossings of the corner ranges (docs/crossings.md). Two rows that hold
+at every locked corner miss there, and both stay listed in signoff/pending:
+
+- Overall efficiency at code 63 is 23.3 % at ss, 1.7 V, 85 C with low res and cap,
+  against 25 %. The slow switches and drivers meet a Cm 12 % low, which raises the
+  impedance at X to 28.1 ohm and takes the output power to 9.70 dBm while the drivers
+  still draw their share. The first build's schematic gave 29.4 % there; the larger
+  drivers for the extracted lines and the stress attempts' design point took the rest.
+- The bottom plate falls 0.39 V below VSS at ss, 1.7 V, -40 C with low res and cap.
+
+The supply power at code 63 reaches 57.4 mW at ff, 1.9 V, -40 C with high res and cap,
+a row that the specification bounds at tt only. The project rows that are open at the
+locked corners (bit skew, path spread, phase generator power, off-switch VDS, plate
+above VDD) miss at the crossings too.
