@@ -124,4 +124,4 @@ array only there.
 | `signoff run signoff/array.toml` (DRC, LVS, extraction, `array_ac`, one fault) | 22 s |
 | `signoff run signoff/danvera.toml`, extracted array | 14 min 33 s |
 | `make crossings` (`CROSSING_JOBS=8`) | about 11 min |
-| CI (`.ci/run`), a fresh clone | CI_TIME |
+| CI (`.ci/run`), a fresh clone | 17 min 9 s |
