@@ -9,6 +9,7 @@ KIT_LIB := $(PDK_ROOT)/sky130A/libs.tech/combined/sky130.lib.spice
 CROSSINGS := ss_lowrc_cold,ss_lowrc_hot,ff_highrc_cold,ff_hot_1v7
 CROSSING_BENCHES := phasegen bitdrv array_ac outnet_ac step codes stress
 CROSSING_JOBS ?= 2
+CROSSING_SIM = signoff sim crossings/danvera.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
 
 .PHONY: setup test check run tables plots crossings layout layout-plot clean
 
@@ -56,9 +57,8 @@ plots: layout
 # failed rows too, and a run that leaves no figures fails
 crossings: setup
 	rm -rf build/crossings
-	-signoff sim crossings/danvera.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0 -j $(CROSSING_JOBS) --out build/crossings
-	python3 -m danvera.crossings build/crossings $(CROSSINGS) \
-	  "signoff sim crossings/danvera.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0" --out docs/crossings.md
+	-$(CROSSING_SIM) -j $(CROSSING_JOBS) --out build/crossings
+	python3 -m danvera.crossings build/crossings $(CROSSINGS) "$(CROSSING_SIM)" --out docs/crossings.md
 
 # Array layout from its gdstk script
 layout: setup

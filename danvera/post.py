@@ -12,16 +12,16 @@ SETTLE_CYCLES = 8
 WINDOW_CYCLES = 4
 LOAD_OHM = 50.0
 
+# Switch stress: the bits selected at each code, one recorded plate each
+STRESS_BITS = {8: (3,), 63: (0, 1, 2, 3, 4, 5)}
+
 BENCHES = {
     "function": (21, 42, 63),
     "codes": (0, 4, 8, 15, 16, 32, 48, 63),
-    "stress": (8, 63),
+    "stress": tuple(STRESS_BITS),
 }
 INL_CODES = (4, 8, 16, 32, 48, 63)
 AMPM_CODES = (8, 15, 16, 32, 48)
-
-# Switch stress: the bits selected at each code, one recorded plate each
-STRESS_BITS = {8: (3,), 63: (0, 1, 2, 3, 4, 5)}
 
 
 def code_figures(path, bits=()):
