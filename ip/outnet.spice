@@ -4,8 +4,9 @@
 * Coils are lumped with Q = 10 because they sit outside the drawn core.
 
 * series tuning coil, below resonance on purpose
-* 7.9 nH would resonate the array's 3.83 pF at 915 MHz. At 7.0 nH the loop stays
-* capacitive by 5 ohm, so the tank current opposes the bottom plates' edges at high
+* 7.6 nH would resonate the extracted array's 3.97 pF with TOP's wiring at 915 MHz (7.9
+* nH its schematic's 3.83 pF). At 7.0 nH the loop stays capacitive by 3.6 ohm (5 ohm on
+* the schematic), so the tank current opposes the bottom plates' edges at high
 * codes and delays them as much as the low codes' edges are delayed by their switches.
 * Closer to resonance the bottom plates swing less beyond the rails, but AM-PM grows.
 l1 TOP COIL1 7.0n

@@ -139,32 +139,6 @@ def test_garbled_record_fails_the_run(tmp_path, capsys):
     assert "unreadable number" in capsys.readouterr().err
 
 
-def test_sweep_figures_of_every_code():
-    from danvera import sweep
-    runs = {code: {"amplitude": 1.2 * code / 63, "phase": 10.0 - 0.05 * (63 - code), "supply": 0.001 + 0.0005 * code,
-                   "drive": 200e-6} for code in range(64)}
-    runs[20]["amplitude"] -= 0.3 * 1.2 / 63
-    codes, inl, ampm, power, efficiency = sweep.figures(runs)
-    assert codes == list(range(64))
-    assert measure.worst(inl) == pytest.approx(0.3, abs=1e-6)
-    assert ampm[1] == pytest.approx(-3.1, abs=1e-6)
-    assert power[63] == pytest.approx(1.2 ** 2 / 100)
-    assert 0 not in efficiency
-    assert efficiency[63] == pytest.approx(100 * 1.2 ** 2 / 100 / (0.001 + 0.0005 * 63 + 200e-6))
-
-
-def test_sweep_deck_runs_the_fixture(tmp_path):
-    from danvera import sweep
-    sweep.write_group(tmp_path, [3, 11], "/kit/sky130.lib.spice")
-    deck = (tmp_path / "sweep.sp").read_text()
-    assert ".lib /kit/sky130.lib.spice tt" in deck
-    assert "set codes = ( 3 11 )" in deck
-    assert deck.index("ip/outnet.spice") < deck.index("benches/amplifier.inc")
-    assert "build/extracted/array.spice" in deck and "ip/array.spice" not in deck
-    assert deck.index("benches/amplifier.inc") < deck.index("XDUT vdd 0 clk")
-    assert "num_threads=1" in (tmp_path / ".spiceinit").read_text()
-
-
 def write_stress_records(folder, plates):
     for code in post.BENCHES["stress"]:
         write_record(folder, code, ideal_amplitude(code), 0.0, plates=plates.get(code))

@@ -1,0 +1,43 @@
+Danvera model: a unit's switches, on-conductance against gate voltage
+
+* Copies of a unit's switches, as in the array's unit cell, with 10 mV across them.
+* The model's switch conductance ramps linearly over a gate edge; the gate voltages
+* at which a switch reaches 20 % and 80 % of its full conductance mark that ramp on
+* the gate's edge in the timing deck.
+VDN ndrain 0 10m
+VGN ngate 0 {vdd}
+xn ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58 $ the unit's nfet switch
+VSP psource 0 {vdd}
+VDP pdrain 0 {vdd-0.01}
+VGP pgate 0 0
+xp pdrain pgate psource psource sky130_fd_pr__pfet_01v8 w=25.5 l=0.15 nf=6 ad=3.698 as=4.93 pd=27.24 ps=36.32 $ the unit's pfet switch
+
+.control
+set num_threads=1
+op
+let level = v(psource)
+let gn_switch_ms = -i(vdn)/0.01*1e3
+let gp_switch_ms = i(vdp)/0.01*1e3
+echo "gn_switch_ms = $&gn_switch_ms"
+echo "gp_switch_ms = $&gp_switch_ms"
+set top = "$&level"
+set gn_full = "$&gn_switch_ms"
+set gp_full = "$&gp_switch_ms"
+
+* nfet gate from VSS to VDD: conductance rises
+dc vgn 0 $top 2m
+let g = -i(vdn)/0.01*1e3
+meas dc n_gate20_v when g=$gn_full*0.2 rise=1
+meas dc n_gate80_v when g=$gn_full*0.8 rise=1
+echo "n_gate20_v = $&n_gate20_v"
+echo "n_gate80_v = $&n_gate80_v"
+
+* pfet gate from VSS to VDD: conductance falls
+dc vgp 0 $top 2m
+let g = i(vdp)/0.01*1e3
+meas dc p_gate80_v when g=$gp_full*0.8 fall=1
+meas dc p_gate20_v when g=$gp_full*0.2 fall=1
+echo "p_gate20_v = $&p_gate20_v"
+echo "p_gate80_v = $&p_gate80_v"
+.endc
+.end

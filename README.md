@@ -7,10 +7,11 @@ delivers 11.4 dBm into 50 ohm at code 63 (tt). The array holds 63 unit capacitor
 60 fF in binary-weighted groups. The bottom plates of the n selected units switch
 between VDD and ground at the carrier, the others stay grounded, so the fundamental on
 the shared top plate is 2 VDD / pi times n / 63. L1 tunes the array in series, and an
-L2 and Cm low-pass network transforms 50 ohm down to 25 ohm. L1 sits 5 ohm below
-resonance, so the loop stays capacitive at every corner, which keeps AM-PM within 5 deg.
+L2 and Cm low-pass network transforms 50 ohm down to 25 ohm. L1 sits 3.6 ohm below
+resonance with the extracted array, so the loop stays capacitive at every corner, which keeps AM-PM within 5 deg.
 The array is drawn by one gdstk script, and every whole-amplifier figure is simulated
-with its extraction.
+with its extraction. A state-space model (danvera/model) gives all 64 codes at each
+corner from block runs at that corner, within 0.12 dB of the transistors at code 32.
 
 ```
           UP, DNB               PGI[k], NGI[k]          TOP          X
@@ -29,9 +30,31 @@ B[5:0] -------------------^                                              Cm
 | `outnet` | ip/outnet.spice | L1 and L2 as lumped coils of Q = 10, Cm as three MIM capacitors |
 | `danvera` | ip/danvera.spice | the top level, with the bit drivers' sizes and the estimated wiring outside the array |
 
+## Model
+
+danvera/model is the amplifier's switched linear network in Python (numpy, scipy),
+one module a set of equations: `network` (Kirchhoff's equations of the series-tuned
+array: selected plates, unselected plates, TOP, the one coil current, RFOUT), `steady`
+(the switch schedule over a carrier period, with dead times and gate ramps, and the
+periodic steady state by matrix exponential), `amplifier` (output and supply power,
+efficiency, INL and AM-PM at any code), `matching` (the Q = 10 formulas for Cm and L2),
+`params` (the parameter file), `bench` (the `model` command bench), `design` (r_opt and
+the unit capacitance) and `deadtime` (AM-PM and INL against the dead time).
+
+The `model` bench runs short decks at the corner (benches/model/: a unit's switches,
+the extracted array and the output network at f0, the blocks' switch timing and power
+at code 63), writes params.txt, reads L1, L2 and their resistors from the netlist as
+built, evaluates all 64 codes, then runs the whole amplifier at code 32 on transistors
+with the `codes` bench's settling and window, and prints both. On 2026-12-22 the model's
+64 codes took 0.56 to 1.00 s at a corner, against 57 to 59 s for the one transistor
+transient in the same run: 1.0 to 1.7 % of it (model_share_pct, 8 cores shared by 8
+jobs). Its output power and efficiency agree with the transistors within 0.12 dB and
+0.7 points at every corner; its INL and AM-PM are 2 to 4 times smaller than the
+transistors' at the slow corners (docs/design-notes.md, State-space model).
+
 ## Results
 
-From `signoff run signoff/danvera.toml` on 2026-12-21 (SIGNOFF OPEN), at the four
+From `signoff run signoff/danvera.toml` on 2026-12-22 (SIGNOFF OPEN), at the four
 locked corners (tt 1.8 V 27 C; ss 1.7 V 85 C and -40 C; ff 1.9 V -40 C) and 8 mismatch
 samples at tt. The worst corner is shown. "Extracted" means that the array is its C-only
 extraction from layout/array.py, while the phase generator, bit drivers and output
@@ -48,9 +71,9 @@ schematic" for such a mix).
 | AM-PM, codes 8 to 63 | at most 5 deg | 4.31 deg (1.54 at tt) | ss_hot | `codes` | extracted | met |
 | carrier leakage at code 0 | at least 45 dB | 120.7 dB | ss_hot | `codes` | extracted | met |
 | supply power at code 63 | at most 50 mW | 49.07 mW | tt | `codes` | extracted | met |
-| model against transistors at code 32 | at most 0.5 dB | not measured | | `model` | model | open: the model is not built yet |
+| model against transistors at code 32 | at most 0.5 dB | 0.12 dB (0.08 at tt) | ss_hot | `model` | model and extracted | met |
 | stretch: efficiency at code 32 | at least 15 % | 13.8 % (14.8 at tt) | ss_hot | `codes` | extracted | missed (stretch) |
-| stretch: INL over 64 codes, model | at most 0.5 LSB | not measured | | `model` | model | the model is not built yet |
+| stretch: INL over 64 codes, model | at most 0.5 LSB | 0.32 LSB (0.05 at tt) | ss_cold | `model` | model | met (stretch); the model reads the transistors' INL 2 to 4 times low |
 
 The project's own rows, from the architecture's budgets and the kit's model domain:
 
@@ -71,12 +94,14 @@ The project's own rows, from the architecture's budgets and the kit's model doma
 | code step from a kit flip-flop: margins to UP's edges | at least 10 ps | 74 ps | ff_cold | `step` | met |
 | code step: crowbar charge | at most 3 % | 0.79 % | ff_cold | `step` | met |
 
-Every miss and every part not built yet is listed in signoff/pending with its reason.
+Every miss is listed in signoff/pending with its reason.
 `signoff run signoff/array.toml` signs off the drawn array alone: DRC clean in KLayout's
 deck and in Magic's full rules, LVS matched, and its TOP parasitic row (SIGNOFF PASS).
-Two planted faults are caught: a spare dummy joined to TOP in the layout script (LVS of
-the array) and the phase generator's delay inverters bypassed (row
-phasegen_nonoverlap). The datasheet is docs/datasheet.md; the design's failures and
+Three planted faults are caught: a spare dummy joined to TOP in the layout script (LVS
+of the array), the phase generator's delay inverters bypassed (row
+phasegen_nonoverlap), and one of Cm's three squares mistyped 22.15 um for 25.15 um,
+which moves the model's Pout32 at tt from 5.44 to 5.27 dBm and is caught by the row
+x_resistance (26.95 ohm). The datasheet is docs/datasheet.md, and the design command's table docs/design.md; the design's failures and
 attempts are in docs/design-notes.md; the review findings R1 to R16 and the runs that
 show them are in docs/review.md; the crossings of the corner ranges are in
 docs/crossings.md.
@@ -100,12 +125,16 @@ make setup
 make check
 ```
 
-`make check` runs the unit tests of the measurement code, draws the array
+`make check` runs the unit tests of the measurement code and the model, draws the array
 (`make layout`, build/layout/array.gds from layout/array.py) and then runs `signoff run`
 on every configuration in signoff/. `make run` simulates the whole amplifier at tt and
 prints its table. `make tables` remakes the sizing tables in tables/ from the decks in
 benches/tables/, `make layout-plot` the layout picture, and `make plots` the
-datasheet's curves in docs/plots/ from every code at tt. `make crossings` runs each
+datasheet's curves in docs/plots/ (the `model` and `codes` benches at the four
+corners, danvera.plots, which also prints the datasheet's harmonic tables). `make
+design` runs the model bench at tt and ss_hot and writes docs/design.md: the sweep of
+r_opt and the unit capacitance and the sweep of AM-PM and INL against the dead time.
+Both are outside CI. `make crossings` runs each
 block's shortest bench, `codes` and `stress` at the crossings of the corner ranges,
 outside CI, and writes docs/crossings.md.
 
@@ -122,6 +151,6 @@ array only there.
 | run | time, 8 cores |
 |---|---|
 | `signoff run signoff/array.toml` (DRC, LVS, extraction, `array_ac`, one fault) | 22 s |
-| `signoff run signoff/danvera.toml`, extracted array | 14 min 33 s |
+| `signoff run signoff/danvera.toml`, extracted array, with the `model` bench | about 21 min |
 | `make crossings` (`CROSSING_JOBS=8`) | about 11 min |
 | CI (`.ci/run`), a fresh clone | 17 min 9 s |

@@ -379,3 +379,41 @@ The supply power at code 63 reaches 57.4 mW at ff, 1.9 V, -40 C with high res an
 a row that the specification bounds at tt only. The project rows that are open at the
 locked corners (bit skew, path spread, phase generator power, off-switch VDS, plate
 above VDD) miss at the crossings too.
+
+## State-space model
+
+The model (danvera/model) takes its parameters from block runs at the corner and is
+compared with the whole amplifier at code 32 by the `model` bench. Figures here are
+from `signoff sim signoff/danvera.toml model --corner tt` (and the three other corners
+where named) with the extracted array, while the bench was being built.
+
+| attempt | switch timing from | Pout32 model against transistors | Ps63, model against transistors (tt) |
+|---|---|---|---|
+| 1 | a threshold that a line through the conductance at full drive and 0.3 V below extrapolates to | -0.14 dB at tt | 40.9 against 49.07 mW |
+| 2 | the gate voltages at 20 % and 80 % of full conductance, from a DC sweep of a unit's switches | -0.08 dB at tt, -0.12 at ss_hot, -0.09 at ss_cold, -0.03 at ff_cold | 48.0 against 49.07 mW, with the gate drive |
+
+- **Threshold (attempt 1).** The nfet's conductance flattens above about 1.4 V of gate
+  drive, so the line through 1.5 and 1.8 V reached zero at -0.10 V. The model then
+  saw the switches overlap by 25 ps on both edges, where the gates show a dead time of
+  about 3 ps. Fix: the model's conductance ramps linearly over a gate edge, so the
+  ramp is placed by the gate's crossings of the levels at which the switch reaches
+  20 % and 80 % of its full conductance, and extrapolated to 0 and 100 %.
+- **Supply power (attempt 1).** The model's supply at code 63 was 8 mW short. The
+  units' final inverters sit inside the array and draw from its supply, and the
+  network has no gate drive. Fix: the timing deck drives a replica of one unit's two
+  final inverters from copies of bit 5's lines, loaded by the gates of the unit's
+  switches and by the unit's extracted PG and NG wiring (the extracted capacitors on
+  xb5_0_pg and xb5_0_ng); 63 times its power, 11.5 mW at tt, joins the bit drivers'.
+- **INL and AM-PM, open.** The model's INL and AM-PM are 2 to 4 times smaller than the
+  transistors' at the slow corners: INL 0.18 against 0.62 LSB and AM-PM 2.9 against
+  4.3 deg at ss_hot, INL 0.32 against 0.57 LSB at ss_cold. It also misses the AM-PM
+  step between codes 15 and 16, where every bit changes. The model has one selected
+  group with bit 5's timing, so it holds no bit skew (11.9 ps at ss_cold), and its
+  switch is a conductance, which misses the saturated slewing of a switch that moves
+  its own unit against a TOP that the others hold (section AM-PM). Output power and
+  efficiency agree within 0.12 dB and 0.7 points at every corner. The stretch row
+  inl64_model therefore reads the model alone and is not the transistors' INL over
+  64 codes.
+- **Wall time.** numpy's BLAS started a thread for every core on 5 x 5 matrices and
+  made the model about 13 times slower in wall time; the bench's command and the
+  Makefile set OPENBLAS_NUM_THREADS=1.
