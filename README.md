@@ -47,10 +47,11 @@ at code 63), writes params.txt, reads L1, L2 and their resistors from the netlis
 built, evaluates all 64 codes, then runs the whole amplifier at code 32 on transistors
 with the `codes` bench's settling and window, and prints both. On 2026-12-22 the model's
 64 codes took 0.56 to 1.00 s at a corner, against 57 to 59 s for the one transistor
-transient in the same run: 1.0 to 1.7 % of it (model_share_pct, 8 cores shared by 8
-jobs). Its output power and efficiency agree with the transistors within 0.12 dB and
-0.7 points at every corner; its INL and AM-PM are 2 to 4 times smaller than the
-transistors' at the slow corners (docs/design-notes.md, State-space model).
+transient in the same run: 1.0 to 1.7 % of it, or 60 to 100 times faster
+(model_share_pct; every core of the machine was busy with the run's other jobs). Its
+output power and efficiency agree with the transistors within 0.12 dB and 0.7 points
+at every corner; its INL and AM-PM are 2 to 4 times smaller than the transistors' at
+the slow corners (design notes, State-space model).
 
 ## Results
 
@@ -153,4 +154,4 @@ array only there.
 | `signoff run signoff/array.toml` (DRC, LVS, extraction, `array_ac`, one fault) | 22 s |
 | `signoff run signoff/danvera.toml`, extracted array, with the `model` bench | about 21 min |
 | `make crossings` (`CROSSING_JOBS=8`) | about 11 min |
-| CI (`.ci/run`), a fresh clone | 17 min 9 s |
+| CI (`.ci/run`), a fresh clone | 22 min 52 s |

@@ -107,8 +107,9 @@ the shape between the transistors' codes.
 ## Curves
 
 The model at all 64 codes (lines) and the transistors at the `codes` bench's eight
-codes (points), at the four corners, from the sign-off run above; `make plots`
-remakes them (danvera.plots, which also prints the tables of the Harmonics section).
+codes (points), at the four corners, from `make plots` on 2026-12-22 (`signoff sim
+signoff/danvera.toml model codes` at the four corners, then danvera.plots, which also
+prints the tables of the Harmonics section). Its figures equal the sign-off run's.
 
 ![AM-AM and AM-PM against code](plots/transfer.png)
 
@@ -119,8 +120,8 @@ remakes them (danvera.plots, which also prints the tables of the Harmonics secti
 ## Harmonics
 
 The output network is a single L2-Cm low-pass section, so RFOUT carries harmonics of
-the square-wave drive (`codes` records at codes 63 and 32, projected at 2 f0 and 3 f0
-over the same four cycles as the fundamental, danvera.plots; model alongside):
+the square-wave drive (`codes` records at codes 63 and 32 from `make plots`, projected
+at 2 f0 and 3 f0 over the last four whole cycles, danvera.plots; model alongside):
 
 | corner | H2, code 63 | H2, code 32 | H3, code 63 | H3, code 32 | source |
 |---|---|---|---|---|---|
