@@ -24,7 +24,11 @@ Unless a figure says otherwise, its run is `signoff run signoff/danvera.toml` of
   the amplifier draws 49.1 mW at tt (`codes`, extracted), of which the bit drivers
   take 11.7 mW, the units' final inverters 11.5 mW and the phase generator 1.8 mW
   (`model` block runs, tt). Decouple VDD at the array: the pfets draw their charge in
-  edges of 20 to 60 ps (the gate ramps, `model` parameters).
+  edges of 20 to 60 ps (the gate ramps, `model` parameters). Every figure here is
+  with VDD fed through 0.1 ohm. With an ideal supply the `codes` bench read AM-PM
+  4.89 deg at ss_hot instead of 4.31 deg, and INL 0.57 LSB instead of 0.62 (a single
+  run outside the sign-off; design notes, State-space model): a stiffer supply leaves
+  0.1 deg of AM-PM margin at the slow corner.
 - **Carrier.** A 0 to VDD square wave at 915 MHz with 50 % duty into CLK; the benches
   drive it from 50 ohm with 50 ps edges. The phase of RFOUT follows CLK with a fixed
   delay of 0.4 to 0.8 ns over the corners (CLK to UP, `phasegen`), plus the AM-PM below. Stop the

@@ -413,7 +413,11 @@ where named) with the extracted array, while the bench was being built.
   its own unit against a TOP that the others hold (section AM-PM). Output power and
   efficiency agree within 0.12 dB and 0.7 points at every corner. The stretch row
   inl64_model therefore reads the model alone and is not the transistors' INL over
-  64 codes.
+  64 codes. The model's supply is ideal, while the benches feed VDD through 0.1 ohm:
+  the `codes` bench at ss_hot with that resistor at 1 uohm (a scratch copy, not
+  committed) read INL 0.57 LSB against 0.62, so the supply droop is not the cause.
+  The same run read AM-PM 4.89 deg against 4.31 deg: the 0.1 ohm damps the phase
+  shift of the low codes, and the datasheet states the supply impedance with it.
 - **Wall time.** numpy's BLAS started a thread for every core on 5 x 5 matrices and
   made the model about 13 times slower in wall time; the bench's command and the
   Makefile set OPENBLAS_NUM_THREADS=1.
