@@ -138,13 +138,16 @@ at 2 f0 and 3 f0 over the last four whole cycles, danvera.plots; model alongside
 | ss_cold | -25.4 dBc | -26.0 dBc | -37.0 dBc | -36.5 dBc | model |
 | ff_cold | -27.3 dBc | -27.4 dBc | -30.8 dBc | -30.9 dBc | model |
 
-H2 at 1.83 GHz is the largest: -22.7 dBc at ss_hot, where Cm is largest. The
-specification has no harmonic row, and the amplifier meets none of the usual
-transmitter emission limits by itself: the board needs a low-pass harmonic filter
-between RFOUT and the antenna, with its rejection at 1.83 and 2.75 GHz chosen for the
-radio's regulatory limits, and its passband loss at 915 MHz counted against the
-output power. The filter must present 50 ohm at 915 MHz, which the output network
-was matched to.
+H2 at 1.83 GHz is the largest, -22.7 dBc at ss_hot. It comes from the switches' duty:
+from threshold to threshold the pfets conduct for 396 ps of the 1093 ps period at
+ss_hot and 494 ps at ff_cold (`model` parameters), because the phase generator's
+CLK-to-UP rise is 59 to 154 ps longer than its fall (`phasegen`). The model, which
+takes that timing, gives the same H2 within 1.7 dB, and with equal pull-up and
+pull-down it gives -48 dBc at ss_hot (design notes, State-space model). The specification has no harmonic row. The
+board needs a low-pass harmonic filter between RFOUT and the antenna, with its
+rejection at 1.83 and 2.75 GHz chosen for the radio's regulatory limits, and its
+passband loss at 915 MHz counted against the output power. The filter must present
+50 ohm at 915 MHz, which the output network was matched to.
 
 ## Layout
 
@@ -277,6 +280,14 @@ inverters' nfet widths (pfets 2.5 times):
 The bit-to-bit skew is 9.2 ps at tt and 11.9 ps at ss_cold, over the architecture's
 5 ps, and the pfet and nfet paths inside a bit differ by up to 12.7 ps (ss_hot)
 against 10 ps (`bitdrv`, extracted array). The six drivers draw 11.7 mW at tt.
+
+**Duty.** The pull-up conducts for 36 to 45 % of the period, since the phase
+generator's CLK-to-UP rise is slower than its fall. The model puts the cost at 0.8 dB
+of Pout63, 2.9 points of eff63 and 1.8 points of eff32 at ss_hot, against equal
+pull-up and pull-down, and a balanced phase generator would meet the stretch goal at
+every corner in the model, for 1.6 mW more supply power at tt. It is a change for a
+later revision, with the stress, crowbar and AM-PM rows run again on transistors
+(design notes, State-space model).
 
 **Phase generator.** A cross-coupled NAND latch with the odd inversion in the DN
 leg, and three-stage buffers of equal fanouts to UP and DNB. The non-overlap at

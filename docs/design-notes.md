@@ -418,6 +418,27 @@ where named) with the extracted array, while the bench was being built.
   committed) read INL 0.57 LSB against 0.62, so the supply droop is not the cause.
   The same run read AM-PM 4.89 deg against 4.31 deg: the 0.1 ohm damps the phase
   shift of the low codes, and the datasheet states the supply impedance with it.
+- **Duty, found by the model; open.** The pfets conduct for only 396 to 494 ps of the
+  1093 ps period (`model` parameters: 448.5 ps at tt, 396.2 at ss_hot, 425.6 at
+  ss_cold, 493.6 at ff_cold), and the nfets for the rest less the dead times. The phase
+  generator makes it: its CLK-to-UP rise is 102 ps longer than its fall at tt and 154 ps
+  at ss_hot (`phasegen`: 603.3 against 501.4 ps, 794.9 against 640.6 ps), so UP is high
+  for half a period less that difference, which matches the pull-up time within 6 ps at
+  every corner. The same model with equal pull-up and pull-down (a study on the sign-off
+  run's parameters, not a transistor run) gives:
+
+  | corner | Pout63 | eff63 | eff32 | Ps63 | H2 at code 63 |
+  |---|---|---|---|---|---|
+  | tt, as built | 11.31 dBm | 28.1 % | 14.9 % | 48.0 mW | -24.8 dBc |
+  | tt, equal | 11.65 dBm | 29.5 % | 15.8 % | 49.6 mW | -59.6 dBc |
+  | ss_hot, as built | 10.45 dBm | 26.3 % | 13.6 % | 42.2 mW | -22.6 dBc |
+  | ss_hot, equal | 11.25 dBm | 29.2 % | 15.4 % | 45.6 mW | -48.1 dBc |
+
+  A balanced phase generator would meet the stretch row eff32 at every corner in the
+  model (15.0 % at ff_cold) and take H2 below -48 dBc. It would also raise Ps63 at tt
+  by 1.6 mW, where the transistors already read 49.07 mW against 50, and move the
+  switch timing that the stress, crowbar and AM-PM rows were tuned to. It is not built:
+  it needs its own pass through those rows on transistors.
 - **Wall time.** numpy's BLAS started a thread for every core on 5 x 5 matrices and
   made the model about 13 times slower in wall time; the bench's command and the
   Makefile set OPENBLAS_NUM_THREADS=1.
