@@ -166,11 +166,11 @@ def steady_state(circuit, timing, n, harmonics=(1,), steps=RAMP_STEPS):
     for step in maps:
         starts.append(y)
         y = step @ y
-    for k in tuple(harmonics) + (0,):
+    for k in harmonics:
         total = np.zeros(len(names), dtype=complex)
         for (t0, length, ap, Ab, out), y0 in zip(segments, starts):
             total += np.exp(-1j * k * omega * t0) * (out @ integral(Ab, length, k * omega) @ y0)
-        result.harmonics[k] = total * (2.0 / T if k else 1.0 / T)
+        result.harmonics[k] = total * 2.0 / T
     if n:
         va = names.index("Va")
         charge = 0.0
