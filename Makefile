@@ -13,6 +13,9 @@ CROSSING_BENCHES := phasegen bitdrv array_ac outnet_ac step codes stress
 CROSSING_JOBS ?= 2
 CROSSING_SIM = signoff sim crossings/danvera.toml $(CROSSING_BENCHES) --corner $(CROSSINGS) --samples 0
 CORNERS := tt,ss_hot,ss_cold,ff_cold
+# ngspice runs share the memory bus: four at once cost less CPU a run than eight, and a
+# machine with fewer cores runs one a core
+SIGNOFF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 4 ? 4 : n )))
 PLOT_JOBS ?= 4
 PLOT_SIM = signoff sim signoff/danvera.toml model codes --corner $(CORNERS) --samples 0
 DESIGN_SIM = signoff sim signoff/danvera.toml model --corner tt,ss_hot --samples 0
@@ -35,7 +38,7 @@ test: setup
 check: test layout
 	@for config in $(CONFIGS); do \
 	  echo "== signoff run $$config"; \
-	  signoff run $$config || exit 1; \
+	  signoff run -j $(SIGNOFF_JOBS) $$config || exit 1; \
 	done
 
 # Whole amplifier at typical, with its table

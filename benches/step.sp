@@ -23,13 +23,13 @@ RCLK carrier clk 50
 VFCK flopcarrier 0 pulse(0 {vdd} {launch/f0} {edge} {edge} {0.5/f0-edge} {1/f0})
 RFCK flopcarrier fclk 50
 
-* code 31, 32 from cycle 10, 31 again from cycle 18; D moves half a cycle before its edge
-VD0 d0 0 pulse({vdd} 0 {(9.5+launch)/f0} {edge} {edge} {8/f0-edge} {100/f0})
-VD1 d1 0 pulse({vdd} 0 {(9.5+launch)/f0} {edge} {edge} {8/f0-edge} {100/f0})
-VD2 d2 0 pulse({vdd} 0 {(9.5+launch)/f0} {edge} {edge} {8/f0-edge} {100/f0})
-VD3 d3 0 pulse({vdd} 0 {(9.5+launch)/f0} {edge} {edge} {8/f0-edge} {100/f0})
-VD4 d4 0 pulse({vdd} 0 {(9.5+launch)/f0} {edge} {edge} {8/f0-edge} {100/f0})
-VD5 d5 0 pulse(0 {vdd} {(9.5+launch)/f0} {edge} {edge} {8/f0-edge} {100/f0})
+* code 31, 32 from cycle 5, 31 again from cycle 10; D moves half a cycle before its edge
+VD0 d0 0 pulse({vdd} 0 {(4.5+launch)/f0} {edge} {edge} {5/f0-edge} {100/f0})
+VD1 d1 0 pulse({vdd} 0 {(4.5+launch)/f0} {edge} {edge} {5/f0-edge} {100/f0})
+VD2 d2 0 pulse({vdd} 0 {(4.5+launch)/f0} {edge} {edge} {5/f0-edge} {100/f0})
+VD3 d3 0 pulse({vdd} 0 {(4.5+launch)/f0} {edge} {edge} {5/f0-edge} {100/f0})
+VD4 d4 0 pulse({vdd} 0 {(4.5+launch)/f0} {edge} {edge} {5/f0-edge} {100/f0})
+VD5 d5 0 pulse(0 {vdd} {(4.5+launch)/f0} {edge} {edge} {5/f0-edge} {100/f0})
 
 * kit flip-flops into the code pins, each through a sense source
 * rpin is 1 ohm, or 60 kohm to slow the pins' edges to about 250 ps.
@@ -60,10 +60,14 @@ VAR core arvdd 0
 .include benches/switches.inc
 
 * Three transients: launch on CLK's falling edge (run 1), on its rising edge (2), and
-* on its falling edge with slow pin edges (3). Code 31 settles for 10 cycles, steps to 32,
-* back to 31 after 8 more cycles, and settles for 8; steps of 5 ps at most.
+* on its falling edge with slow pin edges (3). Code 31 settles for 5 cycles, steps to 32,
+* back to 31 after 5 more cycles, and settles for 5; steps of 5 ps at most, on KLU.
+* Against 10, 8 and 8 cycles on Sparse 1.3 the margins moved by at most 0.23 ps and the
+* crowbar by 0.001 points, in about half the time (design notes, Cost of the
+* whole-amplifier transient).
+.options klu
 .control
-let stop = 26/f0
+let stop = 15/f0
 set failed = 0
 
 foreach run 1 2 3
@@ -111,8 +115,8 @@ foreach run 1 2 3
 
   * Take the supply charge of one cycle at code 31, before the first step
   let supply_charge = none
-  let from = 9*period
-  let to = 10*period
+  let from = 4*period
+  let to = 5*period
   meas tran supply_charge integ i(vsup) from=$&from to=$&to
   if supply_charge > -1e29
     let cycle_charge = -supply_charge
@@ -126,9 +130,9 @@ foreach run 1 2 3
   let sine = sin(2*pi*f0*time)
   let rf_cos = v(rfout)*cosine
   let rf_sin = v(rfout)*sine
-  let amplitude = vector(26)
-  let cycle = 8
-  while cycle < 26
+  let amplitude = vector(15)
+  let cycle = 3
+  while cycle < 15
     let from = cycle*period
     let to = (cycle + 1)*period
     let in_phase = none
@@ -151,7 +155,7 @@ foreach run 1 2 3
   let settle_worst = 0
   foreach change 1 2
     * Anchor on the flip-flops' clock edge and the CLK fall that opens its window
-    let tl = (2 + 8*$change + $launch)*period
+    let tl = (5*$change + $launch)*period
     let tref = tl - (0.5 - $launch)*period
     let t_up_fall = none
     let t_up_rise = none
@@ -241,8 +245,8 @@ foreach run 1 2 3
     echo "Run $run, step $change: crowbar $&print_charge fC"
 
     * Count the cycles until the amplitude stays within half an LSB of the step's last cycle
-    let first_cycle = 2 + 8*$change
-    let last_cycle = first_cycle + 7
+    let first_cycle = 5*$change
+    let last_cycle = first_cycle + 4
     let settled_amplitude = amplitude[$&last_cycle]
     let lsb = settled_amplitude/(33 - $change)
     let settle = 0
@@ -261,7 +265,7 @@ foreach run 1 2 3
   let margin_fall_ps = margin_fall*1e12
   let margin_rise_ps = margin_rise*1e12
   let pin_edge = none
-  let tl = (10 + $launch)*period
+  let tl = (5 + $launch)*period
   meas tran pin_edge trig v(b5) val=$&low rise=1 td=$&tl targ v(b5) val=$&high rise=1 td=$&tl
   if pin_edge < -1e29
     set failed = 1
@@ -271,7 +275,7 @@ foreach run 1 2 3
     * Pins: charge drawn through the first step's edge
     let pin5_charge = none
     let pin0_charge = none
-    let to = 11*period
+    let to = 6*period
     meas tran pin5_charge integ i(vp5) from=$&tl to=$&to
     meas tran pin0_charge integ i(vp0) from=$&tl to=$&to
     if pin5_charge < -1e29

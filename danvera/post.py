@@ -9,7 +9,7 @@ from . import measure
 
 COLUMNS = ("time", "rfout", "carrier", "vdd", "ivdd", "clk", "iclk", "f0_hz")
 SETTLE_CYCLES = 4
-WINDOW_CYCLES = 4
+WINDOW_CYCLES = 2
 LOAD_OHM = 50.0
 
 # Switch stress: the bits selected at each code, one recorded plate each

@@ -130,9 +130,11 @@ datasheet.
      - The plates overshoot the rails as the conducting switch turns off, and the
        switches draw about 23 mW of gate drive for about 1 mW of conduction loss.
      - medium
-     - Switches and final inverters 0.875 times as wide, and a slower PG rise so that
-       the pfet still conducts while the nfet turns on. The overshoot above VDD is
-       bounded by the crowbar row, so the stress rows stay open with their attempts.
+     - Switches and final inverters 0.875 times as wide. A slower PG rise, which keeps
+       the pfet conducting while the nfet turns on, meets the plate rows but breaks the
+       crowbar row and H2 first (design notes, Design point with equal phases, attempts
+       A to E), so it is not built and the stress rows stay open with their best
+       figures.
      - ``stress`` rows switch_vds, bot_above_vdd and bot_below_vss; ``bitdrv`` row
        crowbar; ``codes`` rows ps63 and eff63; design notes, Design point.
    * - R20

@@ -115,7 +115,7 @@ def test_harmonics_of_a_known_record(tmp_path, late):
 
 
 def test_harmonics_need_the_settled_window(tmp_path):
-    write_record(tmp_path / "code_63.dat", 1.1, late=0.01 * PERIOD)
+    write_record(tmp_path / "code_63.dat", 1.1, late=2.01 * PERIOD)
     with pytest.raises(measure.MeasurementError, match="code_63.dat: record spans"):
         plots.harmonics_dbc(tmp_path / "code_63.dat")
 

@@ -132,7 +132,7 @@ def test_phase_reads_against_the_carrier(tmp_path):
 
 
 def test_short_record_fails(tmp_path):
-    write_record(tmp_path, 63, 1.0, 0.0, cycles=6)
+    write_record(tmp_path, 63, 1.0, 0.0, cycles=5)
     with pytest.raises(measure.MeasurementError, match="settled"):
         post.code_figures(tmp_path / "code_63.dat")
 

@@ -15,20 +15,21 @@ Every figure names its source and its run:
 - **model**: the state-space model (danvera/model), with its parameters from block
   runs at the same corner.
 
-Unless a figure says otherwise, its run is `signoff run signoff/danvera.toml` of
-2026-12-22 (SIGNOFF OPEN), and its bench is named beside it.
+Unless a figure says otherwise, its run is `signoff run signoff/danvera.toml` in CI's
+run of a fresh clone on 2026-12-22 (commit 021a7f3, SIGNOFF OPEN), and its bench is
+named beside it.
 
 ## Using it
 
 - **Supply.** One 1.8 V domain (1.7 to 1.9 V) for every block, -40 to 85 C. At code 63
-  the amplifier draws 49.1 mW at tt (`codes`, extracted), of which the bit drivers
-  take 11.7 mW, the units' final inverters 11.5 mW and the phase generator 1.8 mW
+  the amplifier draws 47.2 mW at tt (`codes`, extracted), of which the bit drivers
+  take 10.7 mW, the units' final inverters 10.2 mW and the phase generator 1.7 mW
   (`model` block runs, tt). Decouple VDD at the array: the pfets draw their charge in
-  edges of 20 to 60 ps (the gate ramps, `model` parameters). Every figure here is
-  with VDD fed through 0.1 ohm. With an ideal supply the `codes` bench read AM-PM
-  4.89 deg at ss_hot instead of 4.31 deg, and INL 0.57 LSB instead of 0.62 (a single
-  run outside the sign-off; design notes, State-space model): a stiffer supply leaves
-  0.1 deg of AM-PM margin at the slow corner.
+  edges of 25 to 45 ps (the gate ramps, `model` parameters). Every figure here is
+  with VDD fed through 0.1 ohm. On the previous design point an ideal supply moved
+  AM-PM from 4.31 to 4.89 deg at ss_hot (a single `codes` run outside the sign-off;
+  design notes, State-space model): expect a stiffer supply to take some of the
+  present 0.47 deg of AM-PM margin.
 - **Carrier.** A 0 to VDD square wave at 915 MHz with 50 % duty into CLK; the benches
   drive it from 50 ohm with 50 ps edges. The phase of RFOUT follows CLK with a fixed
   delay of 0.4 to 0.7 ns over the corners (CLK to UP, `phasegen`), plus the AM-PM below. Stop the
@@ -39,8 +40,8 @@ Unless a figure says otherwise, its run is `signoff run signoff/danvera.toml` of
   specification's INL and AM-PM, and the curves below give what is left.
 - **Output.** RFOUT drives 50 ohm through L2 and Cm. It is DC-blocked by
   the array and swings about 1.2 V peak around 0 V at code 63, so the pad and its ESD
-  protection must allow about -1.3 V. RFOUT carries its second harmonic at -23 to
-  -29 dBc: the board needs a harmonic filter (see Harmonics).
+  protection must allow about -1.3 V. RFOUT carries its third harmonic at -30 to -33 dBc
+  and its second at -39 to -50 dBc: the board needs a harmonic filter (see Harmonics).
 - **Coils.** L1 (7.0 nH) and L2 (4.33 nH) are lumped coils of Q = 10 outside the drawn
   core, as the specification sets them; an integration must realise them with at
   least that Q.
@@ -52,38 +53,47 @@ Unless a figure says otherwise, its run is `signoff run signoff/danvera.toml` of
 | VDD, VSS | supply | 1.8 V (1.7 to 1.9 V), one domain for every block |
 | CLK | input | carrier, a 0 to VDD square wave at 915 MHz, 50 % duty; one inverter input of 0.42/1.05 um, about 1.9 fF (the sizing table tables/invdelay.csv, not simulated) |
 | B0 to B5 | input | amplitude code, B5 the MSB, CMOS levels; 1.85 fF each at tt (`step`); edges of at most 250 ps, 10 to 90 %; change only inside the code window |
-| RFOUT | output | into 50 ohm; DC-blocked by the array; swings 1.17 V peak around 0 V at code 63 at tt, 1.05 to 1.19 V over the corners (`codes`) |
+| RFOUT | output | into 50 ohm; DC-blocked by the array; swings 1.19 V peak around 0 V at code 63 at tt, 1.13 to 1.19 V over the corners (`codes`) |
 
 RFOUT swings below VSS, so the pad and its ESD protection must allow about -1.3 V.
 That choice is the SoC's.
 
 ## Performance
 
-Whole amplifier (`codes`, `function` and `stress` benches, 4 cycles after 8 to settle,
-extracted):
+Whole amplifier (`codes`, `function` and `stress` benches, 2 cycles recorded after 4 to
+settle, extracted):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| output power at code 63 | 11.35 dBm | 10.45 dBm | 10.99 dBm | 11.50 dBm | at least 8 dBm |
-| overall efficiency at code 63 | 27.8 % | 26.3 % | 29.4 % | 26.9 % | at least 25 % |
-| supply power at code 63 | 49.07 mW | 42.19 mW | 42.71 mW | 52.54 mW | at most 50 mW, at tt only |
-| efficiency at code 32 | 14.8 % | 13.8 % | 15.8 % | 14.3 % | stretch, at least 15 % |
-| INL, codes 4 to 63 | 0.19 LSB | 0.62 LSB | 0.57 LSB | 0.12 LSB | at most 0.75 LSB |
-| AM-PM, codes 8 to 63 | 1.54 deg | 4.31 deg | 4.17 deg | 0.53 deg | at most 5 deg |
-| leakage at code 0 | 125.7 dB | 120.7 dB | 126.9 dB | 130.0 dB | at least 45 dB |
-| tracking, codes 21 and 42 | 0.17 LSB | 0.59 LSB | 0.56 LSB | 0.11 LSB | at most 1 LSB |
-| off switch's largest VDS | 2.00 V | 1.84 V | 1.92 V | 2.13 V | model domain 1.95 V |
-| bottom plate above VDD | 0.21 V | 0.14 V | 0.14 V | 0.23 V | model domain 0.1 V |
-| bottom plate below VSS | 0.21 V | 0.13 V | 0.22 V | 0.20 V | model domain 0.3 V |
+| output power at code 63 | 11.52 dBm | 11.06 dBm | 11.23 dBm | 11.53 dBm | at least 8 dBm |
+| overall efficiency at code 63 | 30.1 % | 30.0 % | 31.8 % | 28.6 % | at least 25 % |
+| supply power at code 63 | 47.24 mW | 42.49 mW | 41.77 mW | 49.62 mW | at most 50 mW, at tt only |
+| efficiency at code 32 | 16.1 % | 15.9 % | 17.1 % | 15.3 % | stretch, at least 15 % |
+| INL, codes 4 to 63 | 0.06 LSB | 0.04 LSB | 0.21 LSB | 0.11 LSB | at most 0.75 LSB |
+| INL, worst of 8 mismatch samples | 0.08 LSB | 0.09 LSB | 0.26 LSB | 0.12 LSB | at most 0.75 LSB |
+| AM-PM, codes 8 to 63 | 1.96 deg | 4.33 deg | 4.53 deg | 0.80 deg | at most 5 deg |
+| AM-PM, worst of 8 mismatch samples | 2.25 deg | 4.79 deg | 5.05 deg | 1.04 deg | |
+| leakage at code 0 | 128.0 dB | 125.4 dB | 129.3 dB | 131.1 dB | at least 45 dB |
+| tracking, codes 21 and 42 | 0.07 LSB | 0.03 LSB | 0.21 LSB | 0.11 LSB | at most 1 LSB |
+| H2 below the carrier, codes 32 and 63 | 41.4 dB | 42.6 dB | 38.7 dB | 39.0 dB | project row, at least 35 dB |
+| H2, worst of 8 mismatch samples | 31.4 dB | 29.5 dB | 28.9 dB | 31.7 dB | |
+| off switch's largest VDS | 2.08 V | 1.84 V | 1.84 V | 2.23 V | model domain 1.95 V |
+| bottom plate above VDD | 0.28 V | 0.14 V | 0.15 V | 0.33 V | model domain 0.1 V |
+| bottom plate below VSS | 0.11 V | 0.05 V | 0.06 V | 0.14 V | model domain 0.3 V |
 
-Under mismatch (8 samples at tt) the INL stays within 0.24 LSB. The leakage figure
-includes the array's extracted coupling but no substrate coupling.
+The mismatch samples are the sign-off run's own (8 a corner, every corner); the INL row
+judges them, while the AM-PM and H2 rows judge the nominal runs. H2 falls by up to 10 dB
+in samples 1, 6 and 8 at every corner, since the phase generator's duty moves by up to
+85 ps under mismatch (`phasegen`, 8 samples at ss_cold); AM-PM passes 5 deg in one
+ss_cold sample. Both are open items of the next revision. The leakage figure includes
+the array's extracted coupling but no substrate coupling.
 
 The switches leave the kit's SPICE-model domain at code 63 and at code 8: the bottom
-plates rise 0.14 to 0.23 V above VDD just before the pfets turn on, and the off switch
-sees up to 2.13 V at ff_cold. Figures in that region are the models' extrapolation,
-and the pfet drains forward-bias their wells by up to 0.23 V. Three design points
-were tried against it (design notes, Switch stress); the rows stay open.
+plates rise 0.14 to 0.33 V above VDD just before the pfets turn on, and the off switch
+sees up to 2.23 V at ff_cold. Figures in that region are the models' extrapolation,
+and the pfet drains forward-bias their wells by up to 0.33 V. The design points tried
+against it are in the design notes (Switch stress, and Design point with equal phases);
+the rows stay open.
 
 The model at every code, and against the transistors at code 32 (`model`, which runs
 the block decks at the corner, the model at 64 codes, then the whole amplifier at
@@ -91,29 +101,28 @@ code 32 on transistors with the `codes` bench's settling and window):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | source | limit |
 |---|---|---|---|---|---|---|
-| output power at code 32, model | 5.44 dBm | 4.61 dBm | 5.17 dBm | 5.62 dBm | model | |
-| output power at code 32, transistors | 5.52 dBm | 4.73 dBm | 5.26 dBm | 5.65 dBm | extracted | |
-| model against transistors at code 32 | -0.08 dB | -0.12 dB | -0.09 dB | -0.03 dB | both | within 0.5 dB |
-| output power at code 63 | 11.31 dBm | 10.45 dBm | 10.97 dBm | 11.49 dBm | model | |
-| overall efficiency at code 63 | 28.1 % | 26.3 % | 29.7 % | 27.6 % | model | |
-| overall efficiency at code 32 | 14.9 % | 13.6 % | 15.9 % | 14.7 % | model | |
-| supply power at code 63 | 48.0 mW | 42.2 mW | 42.0 mW | 50.9 mW | model | |
-| INL over all 64 codes | 0.05 LSB | 0.18 LSB | 0.32 LSB | 0.06 LSB | model | stretch, within 0.5 LSB |
-| AM-PM over codes 8 to 63 | 1.64 deg | 2.92 deg | 3.64 deg | 1.01 deg | model | |
+| output power at code 32, model | 5.68 dBm | 5.21 dBm | 5.45 dBm | 5.69 dBm | model | |
+| output power at code 32, transistors | 5.66 dBm | 5.18 dBm | 5.40 dBm | 5.67 dBm | extracted | |
+| model against transistors at code 32 | +0.02 dB | +0.04 dB | +0.05 dB | +0.02 dB | both | within 0.5 dB |
+| output power at code 63 | 11.56 dBm | 11.13 dBm | 11.30 dBm | 11.56 dBm | model | |
+| overall efficiency at code 63 | 30.8 % | 30.4 % | 32.5 % | 29.8 % | model | |
+| overall efficiency at code 32 | 16.5 % | 16.1 % | 17.6 % | 15.9 % | model | |
+| supply power at code 63 | 46.5 mW | 42.7 mW | 41.5 mW | 48.0 mW | model | |
+| INL over all 64 codes | 0.01 LSB | 0.14 LSB | 0.11 LSB | 0.06 LSB | model | stretch, within 0.5 LSB |
+| AM-PM over codes 8 to 63 | 1.64 deg | 2.53 deg | 3.29 deg | 1.20 deg | model | |
 
-The model's output power and efficiency agree with the transistors within 0.12 dB
-and 0.7 points at every corner. Its INL and AM-PM are 2 to 4 times smaller than the
-transistors' at the slow corners (it has one selected group with bit 5's timing, so
-no bit skew, and its switches are linear conductances; design notes, State-space
-model): read the transistor figures above for linearity, and the model's curves for
-the shape between the transistors' codes.
+The model's output power agrees with the transistors within 0.08 dB and its efficiency
+within 1.2 points at every corner. Its INL and AM-PM do not follow the transistors'
+(it has one selected group with bit 5's timing, so no bit skew, and its switches are
+linear conductances; design notes, State-space model): read the transistor figures
+above for linearity, and take the stretch row's INL over 64 codes as the model's alone.
 
 ## Curves
 
 The model at all 64 codes (lines) and the transistors at the `codes` bench's eight
-codes (points), at the four corners, from `make plots` on 2026-12-22 (`signoff sim
-signoff/danvera.toml model codes` at the four corners, then danvera.plots, which also
-prints the tables of the Harmonics section). Its figures equal the sign-off run's.
+codes (points), at the four corners, drawn by danvera.plots from the `model` and `codes`
+folders of the sign-off run named above (nominal runs), which also gives the tables of
+the Harmonics section.
 
 ![AM-AM and AM-PM against code](plots/transfer.png)
 
@@ -124,31 +133,30 @@ prints the tables of the Harmonics section). Its figures equal the sign-off run'
 ## Harmonics
 
 The output network is a single L2-Cm low-pass section, so RFOUT carries harmonics of
-the square-wave drive (`codes` records at codes 63 and 32 from `make plots`, projected
-at 2 f0 and 3 f0 over the last four whole cycles, danvera.plots; model alongside):
+the square-wave drive (`codes` records at codes 63 and 32, projected at 2 f0 and 3 f0
+over the recorded cycles, danvera.plots; model alongside):
 
 | corner | H2, code 63 | H2, code 32 | H3, code 63 | H3, code 32 | source |
 |---|---|---|---|---|---|
-| tt | -25.7 dBc | -26.3 dBc | -33.7 dBc | -33.5 dBc | extracted |
-| ss_hot | -22.7 dBc | -23.7 dBc | -41.4 dBc | -39.0 dBc | extracted |
-| ss_cold | -25.9 dBc | -27.1 dBc | -36.1 dBc | -35.4 dBc | extracted |
-| ff_cold | -29.0 dBc | -29.2 dBc | -30.4 dBc | -30.5 dBc | extracted |
-| tt | -24.8 dBc | -25.0 dBc | -34.6 dBc | -34.5 dBc | model |
-| ss_hot | -22.6 dBc | -23.0 dBc | -42.5 dBc | -41.0 dBc | model |
-| ss_cold | -25.4 dBc | -26.0 dBc | -37.0 dBc | -36.5 dBc | model |
-| ff_cold | -27.3 dBc | -27.4 dBc | -30.8 dBc | -30.9 dBc | model |
+| tt | -43.1 dBc | -41.4 dBc | -31.3 dBc | -31.4 dBc | extracted |
+| ss_hot | -50.5 dBc | -42.6 dBc | -32.4 dBc | -32.6 dBc | extracted |
+| ss_cold | -40.1 dBc | -38.7 dBc | -32.6 dBc | -32.9 dBc | extracted |
+| ff_cold | -39.0 dBc | -39.3 dBc | -29.7 dBc | -29.8 dBc | extracted |
+| tt | -55.6 dBc | -59.0 dBc | -31.4 dBc | -31.5 dBc | model |
+| ss_hot | -49.0 dBc | -55.2 dBc | -32.7 dBc | -32.7 dBc | model |
+| ss_cold | -64.1 dBc | -54.3 dBc | -32.8 dBc | -32.9 dBc | model |
+| ff_cold | -57.2 dBc | -55.7 dBc | -29.8 dBc | -29.8 dBc | model |
 
-H2 at 1.83 GHz is the largest, -22.7 dBc at ss_hot. It comes from the switches' duty:
-from threshold to threshold the pfets conduct for 396 ps of the 1093 ps period at
-ss_hot and 494 ps at ff_cold (`model` parameters), because the previous latch's
-CLK-to-UP rise was 59 to 154 ps longer than its fall (`phasegen`); the harmonics have
-not been run with the present phase generator. The model, which
-takes that timing, gives the same H2 within 1.7 dB, and with equal pull-up and
-pull-down it gives -48 dBc at ss_hot (design notes, State-space model). The specification has no harmonic row. The
-board needs a low-pass harmonic filter between RFOUT and the antenna, with its
-rejection at 1.83 and 2.75 GHz chosen for the radio's regulatory limits, and its
-passband loss at 915 MHz counted against the output power. The filter must present
-50 ohm at 915 MHz, which the output network was matched to.
+H3 at 2.75 GHz is the largest, -29.7 dBc at ff_cold, and the model gives it within
+0.5 dB. H2 at 1.83 GHz is -38.7 dBc at worst in the nominal runs: the phases are equal
+to within 7 ps at the phase generator (`phasegen`), and the model, which sees the
+switches' duty only, reads it 10 to 24 dB lower, so what is left comes from edge
+shapes that the model does not hold. Under mismatch H2 rises to -28.9 dBc (Performance).
+The specification has no harmonic row. The board needs a low-pass harmonic filter
+between RFOUT and the antenna, with its rejection at 1.83 and 2.75 GHz chosen for the
+radio's regulatory limits, and its passband loss at 915 MHz counted against the output
+power. The filter must present 50 ohm at 915 MHz, which the output network was matched
+to.
 
 ## Layout
 
@@ -174,12 +182,12 @@ opens close to CLK's falling edge at every corner:
 
 | corner | CLK fall to UP fall | CLK rise to UP rise | pin to NAND input | window at the pins, after CLK falls |
 |---|---|---|---|---|
-| tt | 503 ps | 515 ps | 490 to 514 ps | 23 to 538 ps |
-| ss_hot | 663 ps | 681 ps | 655 to 691 ps | 18 to 526 ps |
-| ss_cold | 645 ps | 658 ps | 636 to 672 ps | 19 to 522 ps |
-| ff_cold | 399 ps | 406 ps | 382 to 402 ps | 27 to 540 ps |
+| tt | 500 ps | 511 ps | 491 to 507 ps | 20 to 541 ps |
+| ss_hot | 659 ps | 676 ps | 656 to 684 ps | 13 to 529 ps |
+| ss_cold | 642 ps | 652 ps | 635 to 664 ps | 17 to 525 ps |
+| ff_cold | 396 ps | 403 ps | 382 to 397 ps | 24 to 542 ps |
 
-Change the pins between 27 and 522 ps after CLK's falling edge (mid-swing), with edges
+Change the pins between 24 and 525 ps after CLK's falling edge (mid-swing), with edges
 of at most 250 ps (10 to 90 %), and stop the carrier low. Each pin is one minimum
 inverter input, 1.85 fF at tt (1.71 fF at ss_cold, 1.87 fF at ff_cold), so a kit
 flip-flop (sky130_fd_sc_hd__dfxtp_1) clocked on CLK's falling edge, whose output
@@ -190,15 +198,15 @@ reaching its rail to UP's rise (extracted array):
 
 | corner | flip-flop clock to pin | margin to UP's fall | margin to UP's rise | crowbar | settling | with 250 to 292 ps pin edges |
 |---|---|---|---|---|---|---|
-| tt | 190 to 212 ps | 121 ps | 308 ps | 0.003 % | 2 cycles | 258 and 173 ps |
-| ss_hot | 260 to 292 ps | 188 ps | 202 ps | 0.011 % | 2 cycles | 327 and 59 ps |
-| ss_cold | 264 to 302 ps | 204 ps | 205 ps | 0.001 % | 2 cycles | 362 and 69 ps |
-| ff_cold | 149 to 161 ps | 86 ps | 370 ps | 0.13 % | 2 cycles | 212 and 249 ps |
+| tt | 190 to 212 ps | 123 ps | 310 ps | 0.009 % | 2 cycles | 260 and 175 ps |
+| ss_hot | 260 to 292 ps | 192 ps | 206 ps | 0.027 % | 2 cycles | 330 and 62 ps |
+| ss_cold | 264 to 302 ps | 207 ps | 206 ps | 0.009 % | 2 cycles | 364 and 71 ps |
+| ff_cold | 149 to 161 ps | 88 ps | 372 ps | 0.27 % | 2 cycles | 214 and 250 ps |
 
 Settling counts the carrier cycles from the launch until the output amplitude stays
 within half an LSB of its final value. Launched on CLK's rising edge instead, the code
 reaches the NAND inputs while the pfets conduct, and the step draws up to 2.0 % of a
-cycle's charge as crowbar current (ff_cold; 0.86 % with the previous latch).
+cycle's charge as crowbar current (2.07 %, ff_cold).
 
 ## Design choices
 
@@ -222,7 +230,11 @@ is 14.5 %, on a ridge from r_opt 25 ohm with Cu 40 fF to 12.5 ohm with 80 fF (th
 latter over the supply bound). The build keeps 25 ohm and 60 fF. The command's point gains 0.9 points at
 the slow corner, which still misses the goal, while the switch stress, AM-PM and the
 drivers were tuned on transistors at the built point (design notes, Switch stress and
-Bit drivers); the command's point has not been simulated on transistors.
+Bit drivers); the command's point has not been simulated on transistors. The table and
+doc/design.md are the command's run on the first extracted design point, with
+full-width switches and the first latch's short pull-up, and have not been remade for
+the present one; with equal phases and the 0.875x switches the transistors reach 15.9 %
+at code 32 at ss_hot and 15.3 % at worst (ff_cold).
 
 **Unit capacitance, 60 fF** (cap_mim_m3_1, 5.33 um square with the kit's 0.15 um
 growth; 61.9 fF at tt with its extracted fringe, `model`). The plan's 100 fF kept the
@@ -237,7 +249,7 @@ efficiency at code 32 highest near 40 fF (14.5 % at ss_hot, with Pout63 9.22 dBm
 **r_opt, 25 ohm.** In the series network the output power keeps rising as r_opt
 falls (the design command at 60 fF: 10.93 dBm at ss_hot for 10 ohm against 10.38 dBm
 for 25 ohm), while the supply power at tt passes 50 mW between 25 and 20 ohm (47.1 and
-50.6 mW). 25 ohm keeps 2.45 dB of margin on Pout63 at ss_hot and 0.9 mW on Ps63 at tt
+50.6 mW). 25 ohm keeps 3.06 dB of margin on Pout63 at ss_hot and 2.76 mW on Ps63 at tt
 (`codes`, extracted). The output network
 presents 25.02 + j0.02 ohm at X at tt (`outnet_ac`, schematic).
 
@@ -252,16 +264,19 @@ TOP's wiring, 63 x 61.9 fF and 67.4 fF at tt (`model` parameters), so L1 sits 3.
 below resonance as built (5 ohm against the schematic's 3.83 pF). Below resonance the loop stays capacitive at every capacitor corner, and the tank
 current opposes the bottom plates' edges at high codes, which delays them about as
 much as the switches delay the edges at low codes. The first build sat 12 ohm below
-resonance; this offset keeps AM-PM within 4.31 deg (ss_hot) and lowers the plates' excursions.
+resonance; this offset keeps AM-PM within 4.53 deg (ss_cold) and lowers the plates' excursions.
 
-**Switches.** Per unit, a pfet of 25.5 um (six 4.25 um fingers) and an nfet of 6 um
-(three fingers in the layout), about 127 ohm each at tt (tables/ron.csv: 760 and
-3260 ohm um). Equal pull-up and pull-down keep the source impedance independent of the
+**Switches.** Per unit, a pfet of 22.3 um (six 3.72 um fingers) and an nfet of 5.25 um,
+about 146 ohm each at tt (tables/ron.csv: 760 and 3260 ohm um), 0.875 times the first
+drawn width: the narrowest that keeps AM-PM under 5 deg at the slow corners, since a
+narrower switch slews its unit's charge for longer at low codes (design notes, Design
+point with equal phases). Equal pull-up and pull-down keep the source impedance independent of the
 code; all 63 in parallel give about 2 ohm.
 
-**Final inverters**, in each unit: PG 12.5/4 um and NG 4.25/1.75 um (pfet/nfet). Their
-inputs are about 20.5 fF (PGI) and 7.5 fF (NGI), and the drawn gate nets add 7.1 fF
-(PG) and 4.2 fF (NG) of wiring.
+**Final inverters**, in each unit: PG 10.9/3.5 um and NG 3.72/1.53 um (pfet/nfet),
+0.875 times the first drawn sizes with the switches. The bit drivers are still sized
+for the first sizes' inputs (17.9 fF on PGI and 6.56 fF on NGI, ip/danvera.spice), about
+an eighth above the present ones.
 
 **Bit drivers.** Each path is a NAND2 at a fanout of 4 and an inverter at a fanout of
 3.5 into its load, the same in every bit and both paths. The load is 2^k unit inputs
@@ -278,36 +293,33 @@ inverters' nfet widths (pfets 2.5 times):
 | 4 | 32.11 um | 17.10 um |
 | 5 | 62.40 um | 33.00 um |
 
-The bit-to-bit skew is 9.2 ps at tt and 10.8 ps at ss_cold, over the architecture's
-5 ps, and the pfet and nfet paths inside a bit differ by up to 12.3 ps (ss_hot)
-against 10 ps (`bitdrv`, extracted array). The six drivers draw 11.7 mW at tt.
+The bit-to-bit skew is 9.3 ps at tt and 11.0 ps at ss_hot, over the architecture's
+5 ps, and the pfet and nfet paths inside a bit differ by up to 11.8 ps (ss_hot)
+against 10 ps (`bitdrv`, extracted array). The six drivers draw 10.7 mW at tt.
 
-**Duty.** With the previous latch the pull-up conducted for 36 to 45 % of the
-period, since its CLK-to-UP rise was slower than its fall; the figures of this
-section and of the harmonics above are from that latch. The model puts the cost at 0.8 dB
-of Pout63, 2.9 points of eff63 and 1.8 points of eff32 at ss_hot, against equal
-pull-up and pull-down, and a balanced phase generator would meet the stretch goal at
-every corner in the model, for 1.6 mW more supply power at tt (design notes,
-State-space model). The phase generator is now built for equal phases (below); the
-`codes`, `stress` and `model` benches have not been run with it, so the
-whole-amplifier figures of this datasheet are still the latch's.
+**Duty.** The first phase generator, a latch whose CLK-to-UP rise was slower than its
+fall, let the pull-up conduct for only 36 to 45 % of the period; that short pull-up
+made the INL bow at code 32 at the slow corners (0.62 LSB at ss_hot) and H2 of -23 to
+-29 dBc (design notes, INL bow at the slow corners). The present phase generator gives
+equal phases, and the bow is gone (0.21 LSB at worst).
 
 **Phase generator.** Four equal inverters, an input inverter and a clock pair C
 and CD; UP = C and CD through a NAND, DNB = C or CD through a NOR, each with a
 three-stage buffer of equal fanouts. UP's high time and DNB's low time differ by at
-most 5.3 ps (tt; 2.5 ps at ss_hot, 1.4 ps at ss_cold, 3.5 ps at ff_cold), against
-171 to 269 ps with the previous latch (`phasegen`, row phase_duty). The non-overlap at
-mid-swing is short on purpose, so that the switches hand over with little float:
-23.1 and 6.5 ps on the two edges at tt, 24.8 and 1.7 ps at ss_cold, 31.3 and 7.2 ps
-at ss_hot, 14.6 and 2.9 ps at ff_cold (`phasegen`). The longest conduction dead time
-at the switch gates is 13.0 ps (ss_cold); at ff_cold every edge overlaps, the
-longest dead time being -4.8 ps (`bitdrv`, extracted array). The overlap draws at
-most 0.28 % of a unit's charge per cycle as crowbar current (ff_cold). At the switch
-gates the two conduction phases differ by 3.4 ps at tt, 6.0 ps at ss_cold, 12.1 ps at
-ff_cold and 25.3 ps at ss_hot (`bitdrv`, duty_error_ps, worst bit): the drivers add
--7.6 ps at tt, -17.7 ps at ss_hot, -6.8 ps at ss_cold and +8.8 ps at ff_cold on
-bit 5, a sign that changes with the corner, so UP and DNB are not skewed to cancel
-it. The phase generator draws 1.80 mW at tt, over the architecture's 1.5 mW.
+most 6.8 ps (tt; 3.9 ps at ss_hot, 4.9 ps at ss_cold, 5.0 ps at ff_cold; `phasegen`,
+row phase_duty). The non-overlap at mid-swing is short on purpose, so that the switches
+hand over with little float: 24.1 and 5.3 ps on the two edges at tt, 25.8 and 0.1 ps at
+ss_cold, 32.6 and 5.7 ps at ss_hot, 15.4 and 1.8 ps at ff_cold (`phasegen`). The
+longest conduction dead time at the switch gates is 15.4 ps (ss_cold); at ff_cold every
+edge overlaps, the longest dead time being -3.8 ps (`bitdrv`, extracted array). The
+overlap draws at most 0.47 % of a unit's charge per cycle as crowbar current (ff_cold).
+At the switch gates the two conduction phases differ by 1.6 ps at tt, 4.3 ps at
+ss_cold, 13.8 ps at ff_cold and 24.2 ps at ss_hot (`bitdrv`, duty_error_ps, worst bit):
+the drivers add -7.4 ps at tt, -17.9 ps at ss_hot, -5.8 ps at ss_cold and +8.8 ps at
+ff_cold on bit 5, a sign that changes with the corner, so UP and DNB are not skewed to
+cancel it. The phase generator draws 1.72 mW at tt, over the architecture's 1.5 mW.
+Under mismatch its duty moves by -41 to +85 ps at ss_cold (8 samples), which the next
+revision's latch is to hold.
 
 ## The model
 
@@ -328,18 +340,18 @@ on-conductances from the extracted array at f0 (benches/model/array.sp), Cm from
 output network at f0 (`outnet_ac`'s deck), the switch timing and the block powers from
 a transient of the blocks at code 63 (benches/model/timing.sp), the conductance levels
 of a unit's switches (benches/model/switch.sp), and L1, L2 and their resistors read
-from the netlist as built. At tt: Cu 61.9 fF, a unit's bottom plate 23.1 fF, TOP
-67.4 fF, a unit's switches 130 ohm (pfet) and 129 ohm (nfet), Cm 3.84 pF, pull-up
-448.5 ps, dead times 2.9 and 2.1 ps.
+from the netlist as built. At tt: Cu 61.9 fF, a unit's bottom plate 20.8 fF, TOP
+67.3 fF, a unit's switches 150 ohm (pfet) and 149 ohm (nfet), Cm 3.84 pF, pull-up
+540.8 ps, dead times 1.7 and 0.0 ps.
 
-All 64 codes take 0.56 to 1.00 s at a corner, against 57 to 59 s for the one
-transistor transient at code 32 in the same run: 1.0 to 1.7 % of it (`model`,
+All 64 codes take 1.5 to 1.6 s at a corner, against 37 to 60 s for the one
+transistor transient at code 32 in the same run: 2.4 to 4.4 % of it (`model`,
 model_share_pct).
 
 A designer's slip in the output network moves the model with the circuit: one of Cm's
 three squares typed 22.15 um in place of 25.15 um (tests/faults/cm_square_mistyped.patch)
-takes Cm to 3.55 pF, the model's output power at code 32 from 5.44 to 5.27 dBm and
-at code 63 from 11.31 to 11.15 dBm, while the model stays within 0.08 dB of the
+took Cm to 3.55 pF, the model's output power at code 32 from 5.44 to 5.27 dBm and
+at code 63 from 11.31 to 11.15 dBm, while the model stayed within 0.08 dB of the
 transistors (`signoff sim signoff/danvera.toml model outnet_ac --corner tt` in a
-patched copy). The row x_resistance catches it at 26.95 ohm, and `signoff run` plants
+patched copy, on the first extracted design point). The row x_resistance catches it at 26.95 ohm, and `signoff run` plants
 it as a [[fault]].

@@ -404,20 +404,20 @@ signoff/array.toml), and the array stays DRC clean and matched.
 ## Crossings
 
 `make crossings` ran each block's shortest bench, `codes` and `stress` on the extracted
-array at the four crossings of the corner ranges (doc/crossings.md). Two rows that hold
-at every locked corner miss there, and both stay listed in signoff/pending:
+array at the four crossings of the corner ranges (doc/crossings.md). On the first
+extracted design two rows that held at every locked corner missed there: eff63 was
+23.3 % at ss, 1.7 V, 85 C with low res and cap (slow switches and drivers with Cm 12 %
+low, 28.1 ohm at X), and the plate fell 0.39 V below VSS at ss, 1.7 V, -40 C with low res
+and cap. Equal phases and the 0.875x switches mend both: the rerun of 2026-12-22 reads
+eff63 26.7 % and 0.17 V below VSS there, and every locked row holds at every crossing.
+The supply power at code 63 reaches 54.3 mW at ff, 1.9 V, -40 C with high res and cap,
+a row that the specification bounds at tt only.
 
-- Overall efficiency at code 63 is 23.3 % at ss, 1.7 V, 85 C with low res and cap,
-  against 25 %. The slow switches and drivers meet a Cm 12 % low, which raises the
-  impedance at X to 28.1 ohm and takes the output power to 9.70 dBm while the drivers
-  still draw their share. The first build's schematic gave 29.4 % there; the larger
-  drivers for the extracted lines and the stress attempts' design point took the rest.
-- The bottom plate falls 0.39 V below VSS at ss, 1.7 V, -40 C with low res and cap.
-
-The supply power at code 63 reaches 57.4 mW at ff, 1.9 V, -40 C with high res and cap,
-a row that the specification bounds at tt only. The project rows that are open at the
-locked corners (bit skew, path spread, phase generator power, off-switch VDS, plate
-above VDD) miss at the crossings too.
+Two project rows miss at a crossing only, and stay listed in signoff/pending: H2 reads
+34.7 dB below the carrier at ss_lowrc_cold, and the phases' duty 12.4 ps at ff, 1.7 V,
+85 C. Both come from the phase generator, whose duty the latch is to hold. The stress
+rows, bit skew, path spread and phase generator power miss at the crossings as at the
+locked corners, and the stretch eff32 reads 14.1 % at ss_lowrc_hot.
 
 ## State-space model
 
@@ -529,6 +529,40 @@ less CPU at tt and 2.3 times less at ss_hot.
   0.003 deg and 0.0002 LSB of them (last table row, ngspice alone, about 17 % less
   time); it needs danvera.post's window of 2 cycles, and the stress peaks over 2
   cycles, which no run has checked.
+
+**Two recorded cycles, and the code pins set by alter.** Mismatch at every corner makes
+36 `codes` runs. The sign-off run of 2026-12-22 with 4 settle and 4 recorded cycles took
+315 core-minutes, and its `codes` folders held about two thirds of the run's job time
+(wall times of the run's folders, under a full machine). Each setting below
+is one `codes` run at tt and ss_hot on the extracted array, all three started together
+on the same machine (`signoff sim ... codes --corner tt,ss_hot -j 2`, CPU of both
+corners), against the 4 + 4 cycles of the sign-off run; each cell reads tt / ss_hot:
+
+| setting | CPU | Pout63 (dB) | Pout32 (dB) | INL (LSB) | AM-PM (deg) | eff63 (points) | H2 (dB) |
+|---|---|---|---|---|---|---|---|
+| 4 settle, 4 recorded (reference) | 620 s | | | | | | |
+| 4 settle, 2 recorded | 514 s | -0.0003 / -0.0041 | -0.0002 / -0.0043 | +0.0002 / -0.0007 | +0.006 / +0.004 | -0.003 / -0.021 | -0.05 / -0.07 |
+| as above, code pins set by alter (built) | 490 s | the same to six digits | | | | | |
+| 3 settle, 2 recorded | | -0.014 / -0.040 | -0.014 / -0.042 | -0.001 / -0.004 | +0.028 / -0.013 | -0.09 / -0.20 | -0.90 / -0.85 |
+| 3 settle, 1 recorded | | -0.026 / -0.071 | -0.027 / -0.073 | -0.002 / -0.002 | +0.045 / -0.031 | -0.18 / -0.35 | -1.59 / -1.50 |
+
+A record of 12 cycles from t = 0 at code 63, ss_hot, shows why three cycles are too few:
+the first cycle holds the phase generator's latency, and the amplitude then reads 0.908,
+1.082, 1.121, 1.129, 1.1306 and 1.1309 V over cycles 1 to 6, a fifth of the error left
+after each cycle. H2, 40 dB under the carrier, takes the decaying envelope's leakage
+into its bin and moves by 0.9 dB when the window starts at cycle 3. Four cycles to
+settle stay, and the window is 2 cycles. `alterparam` with `reset` re-read the netlist for
+every code; `alter` on the six pin sources gives the same figures and saves 5 % more.
+The `stress` peaks over 2 cycles read within 0.1 mV of 4 cycles (tt and ff_cold) and
+`function` within 0.003 LSB.
+
+**The code step.** `step` ran three transients of 26 cycles at 5 ps steps on Sparse 1.3
+and took 1530 s of CPU at ss_cold and ff_cold together. On KLU with each code held for 6
+cycles in place of 10, 8 and 8 it took 990 s, started beside the reference. Held for 5
+cycles, it reads the reference's margins within 0.23 ps, its crowbar within 0.001
+points and its settling counts exactly (`signoff sim ... step --corner ss_cold,ff_cold`);
+at steps of 8 ps the rising-edge launch's crowbar fell from 0.50 to 0.28 % at ss_cold,
+so the steps stay at 5 ps.
 
 ## INL bow at the slow corners
 
@@ -649,5 +683,56 @@ core-minutes with 8 settle cycles, over CI's 200. The fixture now settles for 4 
 and records 4. `codes` at ss_cold, extracted, moved from 8 to 4 settle cycles as
 follows: AM-PM 4.516 to 4.524 deg, INL 0.216 to 0.214 LSB, Pout63 11.222 to 11.235 dBm,
 H2 38.77 to 38.71 dB. The AM-PM change is within the 0.05 deg allowed; the Pout63 change
-of 0.013 dB is over the 0.01 dB aimed at. CI's CPU time with 4 cycles is not measured
-yet.
+of 0.013 dB is over the 0.01 dB aimed at. CI's CPU time with the settings below is in the
+README: 219 core-minutes, still over the 200 aimed at.
+
+## Open rows and their attempts
+
+Five project rows stay open on the 0.875x design point with equal phases, each listed in
+signoff/pending with its best figure. Their attempts, gathered from the sections above,
+are on the design points named in each row; the sign-off run of 2026-12-22 on the
+present design gives the last row of each table (worst corner, extracted array).
+
+Bit-to-bit skew, at most 5 ps (`bitdrv`):
+
+| attempt | design point | skew, worst corner |
+|---|---|---|
+| NAND2 and three inverters, spare delay in a minimum first stage | first drivers, schematic | 33 ps (ss_hot) |
+| scaled copies of one design with 8 fF of fixed load | schematic | 9.03 ps (ff_cold) |
+| every finger in the 1 to 3 um bin | schematic | 7.91 ps (ss_hot) |
+| drivers sized for the extracted lines | extracted array | 16.9 ps (ss_cold) |
+| as above, with 4 fF of tile coupling a unit (built) | extracted array | 11.9 ps (ss_cold) |
+| as above, with 8 fF a unit | extracted array | 6.5 ps at tt, phase generator 1.96 mW |
+| 0.875x switches, equal phases (present design) | extracted array | 11.0 ps (ss_hot) |
+
+Pfet and nfet paths inside a bit, at most 10 ps (`bitdrv`):
+
+| attempt | design point | spread, worst corner |
+|---|---|---|
+| NAND2 and three inverters | first drivers, schematic | 26 ps |
+| every finger in the 1 to 3 um bin | schematic | 9.97 ps (ss_cold) |
+| drivers sized for the extracted lines | extracted array | 13.9 ps (ss_hot) |
+| as above, with 4 fF a unit (built) | extracted array | 12.7 ps (ss_hot) |
+| as above, with 8 fF a unit | extracted array | 10.3 ps (tt) |
+| 0.875x switches, equal phases (present design) | extracted array | 11.8 ps (ss_hot) |
+
+Phase generator power at tt, at most 1.5 mW (`phasegen`):
+
+| attempt | circuit | power |
+|---|---|---|
+| DNB buffer half the UP buffer, no balance load | first latch, first drivers | 1.45 mW |
+| latch trimmed for the switch stress | latch, drivers for the schematic lines | 1.499 mW |
+| the same latch into the drivers for the extracted lines | latch | 1.80 mW |
+| NAND and NOR of one clock pair, delay line kept | gate version | 1.80 mW |
+| the same without the delay line, front end at two thirds | gate version | 1.69 mW |
+| latch for equal phases | latch | 2.13 mW |
+| 0.875x switches, equal phases (present design) | gate version | 1.72 mW |
+
+The phase generator's power follows the drivers' NAND2 inputs on UP and DNB (about 164
+and 76 fF), which grew with the drivers for the extracted lines, while the skew and the
+spread follow the drawn bit lines and each unit's input stub. Both are taken up again
+when the drivers are drawn and sized for their own extraction.
+
+The switch stress rows (switch_vds and bot_above_vdd) have their attempts in the
+sections Switch stress (design points 1 to 3) and Design point with equal phases
+(attempts A to E).
