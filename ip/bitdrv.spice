@@ -8,34 +8,26 @@
 * um, C / (4.34 fF/um x 3.5) for a load C (the inverter's input is 4.34 fF per um of
 * nfet with the pfet at 2.5 times). Single fingers, junctions as the kit's symbols.
 *
-* The code pin drives one minimum inverter, and a chain of six inverters carries the
+* The code pin drives one minimum inverter, and a chain of four inverters carries the
 * code to the NAND2s' static inputs, about 110 fF for bit 5. The chain's delay is
 * about the phase generator's CLK-to-UP delay and tracks it, so that a code launched
 * on CLK's falling edge reaches the NAND2s while UP is low at every corner.
 .subckt bitdrv VDD VSS B UP DNB PGI NGI wpgi=47.1 wngi=19.75
 .param wcode={max(0.42, 0.0962*(wpgi+wngi))} wpad={max(0.42, 6.85-wcode)}
 
-* code delay, three inverters at a fanout of 6
+* code delay, one inverter at a fanout of 6
 xcode1_n code1 B VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, the pin's only load
 xcode1_p code1 B VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ equal edges per the delay table
 xcode1_cn VSS code1 VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ gate load, five inverter inputs with the pfet below
 xcode1_cp VDD code1 VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ gate load, holds the capacitance over the swing
-xcode2_n code2 code1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xcode2_p code2 code1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ equal edges
-xcode2_cn VSS code2 VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ gate load as above
-xcode2_cp VDD code2 VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ gate load as above
-xcode3_n code3 code2 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum
-xcode3_p code3 code2 VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ equal edges
-xcode3_cn VSS code3 VSS VSS sky130_fd_pr__nfet_01v8 w=2.1 l=0.15 ad=0.609 as=0.609 pd=4.78 ps=4.78 $ gate load as above
-xcode3_cp VDD code3 VDD VDD sky130_fd_pr__pfet_01v8 w=5.25 l=0.15 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ gate load as above
 
 * code taper to the static inputs, fanout 4
 * The last stage's nfet is 0.0962 um per um of wpgi + wngi: the static inputs are
 * 1.325 (wpgi + wngi) um of gate at 1.26 fF/um, over 4 x 4.34 fF/um. The stage
 * before it is bit 5's in every bit, and a gate load pads code5 to bit 5's load, so
 * every bit's chain has the same delay.
-xcode4_n code4 code3 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fanout 4
-xcode4_p code4 code3 VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ equal edges
+xcode4_n code4 code1 VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, fanout 4
+xcode4_p code4 code1 VDD VDD sky130_fd_pr__pfet_01v8 w=1.05 l=0.15 ad=0.3045 as=0.3045 pd=2.68 ps=2.68 $ equal edges
 xcode5_n code5 code4 VSS VSS sky130_fd_pr__nfet_01v8 w=1.61 l=0.15 ad=0.4669 as=0.4669 pd=3.8 ps=3.8 $ fanout 4 into bit 5's last stage
 xcode5_p code5 code4 VDD VDD sky130_fd_pr__pfet_01v8 w=4.025 l=0.15 ad=1.1673 as=1.1673 pd=8.63 ps=8.63 $ equal edges
 xcode5_cn VSS code5 VSS VSS sky130_fd_pr__nfet_01v8 w={wpad} l=0.15 ad={0.29*wpad} as={0.29*wpad} pd={2*wpad+0.58} ps={2*wpad+0.58} $ pads to bit 5's last stage
