@@ -43,7 +43,7 @@ xs2_n CT ct1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 p
 xs2_p CT ct1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10.0 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 2.5 times the nfet
 xt1_n cb1 VDD CLK VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on pass gate, the first inverter's delay
 xt1_p cb1 VSS CLK VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.75 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ pass gate, pfet half
-xt2_n CB cb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.813 nf=1 ad=0.8158 as=0.8158 pd=6.206 ps=6.206 $ duty trim: CB's fall against CT's fall
+xt2_n CB cb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.768 nf=1 ad=0.8027 as=0.8027 pd=6.116 ps=6.116 $ duty trim: CB's fall against CT's fall
 xt2_p CB cb1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10.0 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as CT's inverter
 
 * NAND A, NA = not(CT and NB); the late input NB on the nfet next to the output
@@ -59,22 +59,22 @@ xnb_pa NB CB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8.0 nf=2 ad=1.16 as=2.32 p
 xnb_pb NB NA VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=0.42 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ as NAND A
 
 * UP leg, three inverters into about 185 fF
-xu1_n up1 NA u1_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.593 nf=1 ad=0.752 as=0.752 pd=5.766 ps=5.766 $ stacked pull-down: UP's fall comes late, by a stack's fall
-xu1_nb u1_stack NA VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.593 nf=1 ad=0.752 as=0.752 pd=5.766 ps=5.766 $ the stack's foot
+xu1_n up1 NA u1_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.74 nf=1 ad=0.7946 as=0.7946 pd=6.06 ps=6.06 $ stacked pull-down: UP's fall comes late, by a stack's fall
+xu1_nb u1_stack NA VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.74 nf=1 ad=0.7946 as=0.7946 pd=6.06 ps=6.06 $ the stack's foot
 xu1_p up1 NA VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6.6 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ wide for mismatch: the first stage on the NAND's slow edge
-xu2_n up2 up1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.014 nf=1 ad=0.5841 as=0.5841 pd=4.608 ps=4.608 $ about the last stage's delay, so their rise-against-fall terms cancel
-xu2_p up2 up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.019 nf=2 ad=0.7278 as=1.456 pd=5.599 ps=11.2 $ about 2.4 times the nfet
+xu2_n up2 up1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.897 nf=1 ad=0.5501 as=0.5501 pd=4.374 ps=4.374 $ about the last stage's delay, so their rise-against-fall terms cancel
+xu2_p up2 up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.727 nf=2 ad=0.6854 as=1.371 pd=5.307 ps=10.61 $ about 2.4 times the nfet
 xu3_n UP up2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.8 nf=4 ad=1.276 as=1.914 pd=9.96 ps=14.94 $ six NAND inputs, 164 fF, and route
 xu3_p UP up2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=19.2 nf=4 ad=2.784 as=4.176 pd=20.36 ps=30.54 $ 2.2 times the nfet
 
 * DNB leg, four inverters into about 96 fF, in two pairs of about equal delay
-xv0_n dn0 NB v0_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.065 nf=1 ad=0.8888 as=0.8888 pd=6.71 ps=6.71 $ stacked pull-down: DNB's rise comes late, by a stack's fall
-xv0_nb v0_stack NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.065 nf=1 ad=0.8888 as=0.8888 pd=6.71 ps=6.71 $ the stack's foot
+xv0_n dn0 NB v0_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.004 nf=1 ad=0.8712 as=0.8712 pd=6.588 ps=6.588 $ stacked pull-down: DNB's rise comes late, by a stack's fall
+xv0_nb v0_stack NB VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.004 nf=1 ad=0.8712 as=0.8712 pd=6.588 ps=6.588 $ the stack's foot
 xv0_p dn0 NB VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=8.091 nf=1 ad=2.346 as=2.346 pd=16.76 ps=16.76 $ wide for mismatch, as the UP leg's first stage
-xv1_n dn1 dn0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.632 nf=1 ad=0.7633 as=0.7633 pd=5.844 ps=5.844 $ leg balance: both DNB edges against UP's
-xv1_p dn1 dn0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.79 nf=1 ad=1.679 as=1.679 pd=12.16 ps=12.16 $ about 2.2 times the nfet
-xv1b_n dn1b dn1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.44 nf=1 ad=0.7076 as=0.7076 pd=5.46 ps=5.46 $ about the last stage's delay
-xv1b_p dn1b dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.699 nf=1 ad=1.363 as=1.363 pd=9.978 ps=9.978 $ about 2 times the nfet
+xv1_n dn1 dn0 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.469 nf=1 ad=0.716 as=0.716 pd=5.518 ps=5.518 $ leg balance: both DNB edges against UP's
+xv1_p dn1 dn0 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=5.431 nf=1 ad=1.575 as=1.575 pd=11.44 ps=11.44 $ about 2.2 times the nfet
+xv1b_n dn1b dn1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.041 nf=1 ad=0.5919 as=0.5919 pd=4.662 ps=4.662 $ about the last stage's delay
+xv1b_p dn1b dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.93 nf=1 ad=1.14 as=1.14 pd=8.44 ps=8.44 $ about 2 times the nfet
 xv2_n DNB dn1b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.56 nf=2 ad=0.6612 as=1.322 pd=5.14 ps=10.28 $ six NAND inputs, 76 fF, and route
 xv2_p DNB dn1b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=9.92 nf=2 ad=1.438 as=2.877 pd=10.5 ps=21.0 $ 2.2 times the nfet
 
