@@ -183,9 +183,11 @@ array only there.
 |---|---|
 | `signoff run signoff/array.toml` (DRC, LVS, extraction, `array_ac`, one fault) | 1 min |
 | `make crossings` (`CROSSING_JOBS=6`, beside other jobs) | 22 min |
-| CI (`.ci/run`), a fresh clone of 021a7f3, four simulations at once | 59 min 11 s wall, 219 core-minutes (user + sys) |
+| CI (`.ci/run`), a fresh clone of b457017 with an empty HOME, four simulations at once | 24 min 32 s wall, 92 core-minutes (user 5455 s + sys 80 s) |
 
 CI's CPU time must stay within 200 core-minutes, so that a 2-core machine finishes
-inside CI's 120 minutes. The same commit's CI read 225.7 core-minutes and 60.7 min
-while another designer's simulations shared the machine. Both are over the budget,
-which stays open in signoff/pending.
+inside CI's 120 minutes: 92 core-minutes take about 46 min on two cores. Short
+phase-generator simulations of other work shared the machine for part of that run.
+The CPU time of a simulation grows with the machine's load: one `codes` run at tt
+took 93 s of CPU alone and 101 to 109 s with four at once on an idle machine, and an
+earlier CI of 021a7f3 read 219 core-minutes on a machine that other work loaded.

@@ -684,7 +684,10 @@ and records 4. `codes` at ss_cold, extracted, moved from 8 to 4 settle cycles as
 follows: AM-PM 4.516 to 4.524 deg, INL 0.216 to 0.214 LSB, Pout63 11.222 to 11.235 dBm,
 H2 38.77 to 38.71 dB. The AM-PM change is within the 0.05 deg allowed; the Pout63 change
 of 0.013 dB is over the 0.01 dB aimed at. CI's CPU time with the settings below is in the
-README: 219 core-minutes, still over the 200 aimed at.
+README: 92 core-minutes for a fresh clone of b457017 on an idle machine (24 min 32 s
+wall), within the 200. An earlier CI of 021a7f3 read 219 core-minutes while other work
+loaded the machine: a simulation's CPU time grows with the load (one `codes` run at tt,
+93 s alone, 101 to 109 s with four at once on an idle machine).
 
 ## Open rows and their attempts
 
