@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any circuit existed (R1 to R10), again on the first build
-(R11 to R16) and on the build with its array drawn (R17 to R22). Each finding is listed
+(R11 to R16), on the build with its array drawn (R17 to R22) and on the build with
+equal phases (R32 to R41). Each finding is listed
 with its failing case, its severity, the fix or the reason for none, and the run or
 test that covers it. The runs are rows of ``signoff run signoff/danvera.toml`` with the
 array extracted unless a row says otherwise; their figures are in the README and the
@@ -154,3 +155,71 @@ datasheet.
      - low
      - H2 row at RFOUT, worst of codes 32 and 63; H3 printed.
      - ``codes`` row h2; the datasheet's Harmonics.
+   * - R32
+     - The phase generator is a NAND and a NOR on one clock pair, not the
+       specification's cross-coupled NAND latch with delay inverters.
+     - high
+     - Open. Latch cuts on the phase generator bench hold the duty within 10 ps at the
+       four corners, but each read AM-PM of 5.06 to 5.70 deg at ss_cold on the whole
+       amplifier against 4.53 deg today (design notes, Phase generator latch).
+     - signoff/pending, phasegen_topology.
+   * - R33
+     - H2 at RFOUT falls to 28.9 dB below the carrier in mismatch samples, which the
+       h2 row did not read.
+     - medium
+     - The h2 row reads the 8 samples at every corner (h2_nominal the nominal runs);
+       open until the phases' duty holds under mismatch.
+     - ``codes`` row h2; signoff/pending.
+   * - R34
+     - AM-PM reads 5.05 deg in ss_cold sample 1.
+     - medium
+     - Row ampm_mismatch in the 8 samples at every corner, from the runs that the INL
+       row makes; open.
+     - ``codes`` row ampm_mismatch; signoff/pending.
+   * - R35
+     - The phases' non-overlap is 0.1 ps at ss_cold and negative in two samples.
+     - medium
+     - Row phasegen_nonoverlap in the 8 samples at every corner
+       (phasegen_nonoverlap_nominal the nominal runs); open until the latch.
+     - ``phasegen`` row phasegen_nonoverlap; signoff/pending.
+   * - R36
+     - The README, datasheet and this table quoted the previous design's run.
+     - low
+     - They quote the sign-off run of the present circuits (CI of 021a7f3, whose
+       circuits b457017 keeps), and the README gives CI's wall and CPU time.
+     - README, Results and CI time.
+   * - R37
+     - A latch's non-overlap floor (one NAND fall) lengthens the dead time.
+     - high
+     - Open. Measured on the latch cuts: one NAND fall is 34 to 39 ps at tt, 41 to 46 at
+       ss_cold, 51 at ss_hot and 25 at ff_cold; stacked nfets in each leg's first inverter move
+       the turn-off edges late by about as much. The dead time at the gates then
+       returns to within about 4 ps of today's at ss_cold, but AM-PM does not.
+     - Design notes, Phase generator latch.
+   * - R38
+     - UP and DNB leave the NANDs with unequal parity.
+     - high
+     - Measured: with an always-on pass gate in the DNB leg the duty moved by 34 ps
+       between ss_hot and ss_cold, since the pass gate's rise and the legs' last
+       stages follow the pfets; a DNB leg of four inverters, with every stage of a
+       leg of about the same delay, moved it by 2 ps.
+     - Design notes, Phase generator latch.
+   * - R39
+     - The phase generator's duty moves by up to 85 ps under mismatch.
+     - high
+     - Open in the present design. On the latch cuts a probe of each stage in 8
+       ss_cold samples located the spread in the legs' first inverters and the NANDs'
+       slow rises; widened, the duty spread fell from 30 to 12.6 ps.
+     - ``phasegen`` row phase_duty; design notes, Phase generator latch.
+   * - R40
+     - The drivers set the duty at the gates with a sign that changes with the corner.
+     - medium
+     - Open; ``bitdrv`` prints the worst bit's duty at the gates (duty_error_ps) in
+       each run, and the h2 row in every sample judges its effect.
+     - ``bitdrv``; ``codes`` row h2.
+   * - R41
+     - The latch and mismatch sizing cost phase generator power.
+     - budget
+     - Open: the latch cuts take 2.1 to 2.2 mW at tt against 1.72 mW today and the
+       1.5 mW row.
+     - ``phasegen`` row phasegen_power; signoff/pending.

@@ -105,28 +105,36 @@ The project's own rows, from the architecture's budgets and the kit's model doma
 | bit-to-bit skew | at most 5 ps | 11.0 ps (9.3 at tt) | ss_hot | `bitdrv` | open |
 | pfet and nfet paths inside a bit | at most 10 ps | 11.8 ps | ss_hot | `bitdrv` | open |
 | phase generator power | at most 1.5 mW | 1.72 mW | tt | `phasegen` | open |
-| UP and DNB non-overlap at mid-swing | at least 0 ps | 0.10 ps | ss_cold | `phasegen` | met |
-| UP's high time against DNB's low time | at most 10 ps | 6.8 ps | tt | `phasegen` | met |
-| H2 at RFOUT below the carrier, codes 32 and 63 | at least 35 dB | 38.7 dB (H3 29.7 dB at ff_cold) | ss_cold | `codes` | met |
+| UP and DNB non-overlap at mid-swing, every one of 8 mismatch samples | at least 0 ps | -3.95 ps | ss_cold | `phasegen` | open |
+| the same, no mismatch | at least 0 ps | 0.10 ps | ss_cold | `phasegen` | met |
+| UP's high time against DNB's low time, every one of 8 mismatch samples | at most 10 ps | 88.9 ps | ss_hot | `phasegen` | open |
+| the same, no mismatch | at most 10 ps | 6.8 ps | tt | `phasegen` | met |
+| H2 at RFOUT below the carrier, codes 32 and 63, every one of 8 mismatch samples | at least 35 dB | 28.9 dB | ss_cold | `codes` | open |
+| the same, no mismatch | at least 35 dB | 38.7 dB (H3 29.7 dB at ff_cold) | ss_cold | `codes` | met |
+| AM-PM, every one of 8 mismatch samples | at most 5 deg | 5.05 deg | ss_cold | `codes` | open |
 | TOP parasitic | at most 100 fF | 56.6 fF | ff_cold | `array_ac` | met (also in signoff/array.toml) |
 | divider ratio | at least 0.98 | 0.983 | ff_cold | `array_ac` | met |
 | impedance at X | 24 to 26 ohm, within 1 ohm of real | 25.03 + j0.02 ohm | tt | `outnet_ac` | met (schematic) |
 | code step from a kit flip-flop: margins to UP's edges | at least 10 ps | 88 ps | ff_cold | `step` | met |
 | code step: crowbar charge | at most 3 % | 0.27 % | ff_cold | `step` | met |
 
-The rows judge the nominal runs, except the INL under mismatch. The same run's mismatch
-samples read H2 down to 28.9 dB below the carrier and AM-PM up to 5.05 deg (ss_cold),
-and the phase generator's duty moves by -41 to +85 ps over 8 samples at ss_cold (`signoff
-sim ... phasegen --samples 8`); these are listed in signoff/pending and are the next
-revision's work, with a phase generator built as the specification's latch.
+The rows on the phases' duty and non-overlap, H2 and AM-PM read the 8 mismatch samples at
+every corner, as the INL row does; the `codes` samples are the runs that the INL row
+already makes. Today's phase generator carries the clock's duty through small stages:
+its duty moves by -41 to +85 ps over 8 samples at ss_cold and up to +89 ps at ss_hot
+(`signoff sim signoff/danvera.toml phasegen --samples 8`, schematic), its phases overlap
+by 3.95 ps in an ss_cold sample, and the `codes` samples of the CI run of b457017 read H2
+down to 28.9 dB below the carrier (ss_cold sample 8) and AM-PM up to 5.05 deg (ss_cold
+sample 1). These four rows are open in signoff/pending; the next revision is the
+specification's latch, whose attempts are in the design notes.
 
 Every miss is listed in signoff/pending with its reason.
 `signoff run signoff/array.toml` signs off the drawn array alone: DRC clean in KLayout's
 deck and in Magic's full rules, LVS matched, and its TOP parasitic row (SIGNOFF PASS).
 Four planted faults are caught in the same CI run: a spare dummy joined to TOP in the
 layout script (LVS of the array), the UP NAND's foot nfet typed 10.5 um for 1.05 um
-(row phasegen_nonoverlap, -26.1 ps at ss_cold), the DNB buffer's last nfet typed
-3.7 um for 5.7 um (row phase_duty, 39.0 ps at ss_hot), and one of Cm's three squares
+(row phasegen_nonoverlap_nominal, -26.1 ps at ss_cold), the DNB buffer's last nfet
+typed 3.7 um for 5.7 um (row phase_duty_nominal, 39.0 ps at ss_hot), and one of Cm's three squares
 mistyped 22.15 um for 25.15 um, which moves the model's Pout32 at tt from 5.44 to 5.27
 dBm and is caught by the row x_resistance (26.95 ohm). The datasheet is doc/datasheet.md,
 and the design command's table doc/design.md; the design's failures and attempts are in

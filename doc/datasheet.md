@@ -81,11 +81,12 @@ settle, extracted):
 | bottom plate above VDD | 0.28 V | 0.14 V | 0.15 V | 0.33 V | model domain 0.1 V |
 | bottom plate below VSS | 0.11 V | 0.05 V | 0.06 V | 0.14 V | model domain 0.3 V |
 
-The mismatch samples are the sign-off run's own (8 a corner, every corner); the INL row
-judges them, while the AM-PM and H2 rows judge the nominal runs. H2 falls by up to 10 dB
-in samples 1, 6 and 8 at every corner, since the phase generator's duty moves by up to
-85 ps under mismatch (`phasegen`, 8 samples at ss_cold); AM-PM passes 5 deg in one
-ss_cold sample. Both are open items of the next revision. The leakage figure includes
+The mismatch samples are the sign-off run's own (8 a corner, every corner); the INL, H2
+and AM-PM rows judge them, and the nominal runs have rows of their own. H2 falls by up
+to 10 dB in samples 1, 6 and 8 at every corner, since the phase generator's duty moves
+by up to 89 ps under mismatch (`phasegen`, 8 samples at ss_hot); AM-PM passes 5 deg in
+one ss_cold sample. Both rows are open, with the phases' duty and non-overlap under
+mismatch, until the phase generator is the specification's latch. The leakage figure includes
 the array's extracted coupling but no substrate coupling.
 
 The switches leave the kit's SPICE-model domain at code 63 and at code 8: the bottom

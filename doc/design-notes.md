@@ -689,6 +689,74 @@ wall), within the 200. An earlier CI of 021a7f3 read 219 core-minutes while othe
 loaded the machine: a simulation's CPU time grows with the load (one `codes` run at tt,
 93 s alone, 101 to 109 s with four at once on an idle machine).
 
+## Phase generator latch
+
+**Not built yet.** The specification's phase generator is a cross-coupled NAND latch: a
+splitter gives CT and CB, NAND A takes CT and NAND B's output NB, NAND B takes CB and
+NAND A's output NA, and the legs buffer NA to UP and NB to DNB. UP's high time is then
+CT's and CB's falling edges apart, less one NAND fall, and so is DNB's low time, so the
+clock's duty at the splitter sets the phases' duty, and the non-overlap at the NANDs is
+one NAND fall by construction. Each cut below was run on the `phasegen` bench at the
+four corners (schematic, on a scratch branch), then on `bitdrv` and `codes` at ss_cold
+with the extracted array. Duty is UP's high time less DNB's low time; "UP-fall edge" is
+UP's fall to DNB's fall, "DNB-rise edge" DNB's rise to UP's rise, both at mid-swing.
+
+| cut | duty tt / ss_hot / ss_cold / ff_cold (ps) | UP-fall edge | DNB-rise edge | power, tt |
+|---|---|---|---|---|
+| A: taps at the NAND outputs, CB through a pass gate and an inverter, UP three inverters, DNB a pass gate and two inverters | -14.0 / -11.9 / -48.0 / -14.1 | 4.7 to 16.0 ps | 27.5 to 39.8 ps | 1.73 mW |
+| B: DNB four inverters, no pass gate in the leg | 19.2 / 27.5 / 6.3 / 16.2 | 27.7 to 47.7 ps | 0.2 to 4.7 ps | 1.77 mW |
+| C: B with the last stages widened to the inner stages' delay (UP 15/33 um, DNB 8/17.6 um) and CB's nfet 1.2 um | 6.4 / 3.8 / 8.4 / 4.8 | 21.4 to 40.0 ps | 8.2 to 10.4 ps | 1.88 mW |
+| D: C with 6 um NAND stacks, the legs' first inverters three times wider and 8 um NAND clock pfets | -9.1 / -21.9 / -6.3 / -4.4 | 20.3 to 53.6 ps | 5.2 to 18.5 ps | 2.11 mW |
+| E: D with the splitter 1.5 times wider and stacked nfets in each leg's first inverter, trimmed | 4.3 / 5.3 / 0.1 / 0.5 | 1.8 to 14.1 ps | 1.5 to 13.9 ps | 2.22 mW |
+| F: E with the last stages back at 11/24 and 5.7/12.4 um | 11.5 / 16.3 / -3.6 / 9.7 | 14.3 to 32.5 ps | 5.1 to 14.3 ps | 2.13 mW |
+
+- **Parity.** In cut A the duty at ss_cold sits 34 ps from the other corners. A probe of
+  every stage from ss_hot to ss_cold (1.7 V, 85 and -40 C) shows the pfet edges slowing
+  against the nfet edges by 12 to 20 ps a stage: UP's three inverters leave one such
+  stage unpaired (-18 ps), and in the DNB leg the pass gate's rise (+16 ps) and the last
+  pfet (+20 ps) add to it. Wider pass gates, or stronger last pfets, moved the gap by
+  at most 6 ps. With four inverters in the DNB leg each pair cancels if its two stages
+  have the same delay; the last stages, which drive the drivers' NAND inputs, were
+  about twice as slow as the inner ones until widened (cut C: 2.2 ps between ss_hot and
+  ss_cold).
+- **Mismatch.** Cut C with 6 um NAND stacks, in 8 samples, read the duty from -23 to +7 ps at ss_cold (sigma
+  10.7 ps). Per-stage probes in the same samples put most of the spread in the legs'
+  first inverters (12.2 and 11.2 ps over the samples, 1 um nfets driven by the NANDs'
+  slow edges), then the NANDs' rises (120 ps at ss_cold behind 3 um pfets). Three
+  times wider first inverters left 16.5 ps; 8 um clock pfets (NAND rise 60 ps) left
+  12.6 ps, -11.7 to +0.8 ps about a nominal -6.3 ps.
+- **Non-overlap.** The floor is one NAND fall: 34 to 39 ps at tt, 41 to 46 at ss_cold,
+  51 at ss_hot and 25 at ff_cold (cuts D and E), so each edge's non-overlap is that fall less the leg's
+  turn-off lag, and it scales about 4 times from ff_cold to ss_hot. A stacked nfet pair
+  in each leg's first inverter (cut E) lags the turn-off edges by a stack fall and
+  brings both edges near today's.
+- **Whole amplifier, ss_cold (`codes`, extracted array).** Today's generator reads
+  AM-PM 4.53 deg with the UP-fall edge 25.8 ps and the DNB-rise edge 0.08 ps. Cut E:
+  AM-PM 5.57 deg, H2 45.1 dB below the carrier, eff63 31.2 %; its crowbar at ff_cold is
+  2.70 % (`bitdrv`), the UP-fall edge there being 1.8 ps. E with DNB's fall 11 ps later
+  (UP-fall edge 23.5 ps at ss_cold): 5.70 deg, H2 37.1 dB. Cut F: 5.06 deg, H2 41.5 dB,
+  eff63 31.6 %, and at the gates the dead times sit within about 4 ps of today's on both
+  edges (`bitdrv`, ss_cold). F with the drivers' DNB NAND nfets at 0.7 times, so that
+  NG falls later: 5.34 deg, crowbar 2.0 % at ss_cold and 2.2 % at ff_cold, path spread
+  37 ps. AM-PM thus grew with UP's and DNB's faster edges (cut E against F, which
+  also differ in their non-overlaps, about 0.5 deg) and with the DNB-rise edge's non-overlap (F against today's, 5 ps and about
+  0.5 deg), which the latch must keep above zero in every sample.
+
+The latch stays out of the product until AM-PM holds at ss_cold with room for the
+samples; the rows that read the samples are in (section Phase generator rows under
+mismatch, below), and phasegen_topology stays in signoff/pending.
+
+**Phase generator rows under mismatch.** phase_duty, phasegen_nonoverlap, h2 and
+ampm_mismatch read the 8 mismatch samples at every corner, with nominal rows beside the
+first three. On today's phase generator (`signoff sim signoff/danvera.toml phasegen
+--samples 8`, schematic): duty -20.8 to +58.2 ps at tt, -40.6 to +88.9 at ss_hot, -41.1
+to +85.2 at ss_cold, -13.8 to +38.0 at ff_cold; the non-overlap's smallest edge 2.66 to
+7.51 ps at tt, 1.37 to 10.06 at ss_hot, -3.95 to 2.09 at ss_cold, 0.06 to 2.94 at
+ff_cold. The `codes` samples (CI of b457017): H2 28.9 dB (ss_cold sample 8), 29.5
+(ss_hot), 31.4 (tt), 31.7 dB (ff_cold) at worst; AM-PM 5.05 deg (ss_cold sample 1),
+4.79 (ss_hot), 2.25 (tt), 1.04 deg (ff_cold). The two planted phase generator faults
+now name the nominal rows, which the present design meets.
+
 ## Open rows and their attempts
 
 Five project rows stay open on the 0.875x design point with equal phases, each listed in
