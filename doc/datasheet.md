@@ -26,10 +26,12 @@ named beside it.
   take 10.7 mW, the units' final inverters 10.2 mW and the phase generator 1.7 mW
   (`model` block runs, tt). Decouple VDD at the array: the pfets draw their charge in
   edges of 25 to 45 ps (the gate ramps, `model` parameters). Every figure here is
-  with VDD fed through 0.1 ohm. On the previous design point an ideal supply moved
-  AM-PM from 4.31 to 4.89 deg at ss_hot (a single `codes` run outside the sign-off;
-  design notes, State-space model): expect a stiffer supply to take some of the
-  present 0.47 deg of AM-PM margin.
+  with VDD fed through 0.1 ohm, and AM-PM depends on it: with an ideal supply the
+  present design reads 5.28 deg at ss_cold against 4.53 deg (`codes`, ss_cold, a scratch
+  copy of the fixture, outside the sign-off; design notes, Phase generator latch), over
+  the specification's 5 deg. The supply's droop at high codes slows the phase
+  generator and the drivers and so delays code 63 against the low codes, which lag.
+  Feed VDD through about 0.1 ohm at the carrier, or expect AM-PM up to 5.3 deg.
 - **Carrier.** A 0 to VDD square wave at 915 MHz with 50 % duty into CLK; the benches
   drive it from 50 ohm with 50 ps edges. The phase of RFOUT follows CLK with a fixed
   delay of 0.4 to 0.7 ns over the corners (CLK to UP, `phasegen`), plus the AM-PM below. Stop the

@@ -684,8 +684,9 @@ and records 4. `codes` at ss_cold, extracted, moved from 8 to 4 settle cycles as
 follows: AM-PM 4.516 to 4.524 deg, INL 0.216 to 0.214 LSB, Pout63 11.222 to 11.235 dBm,
 H2 38.77 to 38.71 dB. The AM-PM change is within the 0.05 deg allowed; the Pout63 change
 of 0.013 dB is over the 0.01 dB aimed at. CI's CPU time with the settings below is in the
-README: 92 core-minutes for a fresh clone of b457017 on an idle machine (24 min 32 s
-wall), within the 200. An earlier CI of 021a7f3 read 219 core-minutes while other work
+README: 92 core-minutes for a fresh clone of b457017 (24 min 32 s wall, short
+phase-generator runs of other work beside it for part of the run), within the 200;
+102 core-minutes for 55adec4, which adds the phase generator's mismatch samples. An earlier CI of 021a7f3 read 219 core-minutes while other work
 loaded the machine: a simulation's CPU time grows with the load (one `codes` run at tt,
 93 s alone, 101 to 109 s with four at once on an idle machine).
 
@@ -741,6 +742,18 @@ UP's fall to DNB's fall, "DNB-rise edge" DNB's rise to UP's rise, both at mid-sw
   37 ps. AM-PM thus grew with UP's and DNB's faster edges (cut E against F, which
   also differ in their non-overlaps, about 0.5 deg) and with the DNB-rise edge's non-overlap (F against today's, 5 ps and about
   0.5 deg), which the latch must keep above zero in every sample.
+
+- **AM-PM and the supply.** With the fixture's supply resistor at 0.1 mohm in place of
+  0.1 ohm (scratch copies, `codes`, ss_cold, extracted array) today's generator reads
+  AM-PM 5.28 deg and a latch cut (F's generator with its turn-off lag trimmed, DNB-rise
+  edge 2.0 ps) 5.30 deg, against 4.53 and 4.88 deg with 0.1 ohm. So the circuits'
+  own AM-PM is the same with either generator, and over 5 deg at ss_cold; the 0.1 ohm
+  takes off 0.75 deg with today's generator and 0.42 deg with the latch. The droop at
+  high codes (about 2.5 mV of average at code 63) slows the generator and delays code
+  63, against which the low codes lag; today's 640 ps of CLK-to-UP delay at ss_cold
+  responds more than the latch's 350 ps. That is a property of the fixture's supply,
+  not a design margin: signoff/pending lists it (ampm_ideal_supply) and the datasheet
+  states the supply it needs.
 
 The latch stays out of the product until AM-PM holds at ss_cold with room for the
 samples; the rows that read the samples are in (section Phase generator rows under
