@@ -159,9 +159,10 @@ datasheet.
      - The phase generator is a NAND and a NOR on one clock pair, not the
        specification's cross-coupled NAND latch with delay inverters.
      - high
-     - Open. Latch cuts on the phase generator bench hold the duty within 10 ps at the
-       four corners, but each read AM-PM of 5.06 to 5.70 deg at ss_cold on the whole
-       amplifier against 4.53 deg today (design notes, Phase generator latch).
+     - Open. Latch cuts hold the duty within 10 ps at the four corners on the phase
+       generator bench; AM-PM at ss_cold follows UP's and DNB's edges (4.04 to
+       5.57 deg against 4.53 today), and the cut with slow edges (4.04 deg) leaves
+       the duty 12 ps apart over the corners (design notes, Phase generator latch).
      - signoff/pending, phasegen_topology.
    * - R33
      - H2 at RFOUT falls to 28.9 dB below the carrier in mismatch samples, which the
@@ -194,7 +195,8 @@ datasheet.
      - Open. Measured on the latch cuts: one NAND fall is 34 to 39 ps at tt, 41 to 46 at
        ss_cold, 51 at ss_hot and 25 at ff_cold; stacked nfets in each leg's first inverter move
        the turn-off edges late by about as much. The dead time at the gates then
-       returns to within about 4 ps of today's at ss_cold, but AM-PM does not.
+       returns to within about 4 ps of today's at ss_cold; AM-PM follows the edges
+       of UP and DNB more than the dead time.
      - Design notes, Phase generator latch.
    * - R38
      - UP and DNB leave the NANDs with unequal parity.
@@ -220,6 +222,6 @@ datasheet.
    * - R41
      - The latch and mismatch sizing cost phase generator power.
      - budget
-     - Open: the latch cuts take 2.1 to 2.2 mW at tt against 1.72 mW today and the
+     - Open: the latch cuts take 2.0 to 2.2 mW at tt against 1.72 mW today and the
        1.5 mW row.
      - ``phasegen`` row phasegen_power; signoff/pending.

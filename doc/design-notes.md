@@ -755,9 +755,41 @@ UP's fall to DNB's fall, "DNB-rise edge" DNB's rise to UP's rise, both at mid-sw
   not a design margin: signoff/pending lists it (ampm_ideal_supply) and the datasheet
   states the supply it needs.
 
-The latch stays out of the product until AM-PM holds at ss_cold with room for the
-samples; the rows that read the samples are in (section Phase generator rows under
-mismatch, below), and phasegen_topology stays in signoff/pending.
+- **AM-PM and the edges of UP and DNB.** Latch cuts with about the same non-overlaps
+  read AM-PM at ss_cold in the order of their UP and DNB edges (10 to 90 %, `phasegen`,
+  ss_cold; `codes`, ss_cold, extracted array, 0.1 ohm supply):
+
+  | generator | UP rise / fall | DNB rise / fall | UP-fall edge | DNB-rise edge | AM-PM |
+  |---|---|---|---|---|---|
+  | last stages 1.26 times cut F's (UP 13.8/30.2 um) | 110 / 71 ps | 127 / 72 ps | 18.3 ps | 3.2 ps | 5.55 deg (5.95 with an ideal supply) |
+  | last stages as cut F's (UP 11/24 um), trimmed | 139 / 84 ps | 167 / 87 ps | 22.8 ps | 6.0 ps | 4.88 deg |
+  | today's NAND and NOR | 138 / 82 ps | 170 / 93 ps | 25.8 ps | 0.08 ps | 4.53 deg |
+  | last stages 0.8 times cut F's | 186 / 96 ps | 217 / 105 ps | 30.2 ps | -2.9 ps | 4.10 deg |
+  | the same with the inner stages and the turn-off lag trimmed (below) | | | 23.7 ps | 5.7 ps | 4.04 deg |
+
+  Slower phases cut AM-PM by about 0.75 deg for 25 to 35 ps of UP's rise, beyond what
+  the supply accounts for. But a leg whose last stage is slower than the stage before
+  it brings back the duty's drift at ss_cold (the pair's rise-against-fall terms no
+  longer cancel): with the last stages at 0.8 times and the inner stages trimmed by
+  a search over five widths (34 runs of `phasegen` at the four corners), the duty
+  still spread from -7.3 ps (ss_cold) to +5.1 ps (tt), and with the sample spread of
+  the earlier cuts at ss_cold (about -6 to +5 ps about nominal) it would pass 10 ps
+  there. That cut's AM-PM of 4.04 deg at ss_cold, with both edges apart, is the best
+  latch so far. Slow, equal stages in both legs, or a duty trim that tracks
+  temperature, are the next attempts.
+
+Widths of that cut, in um, L = 0.15 um (nfet / pfet): splitter CT path 1.5 / 3.75 and
+4 / 10; CB pass gate 1.5 / 3.75, CB inverter 2.81 / 10; each NAND two stacked nfets of
+6, clock pfet 8, feedback pfet 0.42; UP leg: first inverter two stacked nfets of 2.59
+and a pfet of 6.6, then 2.01 / 5.02 and 8.8 / 19.2; DNB leg: first inverter two stacked
+nfets of 3.07 and a pfet of 8.09, then 2.63 / 5.79, 2.44 / 4.70 and 4.56 / 9.92. The
+bit drivers' code chain is two inverters shorter with it (CLK to UP about 350 ps at
+ss_cold against 640), which the `step` rows have not yet judged. It takes 2.02 mW at tt (`phasegen`).
+
+The latch stays out of the product until one cut holds AM-PM at ss_cold and the duty
+in every sample at every corner together; the rows that read the samples are in
+(section Phase generator rows under mismatch, below), and phasegen_topology stays in
+signoff/pending.
 
 **Phase generator rows under mismatch.** phase_duty, phasegen_nonoverlap, h2 and
 ampm_mismatch read the 8 mismatch samples at every corner, with nominal rows beside the
