@@ -161,8 +161,9 @@ datasheet.
      - high
      - Open. Latch cuts hold the duty within 10 ps at the four corners on the phase
        generator bench; AM-PM at ss_cold follows UP's and DNB's edges (4.04 to
-       5.57 deg against 4.53 today), and the cut with slow edges (4.04 deg) leaves
-       the duty 12 ps apart over the corners (design notes, Phase generator latch).
+       5.57 deg against 4.53 today). The nearest cut with slow edges reads the duty
+       -10.15 to +9.08 ps over 8 samples at every corner (design notes, Phase
+       generator latch).
      - signoff/pending, phasegen_topology.
    * - R33
      - H2 at RFOUT falls to 28.9 dB below the carrier in mismatch samples, which the

@@ -778,7 +778,27 @@ UP's fall to DNB's fall, "DNB-rise edge" DNB's rise to UP's rise, both at mid-sw
   latch so far. Slow, equal stages in both legs, or a duty trim that tracks
   temperature, are the next attempts.
 
-Widths of that cut, in um, L = 0.15 um (nfet / pfet): splitter CT path 1.5 / 3.75 and
+**The nearest cut.** Searches over the inner stages' and the turn-off lags' widths with
+the last stages slow (64 `phasegen` runs at the four corners) left the duty spread over
+the corners at about 10.5 ps: the inner stages slower than the last ones turn the
+ss_cold drift around, and faster ones bring it back. The nearest cut (cut G) reads, with
+8 samples at every corner (`signoff sim signoff/danvera.toml phasegen --samples 8`,
+schematic): duty -4.4 ps (ss_cold) to +7.1 ps (ff_cold) nominal and -10.15 to +9.08 ps
+over the samples, 0.15 ps over the row in ss_cold sample 3; the non-overlap's shorter
+edge 0.89 ps at least (ff_cold sample 6); 2.00 mW at tt. Its parent cut (the DNB leg's third
+inverter 1.1 times wider, CB's nfet 3.00 um) read AM-PM 4.10 deg at ss_cold and 3.83 deg at ss_hot (`codes`, extracted
+array), H2 43.7 and 47.7 dB below the carrier, eff63 31.7 and 29.9 %, and no crowbar
+at ss_cold. A cut that passes by tenths of a picosecond in one sample is not a design:
+the sample spread at ss_cold (sigma 4.3 ps, the NANDs, the splitter and every leg stage
+alike) has to come down first.
+
+Widths of cut G, in um, L = 0.15 um (nfet / pfet): splitter CT path 1.5 / 3.75 and
+4 / 10; CB pass gate 1.5 / 3.75, CB inverter 2.77 / 10; each NAND two stacked nfets of
+6, clock pfet 8, feedback pfet 0.42; UP leg: first inverter two stacked nfets of 2.74
+and a pfet of 6.6, then 1.90 / 4.73 and 8.8 / 19.2; DNB leg: first inverter two stacked
+nfets of 3.00 and a pfet of 8.09, then 2.47 / 5.43, 2.04 / 3.93 and 4.56 / 9.92.
+
+Widths of the 4.04 deg cut, in um, L = 0.15 um (nfet / pfet): splitter CT path 1.5 / 3.75 and
 4 / 10; CB pass gate 1.5 / 3.75, CB inverter 2.81 / 10; each NAND two stacked nfets of
 6, clock pfet 8, feedback pfet 0.42; UP leg: first inverter two stacked nfets of 2.59
 and a pfet of 6.6, then 2.01 / 5.02 and 8.8 / 19.2; DNB leg: first inverter two stacked
