@@ -790,7 +790,8 @@ inverter 1.1 times wider, CB's nfet 3.00 um) read AM-PM 4.10 deg at ss_cold and 
 array), H2 43.7 and 47.7 dB below the carrier, eff63 31.7 and 29.9 %, and no crowbar
 at ss_cold. A cut that passes by tenths of a picosecond in one sample is not a design:
 the sample spread at ss_cold (sigma 4.3 ps, the NANDs, the splitter and every leg stage
-alike) has to come down first.
+alike) has to come down first. The splitter and the NANDs 1.5 times wider on cut G took that sigma only
+to 3.9 ps, moved the duty at ff_cold to +13.3 ps and took 2.20 mW at tt.
 
 Widths of cut G, in um, L = 0.15 um (nfet / pfet): splitter CT path 1.5 / 3.75 and
 4 / 10; CB pass gate 1.5 / 3.75, CB inverter 2.77 / 10; each NAND two stacked nfets of
