@@ -684,7 +684,144 @@ and records 4. `codes` at ss_cold, extracted, moved from 8 to 4 settle cycles as
 follows: AM-PM 4.516 to 4.524 deg, INL 0.216 to 0.214 LSB, Pout63 11.222 to 11.235 dBm,
 H2 38.77 to 38.71 dB. The AM-PM change is within the 0.05 deg allowed; the Pout63 change
 of 0.013 dB is over the 0.01 dB aimed at. CI's CPU time with the settings below is in the
-README: 219 core-minutes, still over the 200 aimed at.
+README: 92 core-minutes for a fresh clone of b457017 (24 min 32 s wall, short
+phase-generator runs of other work beside it for part of the run), within the 200;
+102 core-minutes for 55adec4, which adds the phase generator's mismatch samples. An earlier CI of 021a7f3 read 219 core-minutes while other work
+loaded the machine: a simulation's CPU time grows with the load (one `codes` run at tt,
+93 s alone, 101 to 109 s with four at once on an idle machine).
+
+## Phase generator latch
+
+**Not built yet.** The specification's phase generator is a cross-coupled NAND latch: a
+splitter gives CT and CB, NAND A takes CT and NAND B's output NB, NAND B takes CB and
+NAND A's output NA, and the legs buffer NA to UP and NB to DNB. UP's high time is then
+CT's and CB's falling edges apart, less one NAND fall, and so is DNB's low time, so the
+clock's duty at the splitter sets the phases' duty, and the non-overlap at the NANDs is
+one NAND fall by construction. Each cut below was run on the `phasegen` bench at the
+four corners (schematic, on a scratch branch), then on `bitdrv` and `codes` at ss_cold
+with the extracted array. Duty is UP's high time less DNB's low time; "UP-fall edge" is
+UP's fall to DNB's fall, "DNB-rise edge" DNB's rise to UP's rise, both at mid-swing.
+
+| cut | duty tt / ss_hot / ss_cold / ff_cold (ps) | UP-fall edge | DNB-rise edge | power, tt |
+|---|---|---|---|---|
+| A: taps at the NAND outputs, CB through a pass gate and an inverter, UP three inverters, DNB a pass gate and two inverters | -14.0 / -11.9 / -48.0 / -14.1 | 4.7 to 16.0 ps | 27.5 to 39.8 ps | 1.73 mW |
+| B: DNB four inverters, no pass gate in the leg | 19.2 / 27.5 / 6.3 / 16.2 | 27.7 to 47.7 ps | 0.2 to 4.7 ps | 1.77 mW |
+| C: B with the last stages widened to the inner stages' delay (UP 15/33 um, DNB 8/17.6 um) and CB's nfet 1.2 um | 6.4 / 3.8 / 8.4 / 4.8 | 21.4 to 40.0 ps | 8.2 to 10.4 ps | 1.88 mW |
+| D: C with 6 um NAND stacks, the legs' first inverters three times wider and 8 um NAND clock pfets | -9.1 / -21.9 / -6.3 / -4.4 | 20.3 to 53.6 ps | 5.2 to 18.5 ps | 2.11 mW |
+| E: D with the splitter 1.5 times wider and stacked nfets in each leg's first inverter, trimmed | 4.3 / 5.3 / 0.1 / 0.5 | 1.8 to 14.1 ps | 1.5 to 13.9 ps | 2.22 mW |
+| F: E with the last stages back at 11/24 and 5.7/12.4 um | 11.5 / 16.3 / -3.6 / 9.7 | 14.3 to 32.5 ps | 5.1 to 14.3 ps | 2.13 mW |
+
+- **Parity.** In cut A the duty at ss_cold sits 34 ps from the other corners. A probe of
+  every stage from ss_hot to ss_cold (1.7 V, 85 and -40 C) shows the pfet edges slowing
+  against the nfet edges by 12 to 20 ps a stage: UP's three inverters leave one such
+  stage unpaired (-18 ps), and in the DNB leg the pass gate's rise (+16 ps) and the last
+  pfet (+20 ps) add to it. Wider pass gates, or stronger last pfets, moved the gap by
+  at most 6 ps. With four inverters in the DNB leg each pair cancels if its two stages
+  have the same delay; the last stages, which drive the drivers' NAND inputs, were
+  about twice as slow as the inner ones until widened (cut C: 2.2 ps between ss_hot and
+  ss_cold).
+- **Mismatch.** Cut C with 6 um NAND stacks, in 8 samples, read the duty from -23 to +7 ps at ss_cold (sigma
+  10.7 ps). Per-stage probes in the same samples put most of the spread in the legs'
+  first inverters (12.2 and 11.2 ps over the samples, 1 um nfets driven by the NANDs'
+  slow edges), then the NANDs' rises (120 ps at ss_cold behind 3 um pfets). Three
+  times wider first inverters left 16.5 ps; 8 um clock pfets (NAND rise 60 ps) left
+  12.6 ps, -11.7 to +0.8 ps about a nominal -6.3 ps.
+- **Non-overlap.** The floor is one NAND fall: 34 to 39 ps at tt, 41 to 46 at ss_cold,
+  51 at ss_hot and 25 at ff_cold (cuts D and E), so each edge's non-overlap is that fall less the leg's
+  turn-off lag, and it scales about 4 times from ff_cold to ss_hot. A stacked nfet pair
+  in each leg's first inverter (cut E) lags the turn-off edges by a stack fall and
+  brings both edges near today's.
+- **Whole amplifier, ss_cold (`codes`, extracted array).** Today's generator reads
+  AM-PM 4.53 deg with the UP-fall edge 25.8 ps and the DNB-rise edge 0.08 ps. Cut E:
+  AM-PM 5.57 deg, H2 45.1 dB below the carrier, eff63 31.2 %; its crowbar at ff_cold is
+  2.70 % (`bitdrv`), the UP-fall edge there being 1.8 ps. E with DNB's fall 11 ps later
+  (UP-fall edge 23.5 ps at ss_cold): 5.70 deg, H2 37.1 dB. Cut F: 5.06 deg, H2 41.5 dB,
+  eff63 31.6 %, and at the gates the dead times sit within about 4 ps of today's on both
+  edges (`bitdrv`, ss_cold). F with the drivers' DNB NAND nfets at 0.7 times, so that
+  NG falls later: 5.34 deg, crowbar 2.0 % at ss_cold and 2.2 % at ff_cold, path spread
+  37 ps. AM-PM thus grew with UP's and DNB's faster edges (cut E against F, which
+  also differ in their non-overlaps, about 0.5 deg) and with the DNB-rise edge's non-overlap (F against today's, 5 ps and about
+  0.5 deg), which the latch must keep above zero in every sample.
+
+- **AM-PM and the supply.** With the fixture's supply resistor at 0.1 mohm in place of
+  0.1 ohm (scratch copies, `codes`, ss_cold, extracted array) today's generator reads
+  AM-PM 5.28 deg and a latch cut (F's generator with its turn-off lag trimmed, DNB-rise
+  edge 2.0 ps) 5.30 deg, against 4.53 and 4.88 deg with 0.1 ohm. So the circuits'
+  own AM-PM is the same with either generator, and over 5 deg at ss_cold; the 0.1 ohm
+  takes off 0.75 deg with today's generator and 0.42 deg with the latch. The droop at
+  high codes (about 2.5 mV of average at code 63) slows the generator and delays code
+  63, against which the low codes lag; today's 640 ps of CLK-to-UP delay at ss_cold
+  responds more than the latch's 350 ps. That is a property of the fixture's supply,
+  not a design margin: signoff/pending lists it (ampm_ideal_supply) and the datasheet
+  states the supply it needs.
+
+- **AM-PM and the edges of UP and DNB.** Latch cuts with about the same non-overlaps
+  read AM-PM at ss_cold in the order of their UP and DNB edges (10 to 90 %, `phasegen`,
+  ss_cold; `codes`, ss_cold, extracted array, 0.1 ohm supply):
+
+  | generator | UP rise / fall | DNB rise / fall | UP-fall edge | DNB-rise edge | AM-PM |
+  |---|---|---|---|---|---|
+  | last stages 1.26 times cut F's (UP 13.8/30.2 um) | 110 / 71 ps | 127 / 72 ps | 18.3 ps | 3.2 ps | 5.55 deg (5.95 with an ideal supply) |
+  | last stages as cut F's (UP 11/24 um), trimmed | 139 / 84 ps | 167 / 87 ps | 22.8 ps | 6.0 ps | 4.88 deg |
+  | today's NAND and NOR | 138 / 82 ps | 170 / 93 ps | 25.8 ps | 0.08 ps | 4.53 deg |
+  | last stages 0.8 times cut F's | 186 / 96 ps | 217 / 105 ps | 30.2 ps | -2.9 ps | 4.10 deg |
+  | the same with the inner stages and the turn-off lag trimmed (below) | | | 23.7 ps | 5.7 ps | 4.04 deg |
+
+  Slower phases cut AM-PM by about 0.75 deg for 25 to 35 ps of UP's rise, beyond what
+  the supply accounts for. But a leg whose last stage is slower than the stage before
+  it brings back the duty's drift at ss_cold (the pair's rise-against-fall terms no
+  longer cancel): with the last stages at 0.8 times and the inner stages trimmed by
+  a search over five widths (34 runs of `phasegen` at the four corners), the duty
+  still spread from -7.3 ps (ss_cold) to +5.1 ps (tt), and with the sample spread of
+  the earlier cuts at ss_cold (about -6 to +5 ps about nominal) it would pass 10 ps
+  there. That cut's AM-PM of 4.04 deg at ss_cold, with both edges apart, is the best
+  latch so far. Slow, equal stages in both legs, or a duty trim that tracks
+  temperature, are the next attempts.
+
+**The nearest cut.** Searches over the inner stages' and the turn-off lags' widths with
+the last stages slow (64 `phasegen` runs at the four corners) left the duty spread over
+the corners at about 10.5 ps: the inner stages slower than the last ones turn the
+ss_cold drift around, and faster ones bring it back. The nearest cut (cut G) reads, with
+8 samples at every corner (`signoff sim signoff/danvera.toml phasegen --samples 8`,
+schematic): duty -4.4 ps (ss_cold) to +7.1 ps (ff_cold) nominal and -10.15 to +9.08 ps
+over the samples, 0.15 ps over the row in ss_cold sample 3; the non-overlap's shorter
+edge 0.89 ps at least (ff_cold sample 6); 2.00 mW at tt. Its parent cut (the DNB leg's third
+inverter 1.1 times wider, CB's nfet 3.00 um) read AM-PM 4.10 deg at ss_cold and 3.83 deg at ss_hot (`codes`, extracted
+array), H2 43.7 and 47.7 dB below the carrier, eff63 31.7 and 29.9 %, and no crowbar
+at ss_cold. A cut that passes by tenths of a picosecond in one sample is not a design:
+the sample spread at ss_cold (sigma 4.3 ps, the NANDs, the splitter and every leg stage
+alike) has to come down first. The splitter and the NANDs 1.5 times wider on cut G took that sigma only
+to 3.9 ps, moved the duty at ff_cold to +13.3 ps and took 2.20 mW at tt.
+
+Widths of cut G, in um, L = 0.15 um (nfet / pfet): splitter CT path 1.5 / 3.75 and
+4 / 10; CB pass gate 1.5 / 3.75, CB inverter 2.77 / 10; each NAND two stacked nfets of
+6, clock pfet 8, feedback pfet 0.42; UP leg: first inverter two stacked nfets of 2.74
+and a pfet of 6.6, then 1.90 / 4.73 and 8.8 / 19.2; DNB leg: first inverter two stacked
+nfets of 3.00 and a pfet of 8.09, then 2.47 / 5.43, 2.04 / 3.93 and 4.56 / 9.92.
+
+Widths of the 4.04 deg cut, in um, L = 0.15 um (nfet / pfet): splitter CT path 1.5 / 3.75 and
+4 / 10; CB pass gate 1.5 / 3.75, CB inverter 2.81 / 10; each NAND two stacked nfets of
+6, clock pfet 8, feedback pfet 0.42; UP leg: first inverter two stacked nfets of 2.59
+and a pfet of 6.6, then 2.01 / 5.02 and 8.8 / 19.2; DNB leg: first inverter two stacked
+nfets of 3.07 and a pfet of 8.09, then 2.63 / 5.79, 2.44 / 4.70 and 4.56 / 9.92. The
+bit drivers' code chain is two inverters shorter with it (CLK to UP about 350 ps at
+ss_cold against 640), which the `step` rows have not yet judged. It takes 2.02 mW at tt (`phasegen`).
+
+The latch stays out of the product until one cut holds AM-PM at ss_cold and the duty
+in every sample at every corner together; the rows that read the samples are in
+(section Phase generator rows under mismatch, below), and phasegen_topology stays in
+signoff/pending.
+
+**Phase generator rows under mismatch.** phase_duty, phasegen_nonoverlap, h2 and
+ampm_mismatch read the 8 mismatch samples at every corner, with nominal rows beside the
+first three. On today's phase generator (`signoff sim signoff/danvera.toml phasegen
+--samples 8`, schematic): duty -20.8 to +58.2 ps at tt, -40.6 to +88.9 at ss_hot, -41.1
+to +85.2 at ss_cold, -13.8 to +38.0 at ff_cold; the non-overlap's smallest edge 2.66 to
+7.51 ps at tt, 1.37 to 10.06 at ss_hot, -3.95 to 2.09 at ss_cold, 0.06 to 2.94 at
+ff_cold. The `codes` samples (CI of b457017): H2 28.9 dB (ss_cold sample 8), 29.5
+(ss_hot), 31.4 (tt), 31.7 dB (ff_cold) at worst; AM-PM 5.05 deg (ss_cold sample 1),
+4.79 (ss_hot), 2.25 (tt), 1.04 deg (ff_cold). The two planted phase generator faults
+now name the nominal rows, which the present design meets.
 
 ## Open rows and their attempts
 
