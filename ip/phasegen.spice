@@ -31,8 +31,9 @@
 * non-overlap at UP and DNB is then a few picoseconds on the DNB-rise edge and about
 * today's on the UP-fall edge, at every corner and in every mismatch sample.
 *
-* The last stages are kept small: UP's and DNB's edges of about 80 ps (10 to 90 %)
-* leave AM-PM lower than faster edges do (design notes).
+* The last stages are kept small, and every inner stage about as slow as the last one:
+* UP's and DNB's slow edges leave AM-PM lower than fast ones do, and equal stages keep
+* the duty from drifting at ss_cold (design notes, Phase generator latch).
 .subckt phasegen VDD VSS CLK UP DNB
 
 * splitter: CT = CLK through two inverters, CB = CLK through a pass gate and one
