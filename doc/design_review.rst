@@ -159,70 +159,67 @@ datasheet.
      - The phase generator is a NAND and a NOR on one clock pair, not the
        specification's cross-coupled NAND latch with delay inverters.
      - high
-     - Open. Latch cuts hold the duty within 10 ps at the four corners on the phase
-       generator bench; AM-PM at ss_cold follows UP's and DNB's edges (4.04 to
-       5.57 deg against 4.53 today). The nearest cut with slow edges reads the duty
-       -10.15 to +9.08 ps over 8 samples at every corner (design notes, Phase
+     - Fixed: ip/phasegen.spice is the latch, each NAND's output the other's tap, the
+       legs' inverters outside the loop (cuts A to G in the design notes, Phase
        generator latch).
-     - signoff/pending, phasegen_topology.
+     - Every ``phasegen`` row; the faults nand_feedback_nfet_mistyped and
+       cb_inverter_nfet_mistyped.
    * - R33
      - H2 at RFOUT falls to 28.9 dB below the carrier in mismatch samples, which the
        h2 row did not read.
      - medium
-     - The h2 row reads the 8 samples at every corner (h2_nominal the nominal runs);
-       open until the phases' duty holds under mismatch.
-     - ``codes`` row h2; signoff/pending.
+     - Fixed: the h2 row reads the 8 samples at every corner (h2_nominal the nominal
+       runs); with the latch H2 is 38.8 dB below the carrier at worst (ff_cold
+       sample 1).
+     - ``codes`` row h2.
    * - R34
      - AM-PM reads 5.05 deg in ss_cold sample 1.
      - medium
-     - Row ampm_mismatch in the 8 samples at every corner, from the runs that the INL
-       row makes; open.
-     - ``codes`` row ampm_mismatch; signoff/pending.
+     - Fixed: row ampm_mismatch in the 8 samples at every corner, from the runs that
+       the INL row makes; with the latch's slow edges AM-PM is 4.18 deg nominal and
+       4.57 deg in the worst sample (ss_cold), 4.65 deg with an ideal supply.
+     - ``codes`` rows ampm and ampm_mismatch.
    * - R35
      - The phases' non-overlap is 0.1 ps at ss_cold and negative in two samples.
      - medium
-     - Row phasegen_nonoverlap in the 8 samples at every corner
-       (phasegen_nonoverlap_nominal the nominal runs); open until the latch.
-     - ``phasegen`` row phasegen_nonoverlap; signoff/pending.
+     - Fixed: the latch; the row reads the 8 samples at every corner, 0.89 ps at
+       least (ff_cold sample 6), 2.22 ps nominal.
+     - ``phasegen`` rows phasegen_nonoverlap and phasegen_nonoverlap_nominal.
    * - R36
      - The README, datasheet and this table quoted the previous design's run.
      - low
-     - They quote the sign-off run of the present circuits (CI of 021a7f3, whose
-       circuits b457017 keeps), and the README gives CI's wall and CPU time.
+     - Fixed: they quote the sign-off run of the latch build (2026-12-23), and the
+       README gives CI's wall and CPU time.
      - README, Results and CI time.
    * - R37
      - A latch's non-overlap floor (one NAND fall) lengthens the dead time.
      - high
-     - Open. Measured on the latch cuts: one NAND fall is 34 to 39 ps at tt, 41 to 46 at
-       ss_cold, 51 at ss_hot and 25 at ff_cold; stacked nfets in each leg's first inverter move
-       the turn-off edges late by about as much. The dead time at the gates then
-       returns to within about 4 ps of today's at ss_cold; AM-PM follows the edges
-       of UP and DNB more than the dead time.
-     - Design notes, Phase generator latch.
+     - Fixed: stacked nfets in each leg's first inverter turn the switches off late
+       by about a NAND's fall; the longest dead time at the gates is 17.5 ps
+       (ss_cold) against 15.4 ps before, and AM-PM fell from 4.53 to 4.18 deg.
+     - ``bitdrv`` row dead_time; ``codes`` row ampm.
    * - R38
      - UP and DNB leave the NANDs with unequal parity.
      - high
-     - Measured: with an always-on pass gate in the DNB leg the duty moved by 34 ps
-       between ss_hot and ss_cold, since the pass gate's rise and the legs' last
-       stages follow the pfets; a DNB leg of four inverters, with every stage of a
-       leg of about the same delay, moved it by 2 ps.
-     - Design notes, Phase generator latch.
+     - Fixed: a pass gate in the DNB leg moved the duty by 34 ps between ss_hot and
+       ss_cold, so DNB leaves NB through four inverters and UP NA through three, with
+       the stages of each leg of about equal delay.
+     - ``phasegen`` rows phase_duty and phase_duty_nominal.
    * - R39
      - The phase generator's duty moves by up to 85 ps under mismatch.
      - high
-     - Open in the present design. On the latch cuts a probe of each stage in 8
-       ss_cold samples located the spread in the legs' first inverters and the NANDs'
-       slow rises; widened, the duty spread fell from 30 to 12.6 ps.
-     - ``phasegen`` row phase_duty; design notes, Phase generator latch.
+     - Open by 0.15 ps: the latch's duty reads -10.15 to +9.08 ps over 8 samples at
+       every corner (88.9 ps before), the splitter, NANDs and legs' first stages
+       sized from per-stage probes of the samples.
+     - ``phasegen`` row phase_duty; signoff/pending.
    * - R40
      - The drivers set the duty at the gates with a sign that changes with the corner.
      - medium
-     - Open; ``bitdrv`` prints the worst bit's duty at the gates (duty_error_ps) in
-       each run, and the h2 row in every sample judges its effect.
+     - Open: ``bitdrv`` prints the worst bit's duty at the gates (duty_error_ps,
+       3.5 to 28.1 ps nominal); its effect, H2, holds 38.8 dB in every sample.
      - ``bitdrv``; ``codes`` row h2.
    * - R41
      - The latch and mismatch sizing cost phase generator power.
      - budget
-     - Open: the latch cuts take 2.0 to 2.2 mW at tt against 1.72 mW today and the
-       1.5 mW row.
+     - Open: 2.00 mW at tt against 1.72 mW before and the 1.5 mW row.
      - ``phasegen`` row phasegen_power; signoff/pending.

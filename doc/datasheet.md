@@ -15,26 +15,24 @@ Every figure names its source and its run:
 - **model**: the state-space model (danvera/model), with its parameters from block
   runs at the same corner.
 
-Unless a figure says otherwise, its run is `signoff run signoff/danvera.toml` in CI's
-run of a fresh clone on 2026-12-22 (commit 021a7f3, SIGNOFF OPEN), and its bench is
-named beside it.
+Unless a figure says otherwise, its run is `signoff run signoff/danvera.toml` on
+2026-12-23 on the build with the latch (SIGNOFF OPEN), and its bench is named beside it.
 
 ## Using it
 
 - **Supply.** One 1.8 V domain (1.7 to 1.9 V) for every block, -40 to 85 C. At code 63
-  the amplifier draws 47.2 mW at tt (`codes`, extracted), of which the bit drivers
-  take 10.7 mW, the units' final inverters 10.2 mW and the phase generator 1.7 mW
+  the amplifier draws 47.5 mW at tt (`codes`, extracted), of which the bit drivers
+  take 10.7 mW, the units' final inverters 10.2 mW and the phase generator 2.0 mW
   (`model` block runs, tt). Decouple VDD at the array: the pfets draw their charge in
-  edges of 25 to 45 ps (the gate ramps, `model` parameters). Every figure here is
+  edges of 22 to 52 ps (the gate ramps, `model` parameters). Every figure here is
   with VDD fed through 0.1 ohm, and AM-PM depends on it: with an ideal supply the
-  present design reads 5.28 deg at ss_cold against 4.53 deg (`codes`, ss_cold, a scratch
-  copy of the fixture, outside the sign-off; design notes, Phase generator latch), over
-  the specification's 5 deg. The supply's droop at high codes slows the phase
-  generator and the drivers and so delays code 63 against the low codes, which lag.
-  Feed VDD through about 0.1 ohm at the carrier, or expect AM-PM up to 5.3 deg.
+  design reads 4.65 deg at ss_cold against 4.18 deg (`codes`, ss_cold, a scratch copy
+  of the fixture, outside the sign-off; design notes, Phase generator latch), within the
+  specification's 5 deg. The supply's droop at high codes slows the phase generator
+  and the drivers and so delays code 63 against the low codes, which lag.
 - **Carrier.** A 0 to VDD square wave at 915 MHz with 50 % duty into CLK; the benches
   drive it from 50 ohm with 50 ps edges. The phase of RFOUT follows CLK with a fixed
-  delay of 0.4 to 0.7 ns over the corners (CLK to UP, `phasegen`), plus the AM-PM below. Stop the
+  delay of 0.23 to 0.39 ns over the corners (CLK to UP, `phasegen`), plus the AM-PM below. Stop the
   carrier low.
 - **Code.** B5 (MSB) to B0, CMOS levels, launched on CLK's falling edge, for example
   by a kit flip-flop sky130_fd_sc_hd__dfxtp_1 clocked by the carrier's inverse; see
@@ -43,7 +41,7 @@ named beside it.
 - **Output.** RFOUT drives 50 ohm through L2 and Cm. It is DC-blocked by
   the array and swings about 1.2 V peak around 0 V at code 63, so the pad and its ESD
   protection must allow about -1.3 V. RFOUT carries its third harmonic at -30 to -33 dBc
-  and its second at -39 to -50 dBc: the board needs a harmonic filter (see Harmonics).
+  and its second at -40 to -46 dBc: the board needs a harmonic filter (see Harmonics).
 - **Coils.** L1 (7.0 nH) and L2 (4.33 nH) are lumped coils of Q = 10 outside the drawn
   core, as the specification sets them; an integration must realise them with at
   least that Q.
@@ -53,7 +51,7 @@ named beside it.
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.7 to 1.9 V), one domain for every block |
-| CLK | input | carrier, a 0 to VDD square wave at 915 MHz, 50 % duty; one inverter input of 0.42/1.05 um, about 1.9 fF (the sizing table tables/invdelay.csv, not simulated) |
+| CLK | input | carrier, a 0 to VDD square wave at 915 MHz, 50 % duty; the splitter's inverter of 1.5/3.75 um and its pass gate into an inverter of 2.77/10 um, about 30 fF (estimated from the gate widths, not simulated) |
 | B0 to B5 | input | amplitude code, B5 the MSB, CMOS levels; 1.85 fF each at tt (`step`); edges of at most 250 ps, 10 to 90 %; change only inside the code window |
 | RFOUT | output | into 50 ohm; DC-blocked by the array; swings 1.19 V peak around 0 V at code 63 at tt, 1.13 to 1.19 V over the corners (`codes`) |
 
@@ -67,28 +65,27 @@ settle, extracted):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| output power at code 63 | 11.52 dBm | 11.06 dBm | 11.23 dBm | 11.53 dBm | at least 8 dBm |
-| overall efficiency at code 63 | 30.1 % | 30.0 % | 31.8 % | 28.6 % | at least 25 % |
-| supply power at code 63 | 47.24 mW | 42.49 mW | 41.77 mW | 49.62 mW | at most 50 mW, at tt only |
-| efficiency at code 32 | 16.1 % | 15.9 % | 17.1 % | 15.3 % | stretch, at least 15 % |
-| INL, codes 4 to 63 | 0.06 LSB | 0.04 LSB | 0.21 LSB | 0.11 LSB | at most 0.75 LSB |
-| INL, worst of 8 mismatch samples | 0.08 LSB | 0.09 LSB | 0.26 LSB | 0.12 LSB | at most 0.75 LSB |
-| AM-PM, codes 8 to 63 | 1.96 deg | 4.33 deg | 4.53 deg | 0.80 deg | at most 5 deg |
-| AM-PM, worst of 8 mismatch samples | 2.25 deg | 4.79 deg | 5.05 deg | 1.04 deg | |
-| leakage at code 0 | 128.0 dB | 125.4 dB | 129.3 dB | 131.1 dB | at least 45 dB |
-| tracking, codes 21 and 42 | 0.07 LSB | 0.03 LSB | 0.21 LSB | 0.11 LSB | at most 1 LSB |
-| H2 below the carrier, codes 32 and 63 | 41.4 dB | 42.6 dB | 38.7 dB | 39.0 dB | project row, at least 35 dB |
-| H2, worst of 8 mismatch samples | 31.4 dB | 29.5 dB | 28.9 dB | 31.7 dB | |
-| off switch's largest VDS | 2.08 V | 1.84 V | 1.84 V | 2.23 V | model domain 1.95 V |
-| bottom plate above VDD | 0.28 V | 0.14 V | 0.15 V | 0.33 V | model domain 0.1 V |
-| bottom plate below VSS | 0.11 V | 0.05 V | 0.06 V | 0.14 V | model domain 0.3 V |
+| output power at code 63 | 11.53 dBm | 11.06 dBm | 11.24 dBm | 11.52 dBm | at least 8 dBm |
+| overall efficiency at code 63 | 29.9 % | 29.9 % | 31.7 % | 28.5 % | at least 25 % |
+| supply power at code 63 | 47.51 mW | 42.68 mW | 41.92 mW | 49.83 mW | at most 50 mW, at tt only |
+| efficiency at code 32 | 15.9 % | 15.7 % | 17.0 % | 15.1 % | stretch, at least 15 % |
+| INL, codes 4 to 63 | 0.07 LSB | 0.05 LSB | 0.23 LSB | 0.11 LSB | at most 0.75 LSB |
+| INL, worst of 8 mismatch samples | 0.08 LSB | 0.06 LSB | 0.24 LSB | 0.12 LSB | at most 0.75 LSB |
+| AM-PM, codes 8 to 63 | 1.41 deg | 3.87 deg | 4.18 deg | 0.47 deg | at most 5 deg |
+| AM-PM, worst of 8 mismatch samples | 1.55 deg | 4.21 deg | 4.57 deg | 0.59 deg | project row, at most 5 deg |
+| leakage at code 0 | 127.6 dB | 126.3 dB | 130.1 dB | 130.0 dB | at least 45 dB |
+| tracking, codes 21 and 42 | 0.07 LSB | 0.04 LSB | 0.23 LSB | 0.11 LSB | at most 1 LSB |
+| H2 below the carrier, codes 32 and 63 | 44.1 dB | 46.1 dB | 42.1 dB | 40.2 dB | project row, at least 35 dB |
+| H2, worst of 8 mismatch samples | 41.8 dB | 42.7 dB | 39.9 dB | 38.8 dB | project row, at least 35 dB |
+| off switch's largest VDS | 2.07 V | 1.84 V | 1.84 V | 2.15 V | model domain 1.95 V |
+| bottom plate above VDD | 0.28 V | 0.14 V | 0.14 V | 0.25 V | model domain 0.1 V |
+| bottom plate below VSS | 0.14 V | 0.06 V | 0.07 V | 0.14 V | model domain 0.3 V |
 
 The mismatch samples are the sign-off run's own (8 a corner, every corner); the INL, H2
-and AM-PM rows judge them, and the nominal runs have rows of their own. H2 falls by up
-to 10 dB in samples 1, 6 and 8 at every corner, since the phase generator's duty moves
-by up to 89 ps under mismatch (`phasegen`, 8 samples at ss_hot); AM-PM passes 5 deg in
-one ss_cold sample. Both rows are open, with the phases' duty and non-overlap under
-mismatch, until the phase generator is the specification's latch. The leakage figure includes
+and AM-PM rows judge them, and the nominal runs have rows of their own. With the latch
+the phases' duty stays within about 10 ps in every sample, and H2 stays 39 dB or more
+below the carrier in every sample (28.9 dB with the previous NAND and NOR generator).
+The leakage figure includes
 the array's extracted coupling but no substrate coupling.
 
 The switches leave the kit's SPICE-model domain at code 63 and at code 8: the bottom
@@ -141,21 +138,21 @@ over the recorded cycles, danvera.plots; model alongside):
 
 | corner | H2, code 63 | H2, code 32 | H3, code 63 | H3, code 32 | source |
 |---|---|---|---|---|---|
-| tt | -43.1 dBc | -41.4 dBc | -31.3 dBc | -31.4 dBc | extracted |
-| ss_hot | -50.5 dBc | -42.6 dBc | -32.4 dBc | -32.6 dBc | extracted |
-| ss_cold | -40.1 dBc | -38.7 dBc | -32.6 dBc | -32.9 dBc | extracted |
-| ff_cold | -39.0 dBc | -39.3 dBc | -29.7 dBc | -29.8 dBc | extracted |
-| tt | -55.6 dBc | -59.0 dBc | -31.4 dBc | -31.5 dBc | model |
-| ss_hot | -49.0 dBc | -55.2 dBc | -32.7 dBc | -32.7 dBc | model |
-| ss_cold | -64.1 dBc | -54.3 dBc | -32.8 dBc | -32.9 dBc | model |
-| ff_cold | -57.2 dBc | -55.7 dBc | -29.8 dBc | -29.8 dBc | model |
+| tt | -46.0 dBc | -44.1 dBc | -31.2 dBc | -31.4 dBc | extracted |
+| ss_hot | -57.8 dBc | -46.1 dBc | -32.4 dBc | -32.6 dBc | extracted |
+| ss_cold | -43.7 dBc | -42.1 dBc | -32.6 dBc | -32.9 dBc | extracted |
+| ff_cold | -40.2 dBc | -40.6 dBc | -29.8 dBc | -29.9 dBc | extracted |
+| tt | -50.0 dBc | -51.7 dBc | -31.4 dBc | -31.5 dBc | model |
+| ss_hot | -45.3 dBc | -48.2 dBc | -32.7 dBc | -32.7 dBc | model |
+| ss_cold | -50.0 dBc | -55.3 dBc | -32.8 dBc | -32.9 dBc | model |
+| ff_cold | -56.7 dBc | -56.3 dBc | -29.8 dBc | -29.8 dBc | model |
 
-H3 at 2.75 GHz is the largest, -29.7 dBc at ff_cold, and the model gives it within
-0.5 dB. H2 at 1.83 GHz is -38.7 dBc at worst in the nominal runs: the phases are equal
-to within 7 ps at the phase generator (`phasegen`), and the model, which sees the
-switches' duty only, reads it 10 to 24 dB lower, so what is left comes from edge
-shapes that the model does not hold. Under mismatch H2 rises to -28.9 dBc (Performance).
-The specification has no harmonic row. The board needs a low-pass harmonic filter
+H3 at 2.75 GHz is the largest, -29.8 dBc at ff_cold, and the model gives it within
+0.1 dB. H2 at 1.83 GHz is -40.2 dBc at worst in the nominal runs and -38.8 dBc in the
+samples (Performance): the latch's phases are equal to within 7 ps nominal and about
+10 ps in every sample (`phasegen`), and the model, which sees the switches' duty only,
+reads H2 lower at three corners, so what is left comes from edge shapes that the model
+does not hold. The specification has no harmonic row. The board needs a low-pass harmonic filter
 between RFOUT and the antenna, with its rejection at 1.83 and 2.75 GHz chosen for the
 radio's regulatory limits, and its passband loss at 915 MHz counted against the output
 power. The filter must present 50 ohm at 915 MHz, which the output network was matched
@@ -183,33 +180,34 @@ Each pin reaches its NAND inputs through a chain of inverters whose delay tracks
 CLK-to-UP delay (`step`, pin to NAND input at mid-swing), so the window at the pins
 opens close to CLK's falling edge at every corner:
 
-| corner | CLK fall to UP fall | CLK rise to UP rise | pin to NAND input | window at the pins, after CLK falls |
-|---|---|---|---|---|
-| tt | 500 ps | 511 ps | 491 to 507 ps | 20 to 541 ps |
-| ss_hot | 659 ps | 676 ps | 656 to 684 ps | 13 to 529 ps |
-| ss_cold | 642 ps | 652 ps | 635 to 664 ps | 17 to 525 ps |
-| ff_cold | 396 ps | 403 ps | 382 to 397 ps | 24 to 542 ps |
+| corner | CLK fall to UP fall | CLK rise to UP rise | window at the NAND inputs, after CLK falls |
+|---|---|---|---|
+| tt | 293 ps | 306 ps | 303 to 842 ps |
+| ss_hot | 366 ps | 388 ps | 376 to 925 ps |
+| ss_cold | 360 ps | 380 ps | 370 to 917 ps |
+| ff_cold | 235 ps | 237 ps | 245 to 774 ps |
 
-Change the pins between 24 and 525 ps after CLK's falling edge (mid-swing), with edges
-of at most 250 ps (10 to 90 %), and stop the carrier low. Each pin is one minimum
-inverter input, 1.85 fF at tt (1.71 fF at ss_cold, 1.87 fF at ff_cold), so a kit
-flip-flop (sky130_fd_sc_hd__dfxtp_1) clocked on CLK's falling edge, whose output
-moves 149 to 302 ps after its clock, drives it directly. The `step` bench launches
+The code chain is two inverters shorter than with the previous phase generator, whose
+CLK-to-UP delay was 396 to 659 ps; the pins' own delay to the NAND inputs was not
+measured again, and the `step` margins below judge the window at the NAND inputs.
+Launch the code on CLK's falling edge, with edges of at most 250 ps (10 to 90 %), and
+stop the carrier low. Each pin is one minimum inverter input, 1.85 fF at tt, so a kit
+flip-flop (sky130_fd_sc_hd__dfxtp_1) clocked on CLK's falling edge drives it directly. The `step` bench launches
 code 31 to 32 and back from such flip-flops and measures, at the NAND inputs, the
 margins from UP's fall to the first bit leaving its rail and from the last bit
 reaching its rail to UP's rise (extracted array):
 
-| corner | flip-flop clock to pin | margin to UP's fall | margin to UP's rise | crowbar | settling | with 250 to 292 ps pin edges |
-|---|---|---|---|---|---|---|
-| tt | 190 to 212 ps | 123 ps | 310 ps | 0.009 % | 2 cycles | 260 and 175 ps |
-| ss_hot | 260 to 292 ps | 192 ps | 206 ps | 0.027 % | 2 cycles | 330 and 62 ps |
-| ss_cold | 264 to 302 ps | 207 ps | 206 ps | 0.009 % | 2 cycles | 364 and 71 ps |
-| ff_cold | 149 to 161 ps | 88 ps | 372 ps | 0.27 % | 2 cycles | 214 and 250 ps |
+| corner | margin to UP's fall | margin to UP's rise | crowbar | settling | with 250 to 292 ps pin edges |
+|---|---|---|---|---|---|
+| tt | 129 ps | 307 ps | 0.007 % | 2 cycles | 266 and 173 ps |
+| ss_hot | 206 ps | 195 ps | 0.008 % | 2 cycles | 345 and 53 ps |
+| ss_cold | 220 ps | 202 ps | 0 % | 2 cycles | 378 and 68 ps |
+| ff_cold | 92 ps | 365 ps | 0.94 % | 2 cycles | 218 and 244 ps |
 
 Settling counts the carrier cycles from the launch until the output amplitude stays
 within half an LSB of its final value. Launched on CLK's rising edge instead, the code
-reaches the NAND inputs while the pfets conduct, and the step draws up to 2.0 % of a
-cycle's charge as crowbar current (2.07 %, ff_cold).
+reaches the NAND inputs while the pfets conduct, and the step draws up to 2.7 % of a
+cycle's charge as crowbar current (2.75 %, ff_cold).
 
 ## Design choices
 
@@ -296,33 +294,35 @@ inverters' nfet widths (pfets 2.5 times):
 | 4 | 32.11 um | 17.10 um |
 | 5 | 62.40 um | 33.00 um |
 
-The bit-to-bit skew is 9.3 ps at tt and 11.0 ps at ss_hot, over the architecture's
-5 ps, and the pfet and nfet paths inside a bit differ by up to 11.8 ps (ss_hot)
+The bit-to-bit skew is 9.4 ps at tt and 11.5 ps at ss_hot, over the architecture's
+5 ps, and the pfet and nfet paths inside a bit differ by up to 12.9 ps (ss_cold)
 against 10 ps (`bitdrv`, extracted array). The six drivers draw 10.7 mW at tt.
 
 **Duty.** The first phase generator, a latch whose CLK-to-UP rise was slower than its
 fall, let the pull-up conduct for only 36 to 45 % of the period; that short pull-up
 made the INL bow at code 32 at the slow corners (0.62 LSB at ss_hot) and H2 of -23 to
 -29 dBc (design notes, INL bow at the slow corners). The present phase generator gives
-equal phases, and the bow is gone (0.21 LSB at worst).
+equal phases, and the bow is gone (0.23 LSB at worst).
 
-**Phase generator.** Four equal inverters, an input inverter and a clock pair C
-and CD; UP = C and CD through a NAND, DNB = C or CD through a NOR, each with a
-three-stage buffer of equal fanouts. UP's high time and DNB's low time differ by at
-most 6.8 ps (tt; 3.9 ps at ss_hot, 4.9 ps at ss_cold, 5.0 ps at ff_cold; `phasegen`,
-row phase_duty). The non-overlap at mid-swing is short on purpose, so that the switches
-hand over with little float: 24.1 and 5.3 ps on the two edges at tt, 25.8 and 0.1 ps at
-ss_cold, 32.6 and 5.7 ps at ss_hot, 15.4 and 1.8 ps at ff_cold (`phasegen`). The
-longest conduction dead time at the switch gates is 15.4 ps (ss_cold); at ff_cold every
-edge overlaps, the longest dead time being -3.8 ps (`bitdrv`, extracted array). The
-overlap draws at most 0.47 % of a unit's charge per cycle as crowbar current (ff_cold).
-At the switch gates the two conduction phases differ by 1.6 ps at tt, 4.3 ps at
-ss_cold, 13.8 ps at ff_cold and 24.2 ps at ss_hot (`bitdrv`, duty_error_ps, worst bit):
-the drivers add -7.4 ps at tt, -17.9 ps at ss_hot, -5.8 ps at ss_cold and +8.8 ps at
-ff_cold on bit 5, a sign that changes with the corner, so UP and DNB are not skewed to
-cancel it. The phase generator draws 1.72 mW at tt, over the architecture's 1.5 mW.
-Under mismatch its duty moves by -41 to +85 ps at ss_cold (8 samples), which the next
-revision's latch is to hold.
+**Phase generator.** The specification's cross-coupled NAND latch: a splitter gives CT
+(two inverters) and CB (a pass gate and an inverter), NAND A takes CT and NB, NAND B
+takes CB and NA, and each NAND's output is the other's tap. UP leaves NA through three
+inverters and DNB leaves NB through four; each leg's first inverter pulls down through
+two stacked nfets, so the edges that turn the switches off come late by about a NAND's
+fall, and every stage of a leg has about the last stage's delay, so that the duty does
+not drift at ss_cold (design notes, Phase generator latch). UP's high time and DNB's low
+time differ by at most 7.1 ps nominal (5.6 ps at tt, 1.2 ps at ss_hot, 4.4 ps at
+ss_cold, 7.1 ps at ff_cold) and by 10.15 ps in the worst of 8 samples (ss_cold sample
+3, 0.15 ps over the row; `phasegen`). The non-overlap at mid-swing is 23.4 and 9.4 ps
+on the two edges at tt, 28.5 and 6.6 ps at ss_cold, 32.2 and 12.8 ps at ss_hot, 9.8
+and 2.2 ps at ff_cold, and at least 0.89 ps in every sample. The longest conduction
+dead time at the switch gates is 17.5 ps (ss_cold); at ff_cold every edge overlaps
+(`bitdrv`, extracted array), and the overlap draws at most 1.47 % of a unit's charge
+per cycle as crowbar current. At the switch gates the two conduction phases differ by
+3.5 ps at tt, 13.8 ps at ss_cold, 19.5 ps at ff_cold and 28.1 ps at ss_hot (`bitdrv`,
+duty_error_ps, worst bit): the drivers add -7.0 ps at tt, -17.6 ps at ss_hot, -7.3 ps at
+ss_cold and +12.4 ps at ff_cold on bit 5, a sign that changes with the corner. The phase
+generator draws 2.00 mW at tt, over the architecture's 1.5 mW.
 
 ## The model
 

@@ -692,7 +692,7 @@ loaded the machine: a simulation's CPU time grows with the load (one `codes` run
 
 ## Phase generator latch
 
-**Not built yet.** The specification's phase generator is a cross-coupled NAND latch: a
+**Built as cut G.** The specification's phase generator is a cross-coupled NAND latch: a
 splitter gives CT and CB, NAND A takes CT and NAND B's output NB, NAND B takes CB and
 NAND A's output NA, and the legs buffer NA to UP and NB to DNB. UP's high time is then
 CT's and CB's falling edges apart, less one NAND fall, and so is DNB's low time, so the
@@ -710,6 +710,7 @@ UP's fall to DNB's fall, "DNB-rise edge" DNB's rise to UP's rise, both at mid-sw
 | D: C with 6 um NAND stacks, the legs' first inverters three times wider and 8 um NAND clock pfets | -9.1 / -21.9 / -6.3 / -4.4 | 20.3 to 53.6 ps | 5.2 to 18.5 ps | 2.11 mW |
 | E: D with the splitter 1.5 times wider and stacked nfets in each leg's first inverter, trimmed | 4.3 / 5.3 / 0.1 / 0.5 | 1.8 to 14.1 ps | 1.5 to 13.9 ps | 2.22 mW |
 | F: E with the last stages back at 11/24 and 5.7/12.4 um | 11.5 / 16.3 / -3.6 / 9.7 | 14.3 to 32.5 ps | 5.1 to 14.3 ps | 2.13 mW |
+| G (built): last stages 0.8 times F's, every inner stage about as slow, trimmed | 5.6 / 1.2 / -4.4 / 7.1 | 9.8 to 32.2 ps | 2.2 to 12.8 ps | 2.00 mW |
 
 - **Parity.** In cut A the duty at ss_cold sits 34 ps from the other corners. A probe of
   every stage from ss_hot to ss_cold (1.7 V, 85 and -40 C) shows the pfet edges slowing
@@ -752,8 +753,9 @@ UP's fall to DNB's fall, "DNB-rise edge" DNB's rise to UP's rise, both at mid-sw
   high codes (about 2.5 mV of average at code 63) slows the generator and delays code
   63, against which the low codes lag; today's 640 ps of CLK-to-UP delay at ss_cold
   responds more than the latch's 350 ps. That is a property of the fixture's supply,
-  not a design margin: signoff/pending lists it (ampm_ideal_supply) and the datasheet
-  states the supply it needs.
+  not a design margin. The built cut G reads 4.65 deg at ss_cold with the ideal supply
+  against 4.18 deg with 0.1 ohm: within the 5 deg with either, as its slow edges lower
+  the circuits' own AM-PM.
 
 - **AM-PM and the edges of UP and DNB.** Latch cuts with about the same non-overlaps
   read AM-PM at ss_cold in the order of their UP and DNB edges (10 to 90 %, `phasegen`,
@@ -778,19 +780,19 @@ UP's fall to DNB's fall, "DNB-rise edge" DNB's rise to UP's rise, both at mid-sw
   latch so far. Slow, equal stages in both legs, or a duty trim that tracks
   temperature, are the next attempts.
 
-**The nearest cut.** Searches over the inner stages' and the turn-off lags' widths with
+**Cut G.** Searches over the inner stages' and the turn-off lags' widths with
 the last stages slow (64 `phasegen` runs at the four corners) left the duty spread over
 the corners at about 10.5 ps: the inner stages slower than the last ones turn the
-ss_cold drift around, and faster ones bring it back. The nearest cut (cut G) reads, with
+ss_cold drift around, and faster ones bring it back. Cut G reads, with
 8 samples at every corner (`signoff sim signoff/danvera.toml phasegen --samples 8`,
 schematic): duty -4.4 ps (ss_cold) to +7.1 ps (ff_cold) nominal and -10.15 to +9.08 ps
 over the samples, 0.15 ps over the row in ss_cold sample 3; the non-overlap's shorter
 edge 0.89 ps at least (ff_cold sample 6); 2.00 mW at tt. Its parent cut (the DNB leg's third
 inverter 1.1 times wider, CB's nfet 3.00 um) read AM-PM 4.10 deg at ss_cold and 3.83 deg at ss_hot (`codes`, extracted
 array), H2 43.7 and 47.7 dB below the carrier, eff63 31.7 and 29.9 %, and no crowbar
-at ss_cold. A cut that passes by tenths of a picosecond in one sample is not a design:
-the sample spread at ss_cold (sigma 4.3 ps, the NANDs, the splitter and every leg stage
-alike) has to come down first. The splitter and the NANDs 1.5 times wider on cut G took that sigma only
+at ss_cold. It is built, and misses the duty row by 0.15 ps in one sample, so the next
+attempt is the sample spread at ss_cold (sigma 4.3 ps, spread over the NANDs, the
+splitter and every leg stage alike). The splitter and the NANDs 1.5 times wider on cut G took that sigma only
 to 3.9 ps, moved the duty at ff_cold to +13.3 ps and took 2.20 mW at tt.
 
 Widths of cut G, in um, L = 0.15 um (nfet / pfet): splitter CT path 1.5 / 3.75 and
@@ -807,21 +809,27 @@ nfets of 3.07 and a pfet of 8.09, then 2.63 / 5.79, 2.44 / 4.70 and 4.56 / 9.92.
 bit drivers' code chain is two inverters shorter with it (CLK to UP about 350 ps at
 ss_cold against 640), which the `step` rows have not yet judged. It takes 2.02 mW at tt (`phasegen`).
 
-The latch stays out of the product until one cut holds AM-PM at ss_cold and the duty
-in every sample at every corner together; the rows that read the samples are in
-(section Phase generator rows under mismatch, below), and phasegen_topology stays in
-signoff/pending.
+Cut G is built. The sign-off run of 2026-12-23 (`signoff run signoff/danvera.toml`,
+extracted array) holds every locked row with it: AM-PM 4.18 deg at ss_cold (4.53 before)
+and 4.57 deg in the worst sample, H2 at least 38.8 dB below the carrier in every
+sample, the non-overlap at least 0.89 ps in every sample, eff63 28.5 % at ff_cold and
+Ps63 47.5 mW at tt. The duty row misses by 0.15 ps in ss_cold sample 3 and stays in
+signoff/pending with these cuts as its attempts; the power row reads 2.00 mW. With the
+latch the code chain is two inverters shorter, and the `step` rows hold (margins 92 ps
+at ff_cold and 195 ps at ss_hot at least).
 
 **Phase generator rows under mismatch.** phase_duty, phasegen_nonoverlap, h2 and
 ampm_mismatch read the 8 mismatch samples at every corner, with nominal rows beside the
-first three. On today's phase generator (`signoff sim signoff/danvera.toml phasegen
+first three. On the NAND and NOR generator before the latch (`signoff sim signoff/danvera.toml phasegen
 --samples 8`, schematic): duty -20.8 to +58.2 ps at tt, -40.6 to +88.9 at ss_hot, -41.1
 to +85.2 at ss_cold, -13.8 to +38.0 at ff_cold; the non-overlap's smallest edge 2.66 to
 7.51 ps at tt, 1.37 to 10.06 at ss_hot, -3.95 to 2.09 at ss_cold, 0.06 to 2.94 at
 ff_cold. The `codes` samples (CI of b457017): H2 28.9 dB (ss_cold sample 8), 29.5
 (ss_hot), 31.4 (tt), 31.7 dB (ff_cold) at worst; AM-PM 5.05 deg (ss_cold sample 1),
-4.79 (ss_hot), 2.25 (tt), 1.04 deg (ff_cold). The two planted phase generator faults
-now name the nominal rows, which the present design meets.
+4.79 (ss_hot), 2.25 (tt), 1.04 deg (ff_cold). The planted phase generator faults name
+the nominal rows; on the latch they are NAND A's feedback nfet typed 60 um for 6 um
+(phasegen_nonoverlap_nominal, -31.0 ps at ss_cold) and the splitter's CB inverter nfet
+typed 0.77 um for 2.77 um (phase_duty_nominal, 200 ps at ss_hot).
 
 ## Open rows and their attempts
 
