@@ -189,12 +189,12 @@ array only there.
 |---|---|
 | `signoff run signoff/array.toml` (DRC, LVS, extraction, `array_ac`, one fault) | 1 min |
 | `make crossings` (`CROSSING_JOBS=6`, beside other jobs) | 22 min |
-| CI (`.ci/run`), a fresh clone of 66340b0 with an empty HOME, four simulations at once, nothing else running | 23 min 40 s wall, 89 core-minutes (user 5284 s + sys 75 s) |
+| CI (`.ci/run`), a fresh clone of c0ef4b6 (the latch build) with an empty HOME, four simulations at once, nothing else running | 21 min 1 s wall, 80 core-minutes (user 4723 s + sys 76 s) |
 
 CI's CPU time must stay within 200 core-minutes, so that a 2-core machine finishes
-inside CI's 120 minutes: 89 core-minutes take about 45 min on two cores. The same
-circuits and rows read 98 to 102 core-minutes in earlier CI runs of 55adec4 and db0e046
-while up to four simulations of other work shared the machine. The CPU time of a
-simulation grows with the machine's load: one `codes` run at tt took 93 s of CPU alone
-and 101 to 109 s with four at once on an idle machine, and an earlier CI of 021a7f3
-read 219 core-minutes on a machine that other work loaded.
+inside CI's 120 minutes: 80 core-minutes take about 40 min on two cores. The build
+before the latch read 89 core-minutes (66340b0, idle machine) and 98 to 102
+core-minutes while other simulations shared the machine. The CPU time of a simulation
+grows with the machine's load: one `codes` run at tt took 93 s of CPU alone and 101 to
+109 s with four at once on an idle machine, and an earlier CI of 021a7f3 read 219
+core-minutes on a machine that other work loaded.
