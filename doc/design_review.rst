@@ -125,8 +125,8 @@ datasheet.
        period and RFOUT carries H2 at -23 to -29 dBc.
      - high
      - A phase generator whose two phases are the same circuit at every corner.
-     - ``phasegen`` row phase_duty with the planted fault dnb_buffer_nfet_mistyped;
-       ``codes`` row h2.
+     - ``phasegen`` rows phase_duty and phase_duty_nominal, the latter with the planted
+       fault cb_inverter_nfet_mistyped; ``codes`` row h2.
    * - R19
      - The plates overshoot the rails as the conducting switch turns off, and the
        switches draw about 23 mW of gate drive for about 1 mW of conduction loss.

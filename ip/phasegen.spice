@@ -28,8 +28,8 @@
 * Turn-off lag: each leg's first inverter pulls down through two stacked nfets, so the
 * edges that turn the switches off (UP's fall, DNB's rise) come later than the edges
 * that turn them on by about a stack's fall, which tracks the NAND's fall. The
-* non-overlap at UP and DNB is then a few picoseconds on the DNB-rise edge and about
-* today's on the UP-fall edge, at every corner and in every mismatch sample.
+* non-overlap at UP and DNB is then 2 to 13 ps on the DNB-rise edge and 10 to 32 ps
+* on the UP-fall edge (`phasegen`), and above zero in every mismatch sample.
 *
 * The last stages are kept small, and every inner stage about as slow as the last one:
 * UP's and DNB's slow edges leave AM-PM lower than fast ones do, and equal stages keep
@@ -40,7 +40,7 @@
 * inverter, so that CT and CB cross at about the same instant
 xs1_n ct1 CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ first of CT's two; wide for mismatch
 xs1_p ct1 CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.75 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ CT's fall starts on this pfet's rise
-xs2_n CT ct1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ fanout about 3.5 into NAND A's clock input
+xs2_n CT ct1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives NAND A's clock input, 14 um of gate, at a fanout of 1 for fast edges
 xs2_p CT ct1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10.0 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 2.5 times the nfet
 xt1_n cb1 VDD CLK VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on pass gate, the first inverter's delay
 xt1_p cb1 VSS CLK VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.75 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ pass gate, pfet half
@@ -64,7 +64,7 @@ xu1_n up1 NA u1_stack VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.74 nf=1 ad=0.7946 a
 xu1_nb u1_stack NA VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.74 nf=1 ad=0.7946 as=0.7946 pd=6.06 ps=6.06 $ the stack's foot
 xu1_p up1 NA VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=6.6 nf=1 ad=1.914 as=1.914 pd=13.78 ps=13.78 $ wide for mismatch: the first stage on the NAND's slow edge
 xu2_n up2 up1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.897 nf=1 ad=0.5501 as=0.5501 pd=4.374 ps=4.374 $ about the last stage's delay, so their rise-against-fall terms cancel
-xu2_p up2 up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.727 nf=2 ad=0.6854 as=1.371 pd=5.307 ps=10.61 $ about 2.4 times the nfet
+xu2_p up2 up1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=4.727 nf=2 ad=0.6854 as=1.371 pd=5.307 ps=10.61 $ about 2.5 times the nfet
 xu3_n UP up2 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=8.8 nf=4 ad=1.276 as=1.914 pd=9.96 ps=14.94 $ six NAND inputs, 164 fF, and route
 xu3_p UP up2 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=19.2 nf=4 ad=2.784 as=4.176 pd=20.36 ps=30.54 $ 2.2 times the nfet
 

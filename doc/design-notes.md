@@ -731,28 +731,28 @@ UP's fall to DNB's fall, "DNB-rise edge" DNB's rise to UP's rise, both at mid-sw
   51 at ss_hot and 25 at ff_cold (cuts D and E), so each edge's non-overlap is that fall less the leg's
   turn-off lag, and it scales about 4 times from ff_cold to ss_hot. A stacked nfet pair
   in each leg's first inverter (cut E) lags the turn-off edges by a stack fall and
-  brings both edges near today's.
-- **Whole amplifier, ss_cold (`codes`, extracted array).** Today's generator reads
+  brings both edges near the NAND and NOR generator's.
+- **Whole amplifier, ss_cold (`codes`, extracted array).** The NAND and NOR generator reads
   AM-PM 4.53 deg with the UP-fall edge 25.8 ps and the DNB-rise edge 0.08 ps. Cut E:
   AM-PM 5.57 deg, H2 45.1 dB below the carrier, eff63 31.2 %; its crowbar at ff_cold is
   2.70 % (`bitdrv`), the UP-fall edge there being 1.8 ps. E with DNB's fall 11 ps later
   (UP-fall edge 23.5 ps at ss_cold): 5.70 deg, H2 37.1 dB. Cut F: 5.06 deg, H2 41.5 dB,
-  eff63 31.6 %, and at the gates the dead times sit within about 4 ps of today's on both
+  eff63 31.6 %, and at the gates the dead times sit within about 4 ps of the NAND and NOR generator's on both
   edges (`bitdrv`, ss_cold). F with the drivers' DNB NAND nfets at 0.7 times, so that
   NG falls later: 5.34 deg, crowbar 2.0 % at ss_cold and 2.2 % at ff_cold, path spread
   37 ps. AM-PM thus grew with UP's and DNB's faster edges (cut E against F, which
-  also differ in their non-overlaps, about 0.5 deg) and with the DNB-rise edge's non-overlap (F against today's, 5 ps and about
+  also differ in their non-overlaps, about 0.5 deg) and with the DNB-rise edge's non-overlap (F against the NAND and NOR generator, 5 ps and about
   0.5 deg), which the latch must keep above zero in every sample.
 
 - **AM-PM and the supply.** With the fixture's supply resistor at 0.1 mohm in place of
-  0.1 ohm (scratch copies, `codes`, ss_cold, extracted array) today's generator reads
+  0.1 ohm (scratch copies, `codes`, ss_cold, extracted array) the NAND and NOR generator reads
   AM-PM 5.28 deg and a latch cut (F's generator with its turn-off lag trimmed, DNB-rise
   edge 2.0 ps) 5.30 deg, against 4.53 and 4.88 deg with 0.1 ohm. So the circuits'
   own AM-PM is the same with either generator, and over 5 deg at ss_cold; the 0.1 ohm
-  takes off 0.75 deg with today's generator and 0.42 deg with the latch. The droop at
+  takes off 0.75 deg with the NAND and NOR generator and 0.42 deg with the latch. The droop at
   high codes (about 2.5 mV of average at code 63) slows the generator and delays code
-  63, against which the low codes lag; today's 640 ps of CLK-to-UP delay at ss_cold
-  responds more than the latch's 350 ps. That is a property of the fixture's supply,
+  63, against which the low codes lag; the NAND and NOR generator's 640 ps of CLK-to-UP
+  delay at ss_cold responds more than the latch's 350 ps. That is a property of the fixture's supply,
   not a design margin. The built cut G reads 4.65 deg at ss_cold with the ideal supply
   against 4.18 deg with 0.1 ohm: within the 5 deg with either, as its slow edges lower
   the circuits' own AM-PM.
@@ -765,7 +765,7 @@ UP's fall to DNB's fall, "DNB-rise edge" DNB's rise to UP's rise, both at mid-sw
   |---|---|---|---|---|---|
   | last stages 1.26 times cut F's (UP 13.8/30.2 um) | 110 / 71 ps | 127 / 72 ps | 18.3 ps | 3.2 ps | 5.55 deg (5.95 with an ideal supply) |
   | last stages as cut F's (UP 11/24 um), trimmed | 139 / 84 ps | 167 / 87 ps | 22.8 ps | 6.0 ps | 4.88 deg |
-  | today's NAND and NOR | 138 / 82 ps | 170 / 93 ps | 25.8 ps | 0.08 ps | 4.53 deg |
+  | the NAND and NOR generator | 138 / 82 ps | 170 / 93 ps | 25.8 ps | 0.08 ps | 4.53 deg |
   | last stages 0.8 times cut F's | 186 / 96 ps | 217 / 105 ps | 30.2 ps | -2.9 ps | 4.10 deg |
   | the same with the inner stages and the turn-off lag trimmed (below) | | | 23.7 ps | 5.7 ps | 4.04 deg |
 
