@@ -40,11 +40,11 @@
 * inverter, so that CT and CB cross at about the same instant
 xs1_n ct1 CLK VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ first of CT's two; wide for mismatch
 xs1_p ct1 CLK VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.75 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ CT's fall starts on this pfet's rise
-xs2_n CT ct1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.0 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ drives NAND A's clock input, 14 um of gate, at a fanout of 1 for fast edges
-xs2_p CT ct1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10.0 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ 2.5 times the nfet
+xs2_n CT ct1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=5.4 nf=1 ad=1.566 as=1.566 pd=11.38 ps=11.38 $ CT's fall ends UP's phase: 5.4 um, since this nfet moves the duty twice as much at ff_cold as at ss_cold and with the CB trim takes 3 ps off the duty's drift over the corners
+xs2_p CT ct1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10.0 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ into NAND A's clock input, 14 um of gate, at a fanout of 1 for a fast rise
 xt1_n cb1 VDD CLK VSS sky130_fd_pr__nfet_01v8 L=0.15 W=1.5 nf=1 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ always-on pass gate, the first inverter's delay
 xt1_p cb1 VSS CLK VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.75 nf=1 ad=1.087 as=1.087 pd=8.08 ps=8.08 $ pass gate, pfet half
-xt2_n CB cb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.768 nf=1 ad=0.8027 as=0.8027 pd=6.116 ps=6.116 $ duty trim: CB's fall against CT's fall
+xt2_n CB cb1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=3.045 nf=1 ad=0.883 as=0.883 pd=6.67 ps=6.67 $ duty trim: CB's fall against CT's fall, set for the duty's spread over the corners and samples
 xt2_p CB cb1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=10.0 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16 $ as CT's inverter
 
 * NAND A, NA = not(CT and NB); the late input NB on the nfet next to the output
