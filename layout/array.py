@@ -5,61 +5,16 @@ import sys
 
 import gdstk
 
+from devices import *  # noqa: F401,F403 (the kit's rules, layers and device drawing)
+
 # device sizes of the array schematic, um: total width and fingers; LVS adds parallel fingers
 CAP = 5.33             # unit MIM side, 60 fF in the kit's model
-L = 0.15               # every gate, the kit's shortest 1.8 V length
 PSW = (22.32, 6)       # pfet switch, six 3.72 um fingers as the schematic draws it
 NSW = (5.25, 3)        # nfet switch, three fingers to fit the nfet row
 PGP = (10.935, 3)       # PG inverter pfet, three fingers to fit the pfet row
 PGN = (3.5, 2)         # PG inverter nfet
 NGP = (3.72, 1)        # NG inverter pfet
 NGN = (1.53, 1)        # NG inverter nfet
-
-# SkyWater periphery and MIM rules used, um
-GRID = 0.005           # x.1b manufacturing grid
-SD = 0.29              # source/drain: licon.1 0.17 plus licon.11 0.055 each side, rounded up
-FINGER = L + SD        # finger pitch
-
-
-def finger(device):
-    """Width of one finger, on the grid."""
-    return round(int(device[0] / device[1] / GRID + 1e-6) * GRID, 4)
-
-
-
-POLY_END = 0.13        # poly.8 gate end cap
-DIFF_SP = 0.27         # difftap.3
-NW_ENC = 0.18          # difftap.8, difftap.10: nwell over pdiff and ntap
-NW_NDIFF = 0.34        # difftap.9
-IMP = 0.125            # nsd.5a, psd.5a: implant over diffusion
-CUT = 0.17             # licon.1, ct.1: licon and mcon
-LICON_SP = 0.17        # licon.2
-MCON_SP = 0.19         # ct.2
-CUT_IN = 0.06          # licon.5c: diffusion around a licon, also the inset along a stripe
-LI_ENC = 0.08          # li.5, licon.8a: li and poly around a licon on two adjacent edges
-BAR_GAP = 0.2          # licon.14: poly licon 0.19 from diffusion, rounded up
-NPC_ENC = 0.1          # licon.9: npc around a poly licon
-M1_W = 0.23            # mcon plus ct.4/m1.4 0.03 each side
-M1_ENC = 0.06          # m1.5
-M2_SP = 0.14           # m2.2
-VIA1 = 0.15            # via.1a
-VIA1_SP = 0.17         # via.2
-VIA1_PAD = (0.26, 0.32)  # via.4a 0.055 across, via.5a/m2.5 0.085 along
-VIA2 = 0.2             # via2.1a
-VIA2_SP = 0.2          # via2.2
-VIA2_M2 = 0.085        # via2.4a
-VIA3 = 0.2             # via3.1
-VIA3_SP = 0.2          # via3.2
-M3_VIA3 = 0.09         # via3.5
-M4_VIA3 = 0.065        # m4.3
-CAPM_VIA3 = 0.14       # capm.4
-PLATE_ENC = 0.14       # capm.3: metal 3 around capm
-PLATE_SP = 1.3         # capm.2b 1.2 between bottom plates, with margin
-UNRELATED_M3 = 1.34    # Magic's capm.11: capm to any other metal 3
-TAP_H = 0.33           # tap strip: licon plus li.5 0.08 each side
-TAP_END = 0.12         # licon.7
-VIA_IN = 0.1           # via arrays inside rails and straps: via.4a, via2.4a with margin
-TIE = 0.2              # dummy via3 ties beyond the plate edge: capm.5 0.14 from capm
 
 # tile: cap on the left, devices, then half of the bit bus; rows mirror in pairs
 TW = 19.0              # tile pitch in x, so that a double column holds ten bus lines
@@ -73,7 +28,6 @@ NW_X = (XS - NW_ENC, XQ + FINGER + SD + NW_ENC)
 XB0 = NW_X[1] + 0.2    # bit bus region starts here
 YN0 = TAP_H / 2 + DIFF_SP + 0.005    # nfet row bottom, clear of the substrate tap
 YN = YN0 + max(map(finger, (NSW, PGN, NGN)))  # nfet row top
-TRACK = 0.32           # met2 track width, a via1 or via2 landing
 TRACK_PITCH = TRACK + M2_SP
 BAR = BAR_GAP + LI_ENC + CUT / 2               # gate bar contact centre, from its diffusion
 TN = YN + BAR          # NG track on the nfet gate bar
@@ -101,79 +55,9 @@ LINE_END = 0.2         # bus line beyond its last via2 centre: m3.4 with margin
 SUPPLY_BUS = 2.0       # VSS (met4) and VDD (met3) buses below the trunk
 EDGE_GAP = 1.0         # trunk below the ring row, buses below the trunk
 
-# GDS layers of the kit
-NWELL, DIFF, TAP, POLY, LICON = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44)
-LI, MCON, MET1, VIA1L, MET2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20)
-VIA2L, MET3, VIA3L, MET4, CAPM = (69, 44), (70, 20), (70, 44), (71, 20), (89, 44)
-NSDM, PSDM, NPC = (93, 44), (94, 20), (95, 20)
-TEXT = {MET1: (68, 5), MET2: (69, 5), MET3: (70, 5), MET4: (71, 5)}
-
 # check the tile against the rules it was drawn to
 assert H - PLATE >= PLATE_SP and YN + NW_NDIFF <= YP - NW_ENC
 assert VSS_STRAP[0] - (PX0 + PLATE_ENC + CAP) >= UNRELATED_M3 and (TAB - VIA3) / 2 >= M3_VIA3
-
-
-def snap(value):
-    return round(round(value / GRID) * GRID, 4)
-
-
-def box(cell, layer, x0, y0, x1, y1):
-    x0, x1 = sorted((snap(x0), snap(x1)))
-    y0, y1 = sorted((snap(y0), snap(y1)))
-    cell.add(gdstk.rectangle((x0, y0), (x1, y1), layer=layer[0], datatype=layer[1]))
-
-
-def cuts(cell, layer, size, space, x0, y0, x1, y1):
-    """Fill a box with as many square cuts as fit, centred; returns their span in y."""
-    nx = max(1, int((x1 - x0 + space + 1e-6) // (size + space)))
-    ny = max(1, int((y1 - y0 + space + 1e-6) // (size + space)))
-    sx = snap((x0 + x1 - nx * size - (nx - 1) * space) / 2)
-    sy = snap((y0 + y1 - ny * size - (ny - 1) * space) / 2)
-    for i in range(nx):
-        for j in range(ny):
-            x, y = sx + i * (size + space), sy + j * (size + space)
-            box(cell, layer, x, y, x + size, y + size)
-    return sy, sy + ny * size + (ny - 1) * space
-
-
-def via1(cell, x, y):
-    box(cell, VIA1L, x - VIA1 / 2, y - VIA1 / 2, x + VIA1 / 2, y + VIA1 / 2)
-    box(cell, MET1, x - VIA1_PAD[0] / 2, y - VIA1_PAD[1] / 2, x + VIA1_PAD[0] / 2, y + VIA1_PAD[1] / 2)
-
-
-def via2(cell, x, y):
-    box(cell, VIA2L, x - VIA2 / 2, y - VIA2 / 2, x + VIA2 / 2, y + VIA2 / 2)
-    box(cell, MET2, x - VIA2 / 2 - VIA2_M2, y - TRACK / 2, x + VIA2 / 2 + VIA2_M2, y + TRACK / 2)
-
-
-def poly_contact(cell, x, y, metal=True):
-    """licon on a gate bar with its li pad, and mcon up to a met1 pad."""
-    box(cell, LICON, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-    box(cell, LI, x - CUT / 2 - LI_ENC, y - CUT / 2 - LI_ENC, x + CUT / 2 + LI_ENC, y + CUT / 2 + LI_ENC)
-    if metal:
-        box(cell, MCON, x - CUT / 2, y - CUT / 2, x + CUT / 2, y + CUT / 2)
-        box(cell, MET1, x - VIA1_PAD[0] / 2, y - VIA1_PAD[1] / 2, x + VIA1_PAD[0] / 2, y + VIA1_PAD[1] / 2)
-
-
-def fet(cell, x0, y0, width, fingers, gate_y0, gate_y1):
-    """Diffusion, gates and contacted stripes; returns each stripe's (x, met1 bottom, met1 top)."""
-    box(cell, DIFF, x0, y0, x0 + fingers * FINGER + SD, y0 + width)
-    for i in range(fingers):
-        xg = x0 + SD + i * FINGER
-        box(cell, POLY, xg, min(gate_y0, y0 - POLY_END), xg + L, max(gate_y1, y0 + width + POLY_END))
-    stripes = []
-    for j in range(fingers + 1):
-        x = x0 + SD / 2 + j * FINGER
-        ly0, ly1 = cuts(cell, LICON, CUT, LICON_SP, x - CUT / 2, y0 + CUT_IN, x + CUT / 2, y0 + width - CUT_IN)
-        box(cell, LI, x - CUT / 2, ly0 - LI_ENC, x + CUT / 2, ly1 + LI_ENC)
-        my0, my1 = cuts(cell, MCON, CUT, MCON_SP, x - CUT / 2, ly0 - LI_ENC, x + CUT / 2, ly1 + LI_ENC)
-        box(cell, MET1, x - M1_W / 2, my0 - M1_ENC, x + M1_W / 2, my1 + M1_ENC)
-        stripes.append((x, my0 - M1_ENC, my1 + M1_ENC))
-    return stripes
-
-
-def stripe(cell, x, y0, y1):
-    box(cell, MET1, x - M1_W / 2, y0, x + M1_W / 2, y1)
 
 
 def frame(cell):
@@ -308,10 +192,6 @@ def build_cells(lib):
     side = lib.new_cell("side_dummy")
     mim(side, tie="gap")
     return unit, spare, ring, side
-
-
-def label(cell, layer, text, x, y):
-    cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
 
 
 def unit_top(lib):
