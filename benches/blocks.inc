@@ -4,6 +4,7 @@
 * signoff renames the array's inner nets (xarr.xb5_0.pg) for the extracted array
 * only where the deck itself instantiates the array. Supplies pgvdd, bdvdd and arvdd.
 xpg pgvdd 0 clk up dnb phasegen
+xpgroute up dnb 0 phaseroute
 
 * bit drivers, each path sized for its units and route
 xbd0 bdvdd 0 b0 up dnb pgi0 ngi0 bitdrv wpgi={wpgi0} wngi={wngi0}

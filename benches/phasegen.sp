@@ -23,6 +23,7 @@ VB code 0 pulse(0 {vdd} 0 1n 1n 1 2)
 RB code b 50
 
 xdut pgvdd 0 clk up dnb phasegen
+xpgroute up dnb 0 phaseroute
 
 * six bit drivers as at the top level; their outputs only load themselves
 xbd0 bdvdd 0 b up dnb pgi0 ngi0 bitdrv wpgi={wpgi0} wngi={wngi0}

@@ -48,10 +48,18 @@ cngi5 NGI5 VSS {cedge*1e-15}
 ctop TOP VSS 11f
 .ends wires
 
+* UP and DNB from the phase generator to the six drivers, estimated: about 150 um of
+* metal 2 each at 0.13 fF/um
+.subckt phaseroute UP DNB VSS
+cup UP VSS 20f
+cdnb DNB VSS 20f
+.ends phaseroute
+
 .subckt danvera VDD VSS CLK B0 B1 B2 B3 B4 B5 RFOUT
 
 * non-overlapping phases
 xpg VDD VSS CLK UP DNB phasegen
+xpgroute UP DNB VSS phaseroute
 
 * bit drivers
 xbd0 VDD VSS B0 UP DNB PGI0 NGI0 bitdrv wpgi={wpgi0} wngi={wngi0}

@@ -78,8 +78,4 @@ xv1b_n dn1b dn1 VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=2.041 nf=1 ad=0.5919 as
 xv1b_p dn1b dn1 VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=3.93 nf=1 ad=1.14 as=1.14 pd=8.44 ps=8.44 $ about 2 times the nfet
 xv2_n DNB dn1b VSS VSS sky130_fd_pr__nfet_01v8 L=0.15 W=4.56 nf=2 ad=0.6612 as=1.322 pd=5.14 ps=10.28 $ six NAND inputs, 76 fF, and route
 xv2_p DNB dn1b VDD VDD sky130_fd_pr__pfet_01v8 L=0.15 W=9.92 nf=2 ad=1.438 as=2.877 pd=10.5 ps=21.0 $ 2.2 times the nfet
-
-* routes to the six drivers
-cup UP VSS 20f $ estimated wire load, about 150 um of metal 2 at 0.13 fF/um
-cdnb DNB VSS 20f $ estimated wire load, about 150 um of metal 2 at 0.13 fF/um
 .ends phasegen
