@@ -160,7 +160,7 @@ datasheet.
        specification's cross-coupled NAND latch with delay inverters.
      - high
      - Fixed: ip/phasegen.spice is the latch, each NAND's output the other's tap, the
-       legs' inverters outside the loop (cuts A to G in the design notes, Phase
+       legs' inverters outside the loop (cuts A to H in the design notes, Phase
        generator latch).
      - Every ``phasegen`` row; the faults nand_feedback_nfet_mistyped and
        cb_inverter_nfet_mistyped.
@@ -169,34 +169,33 @@ datasheet.
        h2 row did not read.
      - medium
      - Fixed: the h2 row reads the 8 samples at every corner (h2_nominal the nominal
-       runs); with the latch H2 is 38.8 dB below the carrier at worst (ff_cold
-       sample 1).
+       runs); with the latch H2 is 39.5 dB below the carrier at worst (ff_cold).
      - ``codes`` row h2.
    * - R34
      - AM-PM reads 5.05 deg in ss_cold sample 1.
      - medium
      - Fixed: row ampm_mismatch in the 8 samples at every corner, from the runs that
-       the INL row makes; with the latch's slow edges AM-PM is 4.18 deg nominal and
-       4.57 deg in the worst sample (ss_cold), 4.65 deg with an ideal supply.
+       the INL row makes; with the latch's slow edges AM-PM is 4.19 deg nominal and
+       4.57 deg in the worst sample (ss_cold); cut G read 4.65 deg with an ideal supply.
      - ``codes`` rows ampm and ampm_mismatch.
    * - R35
      - The phases' non-overlap is 0.1 ps at ss_cold and negative in two samples.
      - medium
-     - Fixed: the latch; the row reads the 8 samples at every corner, 0.89 ps at
-       least (ff_cold sample 6), 2.22 ps nominal.
+     - Fixed: the latch; the row reads the 8 samples at every corner, 0.98 ps at
+       least (ff_cold), 2.31 ps nominal.
      - ``phasegen`` rows phasegen_nonoverlap and phasegen_nonoverlap_nominal.
    * - R36
      - The README, datasheet and this table quoted the previous design's run.
      - low
-     - Fixed: they quote the sign-off run of the latch build (2026-12-23), and the
-       README gives CI's wall and CPU time.
+     - Fixed: they quote the sign-off run of the latch build with its duty trim
+       (2026-12-23), and the README gives CI's wall and CPU time.
      - README, Results and CI time.
    * - R37
      - A latch's non-overlap floor (one NAND fall) lengthens the dead time.
      - high
      - Fixed: stacked nfets in each leg's first inverter turn the switches off late
        by about a NAND's fall; the longest dead time at the gates is 17.5 ps
-       (ss_cold) against 15.4 ps before, and AM-PM fell from 4.53 to 4.18 deg.
+       (ss_cold) against 15.4 ps before, and AM-PM fell from 4.53 to 4.19 deg.
      - ``bitdrv`` row dead_time; ``codes`` row ampm.
    * - R38
      - UP and DNB leave the NANDs with unequal parity.
@@ -208,18 +207,21 @@ datasheet.
    * - R39
      - The phase generator's duty moves by up to 85 ps under mismatch.
      - high
-     - Open by 0.15 ps: the latch's duty reads -10.15 to +9.08 ps over 8 samples at
-       every corner (88.9 ps before), the splitter, NANDs and legs' first stages
-       sized from per-stage probes of the samples.
-     - ``phasegen`` row phase_duty; signoff/pending.
+     - Fixed at the locked corners: the latch's duty reads -8.43 to +8.46 ps over 8
+       samples at every corner (88.9 ps before), the splitter, NANDs and legs' first
+       stages sized from per-stage probes of the samples, and CT's nfet and CB's trim
+       set for the drift over the corners (cut H). Open at the crossing ff, 1.7 V,
+       85 C: 20.7 ps nominal (``make crossings``).
+     - ``phasegen`` rows phase_duty and phase_duty_nominal; signoff/pending,
+       crossing_phase_duty_ff_hot_1v7.
    * - R40
      - The drivers set the duty at the gates with a sign that changes with the corner.
      - medium
      - Open: ``bitdrv`` prints the worst bit's duty at the gates (duty_error_ps,
-       3.5 to 28.1 ps nominal); its effect, H2, holds 38.8 dB in every sample.
+       3.9 to 28.9 ps nominal); its effect, H2, holds 39.5 dB in every sample.
      - ``bitdrv``; ``codes`` row h2.
    * - R41
      - The latch and mismatch sizing cost phase generator power.
      - budget
-     - Open: 2.00 mW at tt against 1.72 mW before and the 1.5 mW row.
+     - Open: 2.01 mW at tt against 1.72 mW before and the 1.5 mW row.
      - ``phasegen`` row phasegen_power; signoff/pending.

@@ -46,17 +46,19 @@ the extracted array and the output network at f0, the blocks' switch timing and 
 at code 63), writes params.txt, reads L1, L2 and their resistors from the netlist as
 built, evaluates all 64 codes, then runs the whole amplifier at code 32 on transistors
 with the `codes` bench's settling and window, and prints both. In the sign-off run quoted
-below the model's 64 codes took 3.1 to 3.9 % of the one transistor transient at code 32
+below the model's 64 codes took 3.1 to 3.7 % of the one transistor transient at code 32
 in the same run (model_share_pct). Its output power agrees with the transistors within
 0.03 dB at code 32 at every corner (row model_pout32). Its INL and AM-PM do not follow the
-transistors' (INL 0.12 against 0.23 LSB and AM-PM 3.47 against 4.18 deg at ss_cold, INL
+transistors' (INL 0.12 against 0.23 LSB and AM-PM 3.46 against 4.19 deg at ss_cold, INL
 0.13 against 0.05 LSB at ss_hot), because it has one selected group timed from bit 5 and
 linear switches (design notes, State-space model).
 
 ## Results
 
-From `signoff run signoff/danvera.toml` on 2026-12-23 on the build with the latch
-(SIGNOFF OPEN; CI's run of a fresh clone of the same circuits gives the same figures), at the four locked corners (tt 1.8 V 27 C; ss 1.7 V
+From `signoff run signoff/danvera.toml` on 2026-12-23 on the build with the latch and
+its duty trim (the `model` rows from `signoff sim signoff/danvera.toml model` at the four
+corners on the same build, since that sign-off run was started outside the project's
+Python environment and its `model` bench found no scipy; CI runs it inside), at the four locked corners (tt 1.8 V 27 C; ss 1.7 V
 85 C and -40 C; ff 1.9 V -40 C) and 8 mismatch samples at each corner. The worst
 corner is shown. "Extracted" means that the array is its C-only extraction from
 layout/array.py, while the phase generator, bit drivers and output network are
@@ -67,13 +69,13 @@ phase generator is the specification's cross-coupled NAND latch.
 | figure | limit | result | where | bench | source | status |
 |---|---|---|---|---|---|---|
 | output amplitude follows codes 21 and 42 | at most 1 LSB | 0.23 LSB (0.07 at tt) | ss_cold | `function` | extracted | met |
-| output power at code 63 | at least 8 dBm | 11.06 dBm (11.53 at tt) | ss_hot | `codes` | extracted | met |
+| output power at code 63 | at least 8 dBm | 11.07 dBm (11.53 at tt) | ss_hot | `codes` | extracted | met |
 | overall efficiency at code 63 | at least 25 % | 28.5 % (29.9 at tt) | ff_cold | `codes` | extracted | met |
 | INL at codes 4 to 63 | at most 0.75 LSB | 0.23 LSB | ss_cold | `codes` | extracted | met |
 | INL under mismatch, 8 samples at each corner | at most 0.75 LSB | 0.24 LSB | ss_cold | `codes` | extracted | met |
-| AM-PM, codes 8 to 63 | at most 5 deg | 4.18 deg (1.41 at tt) | ss_cold | `codes` | extracted | met |
+| AM-PM, codes 8 to 63 | at most 5 deg | 4.19 deg (1.42 at tt) | ss_cold | `codes` | extracted | met |
 | carrier leakage at code 0 | at least 45 dB | 126.3 dB | ss_hot | `codes` | extracted | met |
-| supply power at code 63 | at most 50 mW | 47.51 mW | tt | `codes` | extracted | met |
+| supply power at code 63 | at most 50 mW | 47.52 mW | tt | `codes` | extracted | met |
 | model against transistors at code 32 | at most 0.5 dB | 0.03 dB | ss_cold | `model` | model and extracted | met |
 | stretch: efficiency at code 32 | at least 15 % | 15.1 % (15.9 at tt) | ff_cold | `codes` | extracted | met (stretch) |
 | stretch: INL over 64 codes, model | at most 0.5 LSB | 0.13 LSB (0.01 at tt) | ss_hot | `model` | model | met (stretch); it rests on the model alone |
@@ -83,11 +85,11 @@ limits (same run):
 
 | figure | limit | target | result | status |
 |---|---|---|---|---|
-| Pout63 | 8 dBm | 9.5 dBm | 11.06 dBm (ss_hot) | met |
+| Pout63 | 8 dBm | 9.5 dBm | 11.07 dBm (ss_hot) | met |
 | eff63 | 25 % | 30 % | 28.5 % (ff_cold) | missed |
-| Ps63 at tt | 50 mW | 45 mW | 47.51 mW | missed |
+| Ps63 at tt | 50 mW | 45 mW | 47.52 mW | missed |
 | INL, every mismatch sample at every corner | 0.75 LSB | 0.5 LSB | 0.24 LSB (ss_cold) | met |
-| AM-PM | 5 deg | 4 deg | 4.18 deg (ss_cold) | missed |
+| AM-PM | 5 deg | 4 deg | 4.19 deg (ss_cold) | missed |
 | eff32 (stretch) | 15 % | 15 % | 15.1 % (ff_cold) | met |
 | switch_vds, bot_above_vdd, bot_below_vss | as the rows | met | see below | two missed |
 
@@ -95,33 +97,34 @@ The project's own rows, from the architecture's budgets and the kit's model doma
 
 | figure | limit | result | where | bench | status |
 |---|---|---|---|---|---|
-| off switch's largest VDS, codes 8 and 63 | at most 1.95 V | 2.15 V (2.07 at tt) | ff_cold | `stress` | open, attempts in the design notes |
-| bottom plate above VDD | at most 0.1 V | 0.28 V | tt | `stress` | open, attempts in the design notes |
+| off switch's largest VDS, codes 8 and 63 | at most 1.95 V | 2.16 V (2.07 at tt) | ff_cold | `stress` | open, attempts in the design notes |
+| bottom plate above VDD | at most 0.1 V | 0.27 V | tt | `stress` | open, attempts in the design notes |
 | bottom plate below VSS | at most 0.3 V | 0.14 V | tt | `stress` | met |
 | conduction dead time | at most 40 ps | 17.5 ps | ss_cold | `bitdrv` | met |
-| crowbar charge, worst bit | at most 3 % | 1.47 % | ff_cold | `bitdrv` | met |
+| crowbar charge, worst bit | at most 3 % | 1.82 % | ff_cold | `bitdrv` | met |
 | bit-to-bit skew | at most 5 ps | 11.5 ps (9.4 at tt) | ss_hot | `bitdrv` | open |
 | pfet and nfet paths inside a bit | at most 10 ps | 12.9 ps | ss_cold | `bitdrv` | open |
-| phase generator power | at most 1.5 mW | 2.00 mW | tt | `phasegen` | open |
-| UP and DNB non-overlap at mid-swing, every one of 8 mismatch samples | at least 0 ps | 0.89 ps | ff_cold | `phasegen` | met |
-| the same, no mismatch | at least 0 ps | 2.22 ps | ff_cold | `phasegen` | met |
-| UP's high time against DNB's low time, every one of 8 mismatch samples | at most 10 ps | 10.15 ps | ss_cold | `phasegen` | open, by 0.15 ps in one sample |
-| the same, no mismatch | at most 10 ps | 7.1 ps | ff_cold | `phasegen` | met |
-| H2 at RFOUT below the carrier, codes 32 and 63, every one of 8 mismatch samples | at least 35 dB | 38.8 dB | ff_cold | `codes` | met |
-| the same, no mismatch | at least 35 dB | 40.2 dB (H3 29.8 dB at ff_cold) | ff_cold | `codes` | met |
+| phase generator power | at most 1.5 mW | 2.01 mW | tt | `phasegen` | open |
+| UP and DNB non-overlap at mid-swing, every one of 8 mismatch samples | at least 0 ps | 0.98 ps | ff_cold | `phasegen` | met |
+| the same, no mismatch | at least 0 ps | 2.31 ps | ff_cold | `phasegen` | met |
+| UP's high time against DNB's low time, every one of 8 mismatch samples | at most 10 ps | 8.46 ps | tt | `phasegen` | met |
+| the same, no mismatch | at most 10 ps | 6.0 ps | ff_cold | `phasegen` | met |
+| H2 at RFOUT below the carrier, codes 32 and 63, every one of 8 mismatch samples | at least 35 dB | 39.5 dB | ff_cold | `codes` | met |
+| the same, no mismatch | at least 35 dB | 40.5 dB (H3 29.8 dB at ff_cold) | ff_cold | `codes` | met |
 | AM-PM, every one of 8 mismatch samples | at most 5 deg | 4.57 deg | ss_cold | `codes` | met |
 | TOP parasitic | at most 100 fF | 56.6 fF | ff_cold | `array_ac` | met (also in signoff/array.toml) |
 | divider ratio | at least 0.98 | 0.983 | ff_cold | `array_ac` | met |
 | impedance at X | 24 to 26 ohm, within 1 ohm of real | 25.02 + j0.02 ohm | tt | `outnet_ac` | met (schematic) |
-| code step from a kit flip-flop: margins to UP's edges | at least 10 ps | 92 ps | ff_cold | `step` | met |
-| code step: crowbar charge | at most 3 % | 0.94 % | ff_cold | `step` | met |
+| code step from a kit flip-flop: margins to UP's edges | at least 10 ps | 94 ps | ff_cold | `step` | met |
+| code step: crowbar charge | at most 3 % | 1.05 % | ff_cold | `step` | met |
 
 The rows on the phases' duty and non-overlap, H2 and AM-PM read the 8 mismatch samples at
 every corner, as the INL row does; the `codes` samples are the runs that the INL row
-already makes (36 `codes` runs). The latch holds the phases apart in every sample and
-their duty within 10 ps in all but one: UP's high time against DNB's low time reads
-10.15 ps in ss_cold sample 3 (-4.4 ps nominal there), open in signoff/pending with the
-attempts in the design notes (Phase generator latch). With the NAND and NOR generator
+already makes (36 `codes` runs). The latch holds the phases apart and their duty within
+10 ps in every sample: UP's high time against DNB's low time reads -8.43 ps in ss_cold
+sample 7 and +8.46 ps in tt sample 1 at worst (-2.6 and +5.3 ps nominal there), with
+the splitter's CT nfet and CB trim set for the duty's drift over the corners (design
+notes, Phase generator latch, cut H). With the NAND and NOR generator
 before it the same rows read up to 88.9 ps of duty, -3.95 ps of non-overlap, H2 of
 28.9 dB and AM-PM of 5.05 deg in the samples.
 
@@ -131,15 +134,15 @@ deck and in Magic's full rules, LVS matched, and its TOP parasitic row (SIGNOFF 
 Four planted faults are caught in the same CI run: a spare dummy joined to TOP in the
 layout script (LVS of the array), NAND A's feedback nfet typed 60 um for 6 um in the
 latch (row phasegen_nonoverlap_nominal, -31.0 ps at ss_cold), the splitter's CB inverter
-nfet typed 0.77 um for 2.77 um (row phase_duty_nominal, 200 ps at ss_hot), and one of Cm's three squares
+nfet typed 1.045 um for 3.045 um (row phase_duty_nominal, 129.6 ps at ss_hot), and one of Cm's three squares
 mistyped 22.15 um for 25.15 um, which moves the model's Pout32 at tt from 5.44 to 5.27
 dBm and is caught by the row x_resistance (26.95 ohm). The datasheet is doc/datasheet.md,
 and the design command's table doc/design.md; the design's failures and attempts are in
 doc/design-notes.md; the review findings R1 to R41, with the run or test that covers
 each, are in doc/design_review.rst; the crossings of the corner ranges are in
-doc/crossings.md (`make crossings` on the build with the NAND and NOR generator, outside
-CI: every locked row held at the four crossings; not yet rerun with the latch, and
-listed so in signoff/pending).
+doc/crossings.md (`make crossings` on the build with the latch, outside CI: every locked
+row that it runs holds at the four crossings but the typical-only Ps63, 54.7 mW at
+ff_highrc_cold; the project rows that miss there are listed in signoff/pending).
 
 ## Sign-off
 

@@ -21,31 +21,31 @@ configured and schematic).
 
 | row | unit | ss_lowrc_cold | ss_lowrc_hot | ff_highrc_cold | ff_hot_1v7 |
 |---|---|---|---|---|---|
-| pout63 | dBm | 10.404 | 10.2757 | 12.4329 | 11.2603 |
-| eff63 | % | 28.0666 | 26.6588 | 32.2347 | 30.4567 |
-| inl | LSB | 0.125284 | 0.0516614 | 0.152839 | 0.0404708 |
-| ampm | deg | 1.2163 | 1.41667 | 2.27185 | 2.96582 |
-| leakage | dB | 129.045 | 125.11 | 131.386 | 126.578 |
-| ps63 | mW | 39.1029 | 39.9692 | 54.3202 | 43.8877 |
-| eff32 | % | 15.0501 | 14.0603 | 17.4597 | 16.1777 |
-| phasegen_power | mW | 1.44958 | 1.52993 | 1.91124 | 1.5903 |
-| phasegen_nonoverlap | ps | 0.100133 | 5.69836 | 1.83213 | 9.15305 |
-| phase_duty | ps | 4.918 | 3.917 | 5.008 | 12.407 |
-| dead_time | ps | 15.216 | 6.535 | -4.177 | -11.327 |
-| crowbar | % | 0.126175 | 0.324379 | 0.683865 | 0.384827 |
-| bit_skew | ps | 10.82 | 10.75 | 9.771 | 12.709 |
-| path_spread | ps | 9.851 | 11.991 | 7.843 | 13.413 |
+| pout63 | dBm | 10.4189 | 10.2821 | 12.4313 | 11.2615 |
+| eff63 | % | 27.9332 | 26.491 | 31.993 | 30.2401 |
+| inl | LSB | 0.125748 | 0.0474892 | 0.155546 | 0.041578 |
+| ampm | deg | 0.968759 | 0.820884 | 1.75609 | 2.46457 |
+| leakage | dB | 129.768 | 126.023 | 130.209 | 126.221 |
+| ps63 | mW | 39.3881 | 40.2414 | 54.6704 | 44.177 |
+| eff32 | % | 14.8631 | 13.8639 | 17.217 | 15.953 |
+| phasegen_power | mW | 1.70655 | 1.79729 | 2.22467 | 1.8487 |
+| phasegen_nonoverlap_nominal | ps | 6.73947 | 12.9675 | 2.31471 | 12.6352 |
+| phase_duty_nominal | ps | 2.582 | 0.416 | 5.996 | 20.695 |
+| dead_time | ps | 17.12 | 6.435 | -8.192 | -10.819 |
+| crowbar | % | 0.0 | 0.152036 | 1.65877 | 0.503768 |
+| bit_skew | ps | 11.083 | 11.108 | 9.429 | 12.62 |
+| path_spread | ps | 12.387 | 12.008 | 6.78 | 12.679 |
 | top_parasitic | fF | 56.5448 | 56.4837 | 56.5762 | 56.3103 |
 | top_divider |  | 0.983483 | 0.983485 | 0.987534 | 0.987582 |
 | x_resistance | ohm | 28.1181 | 28.1181 | 22.1897 | 22.1897 |
 | x_reactance | ohm | -0.0984413 | -0.0984413 | 0.461988 | 0.461988 |
-| switch_vds | V | 2.07271 | 2.00243 | 2.13321 | 1.85945 |
-| bot_above_vdd | V | 0.375797 | 0.306189 | 0.240481 | 0.164704 |
-| bot_below_vss | V | 0.165329 | 0.135837 | 0.0684978 | 0.0548389 |
-| h2 | dB | 34.668 | 38.5929 | 42.6913 | 49.1849 |
-| step_margin_fall | ps | 206.679 | 191.455 | 88.14 | 100.499 |
-| step_margin_rise | ps | 206.377 | 205.631 | 371.753 | 333.044 |
-| step_crowbar | % | 0.00991931 | 0.0287002 | 0.406243 | 0.34509 |
+| switch_vds | V | 2.06647 | 1.99777 | 2.08853 | 1.85328 |
+| bot_above_vdd | V | 0.369839 | 0.301282 | 0.195847 | 0.158683 |
+| bot_below_vss | V | 0.219922 | 0.182438 | 0.0739619 | 0.059277 |
+| h2_nominal | dB | 37.5433 | 42.6322 | 44.1444 | 50.6706 |
+| step_margin_fall | ps | 221.256 | 209.327 | 93.704 | 102.434 |
+| step_margin_rise | ps | 199.968 | 192.603 | 363.916 | 328.269 |
+| step_crowbar | % | 0.00206828 | 0.00382181 | 0.995655 | 0.60141 |
 
 ## Rows
 
@@ -53,28 +53,28 @@ signoff's own table of the run, worst over the crossings.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 |---|---|---|---|---|---|---|---|
-| Output power at code 63 into 50 ohms | at least 8 | 10.276 | dBm | ss_lowrc_hot | 10.276 | 12.433 | met on the schematic |
-| Overall efficiency at code 63, phase generator and drivers counted | at least 25 | 26.659 | % | ss_lowrc_hot | 26.659 | 32.235 | met on the schematic |
-| AM-AM INL at codes 4, 8, 16, 32, 48, 63 against the endpoint line, untrimmed | at most 0.75 | 0.15284 | LSB | ff_highrc_cold | 0.040471 | 0.15284 | met on the schematic |
-| AM-PM from code 8 to 63, relative to code 63 | at most 5 | 2.9658 | deg | ff_hot_1v7 | 1.2163 | 2.9658 | met on the schematic |
-| Carrier leakage at code 0, below code 63 | at least 45 | 125.11 | dB | ss_lowrc_hot | 125.11 | 131.39 | met on the schematic |
-| Supply power at code 63, typical | at most 50 | 54.32 | mW | ff_highrc_cold | 39.103 | 54.32 | missed on the schematic |
-| Stretch: overall efficiency at code 32, worst corner | at least 15 | 14.06 | % | ss_lowrc_hot | 14.06 | 17.46 | missed on the schematic (stretch) |
-| Phase generator power, loaded by the six bit drivers | at most 1.5 | 1.9112 | mW | ff_highrc_cold | 1.4496 | 1.9112 | missed on the schematic |
-| UP and DNB do not overlap at mid-swing, both edges; the overlap at the switch gates is the crowbar row's | at least 0 | 0.10013 | ps | ss_lowrc_cold | 0.10013 | 9.1531 | met on the schematic |
-| UP's high time against DNB's low time at mid-swing, so that the pull-up and pull-down conduct for equal halves of the period | at most 10 | 12.407 | ps | ff_hot_1v7 | 3.917 | 12.407 | missed on the schematic |
-| Conduction dead time at the switch gates, both edges, every bit | at most 40 | 15.216 | ps | ss_lowrc_cold | -11.327 | 15.216 | met on the schematic |
-| Crowbar charge through the switches of a unit of every bit, worst bit, share of a unit's charge per cycle | at most 3 | 0.68386 | % | ff_highrc_cold | 0.12618 | 0.68386 | met on the schematic |
-| Bit-to-bit skew, UP or DNB to each bit's switch gates | at most 5 | 12.709 | ps | ff_hot_1v7 | 9.771 | 12.709 | missed on the schematic |
-| Pfet and nfet paths inside a bit | at most 10 | 13.413 | ps | ff_hot_1v7 | 7.843 | 13.413 | missed on the schematic |
+| Output power at code 63 into 50 ohms | at least 8 | 10.282 | dBm | ss_lowrc_hot | 10.282 | 12.431 | met on the schematic |
+| Overall efficiency at code 63, phase generator and drivers counted | at least 25 | 26.491 | % | ss_lowrc_hot | 26.491 | 31.993 | met on the schematic |
+| AM-AM INL at codes 4, 8, 16, 32, 48, 63 against the endpoint line, untrimmed | at most 0.75 | 0.15555 | LSB | ff_highrc_cold | 0.041578 | 0.15555 | met on the schematic |
+| AM-PM from code 8 to 63, relative to code 63 | at most 5 | 2.4646 | deg | ff_hot_1v7 | 0.82088 | 2.4646 | met on the schematic |
+| Carrier leakage at code 0, below code 63 | at least 45 | 126.02 | dB | ss_lowrc_hot | 126.02 | 130.21 | met on the schematic |
+| Supply power at code 63, typical | at most 50 | 54.67 | mW | ff_highrc_cold | 39.388 | 54.67 | missed on the schematic |
+| Stretch: overall efficiency at code 32, worst corner | at least 15 | 13.864 | % | ss_lowrc_hot | 13.864 | 17.217 | missed on the schematic (stretch) |
+| Phase generator power, loaded by the six bit drivers | at most 1.5 | 2.2247 | mW | ff_highrc_cold | 1.7066 | 2.2247 | missed on the schematic |
+| UP and DNB do not overlap at mid-swing, both edges, with no mismatch | at least 0 | 2.3147 | ps | ff_highrc_cold | 2.3147 | 12.967 | met on the schematic |
+| UP's high time against DNB's low time at mid-swing, with no mismatch | at most 10 | 20.695 | ps | ff_hot_1v7 | 0.416 | 20.695 | missed on the schematic |
+| Conduction dead time at the switch gates, both edges, every bit | at most 40 | 17.12 | ps | ss_lowrc_cold | -10.819 | 17.12 | met on the schematic |
+| Crowbar charge through the switches of a unit of every bit, worst bit, share of a unit's charge per cycle | at most 3 | 1.6588 | % | ff_highrc_cold | 0 | 1.6588 | met on the schematic |
+| Bit-to-bit skew, UP or DNB to each bit's switch gates | at most 5 | 12.62 | ps | ff_hot_1v7 | 9.429 | 12.62 | missed on the schematic |
+| Pfet and nfet paths inside a bit | at most 10 | 12.679 | ps | ff_hot_1v7 | 6.78 | 12.679 | missed on the schematic |
 | TOP parasitic capacitance to VSS | at most 100 | 56.576 | fF | ff_highrc_cold | 56.31 | 56.576 | met |
 | Ratio of TOP swing to bottom-plate swing, TOP unloaded | at least 0.98 | 0.98348 |  | ss_lowrc_cold | 0.98348 | 0.98758 | met |
 | Resistance that the output network presents at X, at f0 | at least 24, at most 26 | 28.118 | ohm | ss_lowrc_cold | 22.19 | 28.118 | missed on the schematic |
 | Reactance that the output network presents at X, at f0 | at least -1, at most 1 | 0.46199 | ohm | ff_highrc_cold | -0.098441 | 0.46199 | met on the schematic |
-| Largest \|VDS\| of an off switch, selected units at codes 8 and 63; the kit's SPICE-model domain for the 1.8 V fets | at most 1.95 | 2.1332 | V | ff_highrc_cold | 1.8595 | 2.1332 | missed on the schematic |
-| Bottom plate above the VDD pin, selected units at codes 8 and 63; the kit's SPICE-model domain, pfet VBS at least -0.1 V | at most 0.1 | 0.3758 | V | ss_lowrc_cold | 0.1647 | 0.3758 | missed on the schematic |
-| Bottom plate below VSS, selected units at codes 8 and 63; the kit's SPICE-model domain, nfet VBS at most 0.3 V | at most 0.3 | 0.16533 | V | ss_lowrc_cold | 0.054839 | 0.16533 | met on the schematic |
-| Second harmonic at RFOUT below the carrier, worst of codes 32 and 63; codes.h3_below_db prints the third | at least 35 | 34.668 | dB | ss_lowrc_cold | 34.668 | 49.185 | missed on the schematic |
-| Code launched by a kit flip-flop on CLK's falling edge: from UP's fall to the first bit leaving its rail at the NAND2 inputs | at least 10 | 88.14 | ps | ff_highrc_cold | 88.14 | 206.68 | met on the schematic |
-| Code launched by a kit flip-flop on CLK's falling edge: from the last bit reaching its rail at the NAND2 inputs to UP's rise | at least 10 | 205.63 | ps | ss_lowrc_hot | 205.63 | 371.75 | met on the schematic |
-| Crowbar charge of a code step from 31 to 32 and back, launched inside the window, share of the charge drawn per cycle | at most 3 | 0.40624 | % | ff_highrc_cold | 0.0099193 | 0.40624 | met on the schematic |
+| Largest \|VDS\| of an off switch, selected units at codes 8 and 63; the kit's SPICE-model domain for the 1.8 V fets | at most 1.95 | 2.0885 | V | ff_highrc_cold | 1.8533 | 2.0885 | missed on the schematic |
+| Bottom plate above the VDD pin, selected units at codes 8 and 63; the kit's SPICE-model domain, pfet VBS at least -0.1 V | at most 0.1 | 0.36984 | V | ss_lowrc_cold | 0.15868 | 0.36984 | missed on the schematic |
+| Bottom plate below VSS, selected units at codes 8 and 63; the kit's SPICE-model domain, nfet VBS at most 0.3 V | at most 0.3 | 0.21992 | V | ss_lowrc_cold | 0.059277 | 0.21992 | met on the schematic |
+| Second harmonic at RFOUT below the carrier, worst of codes 32 and 63, with no mismatch | at least 35 | 37.543 | dB | ss_lowrc_cold | 37.543 | 50.671 | met on the schematic |
+| Code launched by a kit flip-flop on CLK's falling edge: from UP's fall to the first bit leaving its rail at the NAND2 inputs | at least 10 | 93.704 | ps | ff_highrc_cold | 93.704 | 221.26 | met on the schematic |
+| Code launched by a kit flip-flop on CLK's falling edge: from the last bit reaching its rail at the NAND2 inputs to UP's rise | at least 10 | 192.6 | ps | ss_lowrc_hot | 192.6 | 363.92 | met on the schematic |
+| Crowbar charge of a code step from 31 to 32 and back, launched inside the window, share of the charge drawn per cycle | at most 3 | 0.99565 | % | ff_highrc_cold | 0.0020683 | 0.99565 | met on the schematic |

@@ -16,7 +16,10 @@ Every figure names its source and its run:
   runs at the same corner.
 
 Unless a figure says otherwise, its run is `signoff run signoff/danvera.toml` on
-2026-12-23 on the build with the latch (SIGNOFF OPEN), and its bench is named beside it.
+2026-12-23 on the build with the latch and its duty trim, and its bench is named beside
+it; the `model` figures are from `signoff sim signoff/danvera.toml model` at the four
+corners on the same build (that sign-off run's `model` bench was started outside the
+project's Python environment and found no scipy).
 
 ## Using it
 
@@ -26,9 +29,10 @@ Unless a figure says otherwise, its run is `signoff run signoff/danvera.toml` on
   (`model` block runs, tt). Decouple VDD at the array: the pfets draw their charge in
   edges of 22 to 52 ps (the gate ramps, `model` parameters). Every figure here is
   with VDD fed through 0.1 ohm, and AM-PM depends on it: with an ideal supply the
-  design reads 4.65 deg at ss_cold against 4.18 deg (`codes`, ss_cold, a scratch copy
-  of the fixture, outside the sign-off; design notes, Phase generator latch), within the
-  specification's 5 deg. The supply's droop at high codes slows the phase generator
+  latch build before its duty trim read 4.65 deg at ss_cold against 4.18 deg (`codes`,
+  ss_cold, a scratch copy of the fixture, outside the sign-off; design notes, Phase
+  generator latch), within the specification's 5 deg; the build as it stands reads
+  4.19 deg with 0.1 ohm. The supply's droop at high codes slows the phase generator
   and the drivers and so delays code 63 against the low codes, which lag.
 - **Carrier.** A 0 to VDD square wave at 915 MHz with 50 % duty into CLK; the benches
   drive it from 50 ohm with 50 ps edges. The phase of RFOUT follows CLK with a fixed
@@ -51,7 +55,7 @@ Unless a figure says otherwise, its run is `signoff run signoff/danvera.toml` on
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.7 to 1.9 V), one domain for every block |
-| CLK | input | carrier, a 0 to VDD square wave at 915 MHz, 50 % duty; the splitter's inverter of 1.5/3.75 um and its pass gate into an inverter of 2.77/10 um, about 30 fF (estimated from the gate widths, not simulated) |
+| CLK | input | carrier, a 0 to VDD square wave at 915 MHz, 50 % duty; the splitter's inverter of 1.5/3.75 um and its pass gate into an inverter of 3.05/10 um, about 30 fF (estimated from the gate widths, not simulated) |
 | B0 to B5 | input | amplitude code, B5 the MSB, CMOS levels; 1.85 fF each at tt (`step`); edges of at most 250 ps, 10 to 90 %; change only inside the code window |
 | RFOUT | output | into 50 ohm; DC-blocked by the array; swings 1.19 V peak around 0 V at code 63 at tt, 1.13 to 1.19 V over the corners (`codes`) |
 
@@ -65,33 +69,33 @@ settle, extracted):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | limit |
 |---|---|---|---|---|---|
-| output power at code 63 | 11.53 dBm | 11.06 dBm | 11.24 dBm | 11.52 dBm | at least 8 dBm |
+| output power at code 63 | 11.53 dBm | 11.07 dBm | 11.24 dBm | 11.52 dBm | at least 8 dBm |
 | overall efficiency at code 63 | 29.9 % | 29.9 % | 31.7 % | 28.5 % | at least 25 % |
-| supply power at code 63 | 47.51 mW | 42.68 mW | 41.92 mW | 49.83 mW | at most 50 mW, at tt only |
+| supply power at code 63 | 47.52 mW | 42.68 mW | 41.93 mW | 49.85 mW | at most 50 mW, at tt only |
 | efficiency at code 32 | 15.9 % | 15.7 % | 17.0 % | 15.1 % | stretch, at least 15 % |
 | INL, codes 4 to 63 | 0.07 LSB | 0.05 LSB | 0.23 LSB | 0.11 LSB | at most 0.75 LSB |
 | INL, worst of 8 mismatch samples | 0.08 LSB | 0.06 LSB | 0.24 LSB | 0.12 LSB | at most 0.75 LSB |
-| AM-PM, codes 8 to 63 | 1.41 deg | 3.87 deg | 4.18 deg | 0.47 deg | at most 5 deg |
-| AM-PM, worst of 8 mismatch samples | 1.55 deg | 4.21 deg | 4.57 deg | 0.59 deg | project row, at most 5 deg |
+| AM-PM, codes 8 to 63 | 1.42 deg | 3.87 deg | 4.19 deg | 0.48 deg | at most 5 deg |
+| AM-PM, worst of 8 mismatch samples | 1.56 deg | 4.21 deg | 4.57 deg | 0.58 deg | project row, at most 5 deg |
 | leakage at code 0 | 127.6 dB | 126.3 dB | 130.1 dB | 130.0 dB | at least 45 dB |
 | tracking, codes 21 and 42 | 0.07 LSB | 0.04 LSB | 0.23 LSB | 0.11 LSB | at most 1 LSB |
-| H2 below the carrier, codes 32 and 63 | 44.1 dB | 46.1 dB | 42.1 dB | 40.2 dB | project row, at least 35 dB |
-| H2, worst of 8 mismatch samples | 41.8 dB | 42.7 dB | 39.9 dB | 38.8 dB | project row, at least 35 dB |
-| off switch's largest VDS | 2.07 V | 1.84 V | 1.84 V | 2.15 V | model domain 1.95 V |
-| bottom plate above VDD | 0.28 V | 0.14 V | 0.14 V | 0.25 V | model domain 0.1 V |
+| H2 below the carrier, codes 32 and 63 | 44.2 dB | 46.4 dB | 41.6 dB | 40.5 dB | project row, at least 35 dB |
+| H2, worst of 8 mismatch samples | 42.1 dB | 43.1 dB | 39.6 dB | 39.5 dB | project row, at least 35 dB |
+| off switch's largest VDS | 2.07 V | 1.84 V | 1.84 V | 2.16 V | model domain 1.95 V |
+| bottom plate above VDD | 0.27 V | 0.14 V | 0.14 V | 0.27 V | model domain 0.1 V |
 | bottom plate below VSS | 0.14 V | 0.06 V | 0.07 V | 0.14 V | model domain 0.3 V |
 
 The mismatch samples are the sign-off run's own (8 a corner, every corner); the INL, H2
 and AM-PM rows judge them, and the nominal runs have rows of their own. With the latch
-the phases' duty stays within about 10 ps in every sample, and H2 stays 39 dB or more
+the phases' duty stays within 8.5 ps in every sample, and H2 stays 39.5 dB or more
 below the carrier in every sample (28.9 dB with the previous NAND and NOR generator).
 The leakage figure includes
 the array's extracted coupling but no substrate coupling.
 
 The switches leave the kit's SPICE-model domain at code 63 and at code 8: the bottom
-plates rise 0.14 to 0.33 V above VDD just before the pfets turn on, and the off switch
-sees up to 2.23 V at ff_cold. Figures in that region are the models' extrapolation,
-and the pfet drains forward-bias their wells by up to 0.33 V. The design points tried
+plates rise 0.14 to 0.27 V above VDD just before the pfets turn on, and the off switch
+sees up to 2.16 V at ff_cold. Figures in that region are the models' extrapolation,
+and the pfet drains forward-bias their wells by up to 0.27 V. The design points tried
 against it are in the design notes (Switch stress, and Design point with equal phases);
 the rows stay open.
 
@@ -101,18 +105,18 @@ code 32 on transistors with the `codes` bench's settling and window):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | source | limit |
 |---|---|---|---|---|---|---|
-| output power at code 32, model | 5.68 dBm | 5.21 dBm | 5.45 dBm | 5.69 dBm | model | |
-| output power at code 32, transistors | 5.66 dBm | 5.18 dBm | 5.40 dBm | 5.67 dBm | extracted | |
-| model against transistors at code 32 | +0.02 dB | +0.04 dB | +0.05 dB | +0.02 dB | both | within 0.5 dB |
+| output power at code 32, model | 5.67 dBm | 5.21 dBm | 5.45 dBm | 5.69 dBm | model | |
+| output power at code 32, transistors | 5.66 dBm | 5.19 dBm | 5.42 dBm | 5.67 dBm | extracted | |
+| model against transistors at code 32 | +0.01 dB | +0.02 dB | +0.03 dB | +0.02 dB | both | within 0.5 dB |
 | output power at code 63 | 11.56 dBm | 11.13 dBm | 11.30 dBm | 11.56 dBm | model | |
-| overall efficiency at code 63 | 30.8 % | 30.4 % | 32.5 % | 29.8 % | model | |
-| overall efficiency at code 32 | 16.5 % | 16.1 % | 17.6 % | 15.9 % | model | |
-| supply power at code 63 | 46.5 mW | 42.7 mW | 41.5 mW | 48.0 mW | model | |
-| INL over all 64 codes | 0.01 LSB | 0.14 LSB | 0.11 LSB | 0.06 LSB | model | stretch, within 0.5 LSB |
-| AM-PM over codes 8 to 63 | 1.64 deg | 2.53 deg | 3.29 deg | 1.20 deg | model | |
+| overall efficiency at code 63 | 30.7 % | 30.3 % | 32.4 % | 29.6 % | model | |
+| overall efficiency at code 32 | 16.3 % | 15.9 % | 17.4 % | 15.7 % | model | |
+| supply power at code 63 | 46.7 mW | 42.9 mW | 41.6 mW | 48.4 mW | model | |
+| INL over all 64 codes | 0.01 LSB | 0.13 LSB | 0.12 LSB | 0.06 LSB | model | stretch, within 0.5 LSB |
+| AM-PM over codes 8 to 63 | 1.65 deg | 2.69 deg | 3.46 deg | 1.14 deg | model | |
 
-The model's output power agrees with the transistors within 0.08 dB and its efficiency
-within 1.2 points at every corner. Its INL and AM-PM do not follow the transistors'
+The model's output power agrees with the transistors within 0.06 dB and its efficiency
+within 1.1 points at every corner. Its INL and AM-PM do not follow the transistors'
 (it has one selected group with bit 5's timing, so no bit skew, and its switches are
 linear conductances; design notes, State-space model): read the transistor figures
 above for linearity, and take the stretch row's INL over 64 codes as the model's alone.
@@ -121,7 +125,7 @@ above for linearity, and take the stretch row's INL over 64 codes as the model's
 
 The model at all 64 codes (lines) and the transistors at the `codes` bench's eight
 codes (points), at the four corners, drawn by danvera.plots from the `model` and `codes`
-folders of the sign-off run named above (nominal runs), which also gives the tables of
+folders of the runs named above (nominal runs), which also gives the tables of
 the Harmonics section.
 
 ![AM-AM and AM-PM against code](plots/transfer.png)
@@ -138,19 +142,19 @@ over the recorded cycles, danvera.plots; model alongside):
 
 | corner | H2, code 63 | H2, code 32 | H3, code 63 | H3, code 32 | source |
 |---|---|---|---|---|---|
-| tt | -46.0 dBc | -44.1 dBc | -31.2 dBc | -31.4 dBc | extracted |
-| ss_hot | -57.8 dBc | -46.1 dBc | -32.4 dBc | -32.6 dBc | extracted |
-| ss_cold | -43.7 dBc | -42.1 dBc | -32.6 dBc | -32.9 dBc | extracted |
-| ff_cold | -40.2 dBc | -40.6 dBc | -29.8 dBc | -29.9 dBc | extracted |
-| tt | -50.0 dBc | -51.7 dBc | -31.4 dBc | -31.5 dBc | model |
-| ss_hot | -45.3 dBc | -48.2 dBc | -32.7 dBc | -32.7 dBc | model |
-| ss_cold | -50.0 dBc | -55.3 dBc | -32.8 dBc | -32.9 dBc | model |
-| ff_cold | -56.7 dBc | -56.3 dBc | -29.8 dBc | -29.8 dBc | model |
+| tt | -46.3 dBc | -44.2 dBc | -31.2 dBc | -31.4 dBc | extracted |
+| ss_hot | -58.7 dBc | -46.4 dBc | -32.4 dBc | -32.6 dBc | extracted |
+| ss_cold | -43.2 dBc | -41.6 dBc | -32.6 dBc | -32.9 dBc | extracted |
+| ff_cold | -40.5 dBc | -41.0 dBc | -29.8 dBc | -29.9 dBc | extracted |
+| tt | -49.6 dBc | -51.1 dBc | -31.4 dBc | -31.5 dBc | model |
+| ss_hot | -45.0 dBc | -47.8 dBc | -32.7 dBc | -32.7 dBc | model |
+| ss_cold | -51.6 dBc | -58.0 dBc | -32.8 dBc | -32.9 dBc | model |
+| ff_cold | -59.1 dBc | -58.6 dBc | -29.8 dBc | -29.8 dBc | model |
 
 H3 at 2.75 GHz is the largest, -29.8 dBc at ff_cold, and the model gives it within
-0.1 dB. H2 at 1.83 GHz is -40.2 dBc at worst in the nominal runs and -38.8 dBc in the
-samples (Performance): the latch's phases are equal to within 7 ps nominal and about
-10 ps in every sample (`phasegen`), and the model, which sees the switches' duty only,
+0.1 dB. H2 at 1.83 GHz is -40.5 dBc at worst in the nominal runs and -39.5 dBc in the
+samples (Performance): the latch's phases are equal to within 6 ps nominal and 8.5 ps
+in every sample (`phasegen`), and the model, which sees the switches' duty only,
 reads H2 lower at three corners, so what is left comes from edge shapes that the model
 does not hold. The specification has no harmonic row. The board needs a low-pass harmonic filter
 between RFOUT and the antenna, with its rejection at 1.83 and 2.75 GHz chosen for the
@@ -182,10 +186,10 @@ opens close to CLK's falling edge at every corner:
 
 | corner | CLK fall to UP fall | CLK rise to UP rise | window at the NAND inputs, after CLK falls |
 |---|---|---|---|
-| tt | 293 ps | 306 ps | 303 to 842 ps |
-| ss_hot | 366 ps | 388 ps | 376 to 925 ps |
-| ss_cold | 360 ps | 380 ps | 370 to 917 ps |
-| ff_cold | 235 ps | 237 ps | 245 to 774 ps |
+| tt | 290 ps | 304 ps | 300 to 840 ps |
+| ss_hot | 363 ps | 386 ps | 373 to 922 ps |
+| ss_cold | 359 ps | 378 ps | 369 to 914 ps |
+| ff_cold | 233 ps | 236 ps | 243 to 772 ps |
 
 The code chain is two inverters shorter than with the previous phase generator, whose
 CLK-to-UP delay was 396 to 659 ps; the pins' own delay to the NAND inputs was not
@@ -199,15 +203,15 @@ reaching its rail to UP's rise (extracted array):
 
 | corner | margin to UP's fall | margin to UP's rise | crowbar | settling | with 250 to 292 ps pin edges |
 |---|---|---|---|---|---|
-| tt | 129 ps | 307 ps | 0.007 % | 2 cycles | 266 and 173 ps |
-| ss_hot | 206 ps | 195 ps | 0.008 % | 2 cycles | 345 and 53 ps |
-| ss_cold | 220 ps | 202 ps | 0 % | 2 cycles | 378 and 68 ps |
-| ff_cold | 92 ps | 365 ps | 0.94 % | 2 cycles | 218 and 244 ps |
+| tt | 132 ps | 305 ps | 0.002 % | 2 cycles | 268 and 171 ps |
+| ss_hot | 209 ps | 193 ps | 0.004 % | 2 cycles | 348 and 51 ps |
+| ss_cold | 221 ps | 200 ps | 0.002 % | 2 cycles | 379 and 66 ps |
+| ff_cold | 94 ps | 364 ps | 1.05 % | 2 cycles | 220 and 243 ps |
 
 Settling counts the carrier cycles from the launch until the output amplitude stays
 within half an LSB of its final value. Launched on CLK's rising edge instead, the code
-reaches the NAND inputs while the pfets conduct, and the step draws up to 2.7 % of a
-cycle's charge as crowbar current (2.75 %, ff_cold).
+reaches the NAND inputs while the pfets conduct, and the step draws up to 3.0 % of a
+cycle's charge as crowbar current (3.03 %, ff_cold).
 
 ## Design choices
 
@@ -311,18 +315,19 @@ inverters and DNB leaves NB through four; each leg's first inverter pulls down t
 two stacked nfets, so the edges that turn the switches off come late by about a NAND's
 fall, and every stage of a leg has about the last stage's delay, so that the duty does
 not drift at ss_cold (design notes, Phase generator latch). UP's high time and DNB's low
-time differ by at most 7.1 ps nominal (5.6 ps at tt, 1.2 ps at ss_hot, 4.4 ps at
-ss_cold, 7.1 ps at ff_cold) and by 10.15 ps in the worst of 8 samples (ss_cold sample
-3, 0.15 ps over the row; `phasegen`). The non-overlap at mid-swing is 23.4 and 9.4 ps
-on the two edges at tt, 28.5 and 6.6 ps at ss_cold, 32.2 and 12.8 ps at ss_hot, 9.8
-and 2.2 ps at ff_cold, and at least 0.89 ps in every sample. The longest conduction
+time differ by at most 6.0 ps nominal (5.3 ps at tt, 0.4 ps at ss_hot, -2.6 ps at
+ss_cold, 6.0 ps at ff_cold) and by 8.46 ps in the worst of 8 samples (tt sample 1;
+-8.43 ps in ss_cold sample 7; `phasegen`); the splitter's CT nfet and CB trim are set
+for that drift over the corners. The non-overlap at mid-swing is 23.4 and 9.5 ps
+on the two edges at tt, 28.5 and 6.7 ps at ss_cold, 32.2 and 13.0 ps at ss_hot, 9.8
+and 2.3 ps at ff_cold, and at least 0.98 ps in every sample. The longest conduction
 dead time at the switch gates is 17.5 ps (ss_cold); at ff_cold every edge overlaps
-(`bitdrv`, extracted array), and the overlap draws at most 1.47 % of a unit's charge
+(`bitdrv`, extracted array), and the overlap draws at most 1.82 % of a unit's charge
 per cycle as crowbar current. At the switch gates the two conduction phases differ by
-3.5 ps at tt, 13.8 ps at ss_cold, 19.5 ps at ff_cold and 28.1 ps at ss_hot (`bitdrv`,
-duty_error_ps, worst bit): the drivers add -7.0 ps at tt, -17.6 ps at ss_hot, -7.3 ps at
+3.9 ps at tt, 12.0 ps at ss_cold, 18.5 ps at ff_cold and 28.9 ps at ss_hot (`bitdrv`,
+duty_error_ps, worst bit): the drivers add -6.9 ps at tt, -17.6 ps at ss_hot, -7.3 ps at
 ss_cold and +12.4 ps at ff_cold on bit 5, a sign that changes with the corner. The phase
-generator draws 2.00 mW at tt, over the architecture's 1.5 mW.
+generator draws 2.01 mW at tt, over the architecture's 1.5 mW.
 
 ## The model
 
@@ -345,10 +350,10 @@ a transient of the blocks at code 63 (benches/model/timing.sp), the conductance 
 of a unit's switches (benches/model/switch.sp), and L1, L2 and their resistors read
 from the netlist as built. At tt: Cu 61.9 fF, a unit's bottom plate 20.8 fF, TOP
 67.3 fF, a unit's switches 150 ohm (pfet) and 149 ohm (nfet), Cm 3.84 pF, pull-up
-540.8 ps, dead times 1.7 and 0.0 ps.
+538.6 ps, dead times 1.2 and 3.5 ps.
 
-All 64 codes take 1.5 to 1.6 s at a corner, against 37 to 60 s for the one
-transistor transient at code 32 in the same run: 2.4 to 4.4 % of it (`model`,
+All 64 codes take 0.45 to 0.62 s at a corner, against 13.7 to 17.2 s for the one
+transistor transient at code 32 in the same run: 3.1 to 3.7 % of it (`model`,
 model_share_pct).
 
 A designer's slip in the output network moves the model with the circuit: one of Cm's

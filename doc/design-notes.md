@@ -413,11 +413,16 @@ eff63 26.7 % and 0.17 V below VSS there, and every locked row holds at every cro
 The supply power at code 63 reaches 54.3 mW at ff, 1.9 V, -40 C with high res and cap,
 a row that the specification bounds at tt only.
 
-Two project rows miss at a crossing only, and stay listed in signoff/pending: H2 reads
-34.7 dB below the carrier at ss_lowrc_cold, and the phases' duty 12.4 ps at ff, 1.7 V,
-85 C. Both come from the phase generator, whose duty the latch is to hold. The stress
-rows, bit skew, path spread and phase generator power miss at the crossings as at the
-locked corners, and the stretch eff32 reads 14.1 % at ss_lowrc_hot.
+On the NAND and NOR generator two project rows missed at a crossing only: H2 read 34.7 dB
+below the carrier at ss_lowrc_cold, and the phases' duty 12.4 ps at ff, 1.7 V, 85 C.
+The rerun of 2026-12-23 on the latch (cut H) reads H2 at least 37.5 dB (ss_lowrc_cold)
+and AM-PM at most 2.46 deg at the crossings, but the duty 20.7 ps at ff_hot_1v7
+(section Phase generator latch, cut H); it stays listed in signoff/pending. The stress
+rows (2.09 V and 0.37 V), bit skew, path spread and phase generator power miss at the
+crossings as at the locked corners, the stretch eff32 reads 13.9 % at ss_lowrc_hot,
+and the typical-only Ps63 reaches 54.7 mW at ff_highrc_cold; the tt-only row on the
+output network's resistance at X reads 22.2 to 28.1 ohm there, as the capacitor corner
+moves Cm.
 
 ## State-space model
 
@@ -692,7 +697,7 @@ loaded the machine: a simulation's CPU time grows with the load (one `codes` run
 
 ## Phase generator latch
 
-**Built as cut G.** The specification's phase generator is a cross-coupled NAND latch: a
+**Built as cut H.** The specification's phase generator is a cross-coupled NAND latch: a
 splitter gives CT and CB, NAND A takes CT and NAND B's output NB, NAND B takes CB and
 NAND A's output NA, and the legs buffer NA to UP and NB to DNB. UP's high time is then
 CT's and CB's falling edges apart, less one NAND fall, and so is DNB's low time, so the
@@ -710,7 +715,8 @@ UP's fall to DNB's fall, "DNB-rise edge" DNB's rise to UP's rise, both at mid-sw
 | D: C with 6 um NAND stacks, the legs' first inverters three times wider and 8 um NAND clock pfets | -9.1 / -21.9 / -6.3 / -4.4 | 20.3 to 53.6 ps | 5.2 to 18.5 ps | 2.11 mW |
 | E: D with the splitter 1.5 times wider and stacked nfets in each leg's first inverter, trimmed | 4.3 / 5.3 / 0.1 / 0.5 | 1.8 to 14.1 ps | 1.5 to 13.9 ps | 2.22 mW |
 | F: E with the last stages back at 11/24 and 5.7/12.4 um | 11.5 / 16.3 / -3.6 / 9.7 | 14.3 to 32.5 ps | 5.1 to 14.3 ps | 2.13 mW |
-| G (built): last stages 0.8 times F's, every inner stage about as slow, trimmed | 5.6 / 1.2 / -4.4 / 7.1 | 9.8 to 32.2 ps | 2.2 to 12.8 ps | 2.00 mW |
+| G: last stages 0.8 times F's, every inner stage about as slow, trimmed | 5.6 / 1.2 / -4.4 / 7.1 | 9.8 to 32.2 ps | 2.2 to 12.8 ps | 2.00 mW |
+| H (built): G with CT's nfet 5.4 um and CB's nfet 3.045 um | 5.3 / 0.4 / -2.6 / 6.0 | 9.8 to 32.2 ps | 2.3 to 13.0 ps | 2.01 mW |
 
 - **Parity.** In cut A the duty at ss_cold sits 34 ps from the other corners. A probe of
   every stage from ss_hot to ss_cold (1.7 V, 85 and -40 C) shows the pfet edges slowing
@@ -795,8 +801,8 @@ attempt is the sample spread at ss_cold (sigma 4.3 ps, spread over the NANDs, th
 splitter and every leg stage alike). The splitter and the NANDs 1.5 times wider on cut G took that sigma only
 to 3.9 ps, moved the duty at ff_cold to +13.3 ps and took 2.20 mW at tt.
 
-Widths of cut G, in um, L = 0.15 um (nfet / pfet): splitter CT path 1.5 / 3.75 and
-4 / 10; CB pass gate 1.5 / 3.75, CB inverter 2.77 / 10; each NAND two stacked nfets of
+Widths of cut G, in um, L = 0.15 um (nfet / pfet; cut H has 5.4 / 10 and CB's nfet
+3.045): splitter CT path 1.5 / 3.75 and 4 / 10; CB pass gate 1.5 / 3.75, CB inverter 2.77 / 10; each NAND two stacked nfets of
 6, clock pfet 8, feedback pfet 0.42; UP leg: first inverter two stacked nfets of 2.74
 and a pfet of 6.6, then 1.90 / 4.73 and 8.8 / 19.2; DNB leg: first inverter two stacked
 nfets of 3.00 and a pfet of 8.09, then 2.47 / 5.43, 2.04 / 3.93 and 4.56 / 9.92.
@@ -809,7 +815,7 @@ nfets of 3.07 and a pfet of 8.09, then 2.63 / 5.79, 2.44 / 4.70 and 4.56 / 9.92.
 bit drivers' code chain is two inverters shorter with it (CLK to UP about 350 ps at
 ss_cold against 640), which the `step` rows have not yet judged. It takes 2.02 mW at tt (`phasegen`).
 
-Cut G is built. The sign-off run of 2026-12-23 (`signoff run signoff/danvera.toml`,
+Cut G was built first. The sign-off run of 2026-12-23 (`signoff run signoff/danvera.toml`,
 extracted array) holds every locked row with it: AM-PM 4.18 deg at ss_cold (4.53 before)
 and 4.57 deg in the worst sample, H2 at least 38.8 dB below the carrier in every
 sample, the non-overlap at least 0.89 ps in every sample, eff63 28.5 % at ff_cold and
@@ -817,6 +823,37 @@ Ps63 47.5 mW at tt. The duty row misses by 0.15 ps in ss_cold sample 3 and stays
 signoff/pending with these cuts as its attempts; the power row reads 2.00 mW. With the
 latch the code chain is two inverters shorter, and the `step` rows hold (margins 92 ps
 at ff_cold and 195 ps at ss_hot at least).
+
+**Cut H (built).** The duty's nominal drift from ss_cold to ff_cold (11.5 ps in cut G)
+and its sample spread at ss_cold (-5.7 to +5.6 ps about nominal, against -2.5 to +2.0
+ps at ff_cold) left no room for a plain offset. One width at a time 1.2 times wider
+(`phasegen`, ss_cold and ff_cold, schematic) moves the duty by -1.9 and -4.1 ps for
+CT's nfet, +9.4 and +6.8 ps for CB's nfet (scaled from a 5 % step), -11.9 and -7.1 ps
+for CB's pfet, -17.9 and -11.5 ps for CT's first pfet, and by 5 to 21 ps with ss_cold
+moving 1.25 to 1.8 times as much as ff_cold for every leg stage: CT's nfet is the one
+stage that moves ff_cold more than ss_cold. CT's nfet at 1.35 times
+(5.4 um) with CB's nfet at 1.10 times (3.045 um) takes the drift to 8.6 ps (-2.6 ps at
+ss_cold to +6.0 ps at ff_cold) and reads, with 8 samples at every corner (`signoff sim
+signoff/danvera.toml phasegen --samples 8`, schematic): duty -8.43 ps (ss_cold sample 7)
+to +8.46 ps (tt sample 1), non-overlap at least 0.98 ps (ff_cold), 2.01 mW at tt; the
+sign-off run of 2026-12-23 on cut H gives the same. The two faults of the splitter and
+NAND A stay caught on it (CB's nfet typed 1.045 um: 129.6 ps of duty at ss_hot; NAND
+A's feedback nfet typed 60 um: -30.9 ps of non-overlap at ss_cold). The same run holds
+every locked row: AM-PM 4.19 deg at ss_cold and 4.57 deg in the worst sample, H2 at
+least 39.5 dB below the carrier in every sample, eff63 28.5 % at ff_cold, Ps63 47.5 mW
+at tt.
+
+The duty at the crossings is cut H's open point: at ff, 1.7 V, 85 C it reads 20.7 ps
+nominal (`make crossings`), 14.7 ps above ff_cold, while from ss_cold to ss_hot it moves
+by 3 ps. A probe of each stage's high and low times (ff_highrc_cold against ff_hot_1v7,
+schematic) puts the rise in the legs: their rise-against-fall terms grow with
+temperature by 12.5 ps in the UP leg and 4.9 ps in the DNB leg at ff, as they do by
+11.6 and 12.1 ps at ss, where the NANDs' low times move the other way by 20.8 ps and
+cancel them; at ff the NANDs' term moves by 2.9 ps only. Supply alone moves the duty by
+at most 3.1 ps from 1.7 to 1.9 V (`phasegen --at vdd=1.7,1.8,1.9`, tt, ss_hot,
+ff_cold). H2 at that crossing reads 50.7 dB below the carrier. A leg whose terms do not
+grow with temperature (stage pairs matched in their pfet-to-nfet ratio as well as in
+their delay) is the next attempt.
 
 **Phase generator rows under mismatch.** phase_duty, phasegen_nonoverlap, h2 and
 ampm_mismatch read the 8 mismatch samples at every corner, with nominal rows beside the
@@ -829,7 +866,8 @@ ff_cold. The `codes` samples (CI of b457017): H2 28.9 dB (ss_cold sample 8), 29.
 4.79 (ss_hot), 2.25 (tt), 1.04 deg (ff_cold). The planted phase generator faults name
 the nominal rows; on the latch they are NAND A's feedback nfet typed 60 um for 6 um
 (phasegen_nonoverlap_nominal, -31.0 ps at ss_cold) and the splitter's CB inverter nfet
-typed 0.77 um for 2.77 um (phase_duty_nominal, 200 ps at ss_hot).
+typed 0.77 um for 2.77 um (phase_duty_nominal, 200 ps at ss_hot) on cut G, and on cut H
+1.045 um for 3.045 um (129.6 ps at ss_hot).
 
 ## Open rows and their attempts
 
