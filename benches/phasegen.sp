@@ -25,13 +25,8 @@ RB code b 50
 xdut pgvdd 0 clk up dnb phasegen
 xpgroute up dnb 0 phaseroute
 
-* six bit drivers as at the top level; their outputs only load themselves
-xbd0 bdvdd 0 b up dnb pgi0 ngi0 bitdrv wpgi={wpgi0} wngi={wngi0}
-xbd1 bdvdd 0 b up dnb pgi1 ngi1 bitdrv wpgi={wpgi1} wngi={wngi1}
-xbd2 bdvdd 0 b up dnb pgi2 ngi2 bitdrv wpgi={wpgi2} wngi={wngi2}
-xbd3 bdvdd 0 b up dnb pgi3 ngi3 bitdrv wpgi={wpgi3} wngi={wngi3}
-xbd4 bdvdd 0 b up dnb pgi4 ngi4 bitdrv wpgi={wpgi4} wngi={wngi4}
-xbd5 bdvdd 0 b up dnb pgi5 ngi5 bitdrv wpgi={wpgi5} wngi={wngi5}
+* the six bit drivers as at the top level; their outputs only load themselves
+xbd bdvdd 0 b b b b b b up dnb pgi0 pgi1 pgi2 pgi3 pgi4 pgi5 ngi0 ngi1 ngi2 ngi3 ngi4 ngi5 drivers
 
 * ten cycles: power-up and settling, then two whole cycles measured
 .control

@@ -86,7 +86,7 @@ foreach run 1 2 3
   reset
   save clk fclk rfout supply core vsup#branch up vtgate_n vtgate_p vtdn#branch vtdp#branch
   save b0 b1 b2 b3 b4 b5 vp0#branch vp5#branch
-  save xbd0.code xbd1.code xbd2.code xbd3.code xbd4.code xbd5.code
+  save xbd.bit0_code xbd.bit1_code xbd.bit2_code xbd.bit3_code xbd.bit4_code xbd.bit5_code
   save cbpg0 cbpg1 cbpg2 cbpg3 cbpg4 cbpg5 cbng0 cbng1 cbng2 cbng3 cbng4 cbng5
   save vcbs0#branch vcbs1#branch vcbs2#branch vcbs3#branch vcbs4#branch vcbs5#branch
   save vcbd0#branch vcbd1#branch vcbd2#branch vcbd3#branch vcbd4#branch vcbd5#branch
@@ -182,15 +182,15 @@ foreach run 1 2 3
         let rising = 1 - rising
       end
       if rising > 0
-        meas tran t_start when v(xbd{$bit}.code)=$&low rise=1 td=$&tl
-        meas tran t_end when v(xbd{$bit}.code)=$&high rise=1 td=$&tl
+        meas tran t_start when v(xbd.bit{$bit}_code)=$&low rise=1 td=$&tl
+        meas tran t_end when v(xbd.bit{$bit}_code)=$&high rise=1 td=$&tl
         meas tran t_pin when v(b{$bit})=$&half rise=1 td=$&tl
-        meas tran t_code when v(xbd{$bit}.code)=$&half rise=1 td=$&tl
+        meas tran t_code when v(xbd.bit{$bit}_code)=$&half rise=1 td=$&tl
       else
-        meas tran t_start when v(xbd{$bit}.code)=$&high fall=1 td=$&tl
-        meas tran t_end when v(xbd{$bit}.code)=$&low fall=1 td=$&tl
+        meas tran t_start when v(xbd.bit{$bit}_code)=$&high fall=1 td=$&tl
+        meas tran t_end when v(xbd.bit{$bit}_code)=$&low fall=1 td=$&tl
         meas tran t_pin when v(b{$bit})=$&half fall=1 td=$&tl
-        meas tran t_code when v(xbd{$bit}.code)=$&half fall=1 td=$&tl
+        meas tran t_code when v(xbd.bit{$bit}_code)=$&half fall=1 td=$&tl
       end
       if t_start < -1e29
         set failed = 1

@@ -15,7 +15,7 @@ corner from block runs at that corner, within 0.12 dB of the transistors at code
 
 ```
           UP, DNB               PGI[k], NGI[k]          TOP          X
-CLK --> phasegen ----> bitdrv x6 ----------> array ------> L1 ----> L2 --+--> RFOUT --> 50 ohm
+CLK --> phasegen ----> drivers -------------> array ------> L1 ----> L2 --+--> RFOUT --> 50 ohm
                                                                          |
 B[5:0] -------------------^                                              Cm
                                                                          |
@@ -25,10 +25,10 @@ B[5:0] -------------------^                                              Cm
 | block | file | what it holds |
 |---|---|---|
 | `phasegen` | ip/phasegen.spice | delay line, input inverter, clock pair C and CD, UP = C and CD through a NAND, DNB = C or CD through a NOR, equal buffers |
-| `bitdrv` | ip/bitdrv.spice | the code pin's buffer chain, then PGI = B.UP and NGI = B.DNB, a NAND2 and an inverter each, scaled per bit |
+| `drivers` | ip/drivers.spice | six bit drivers, each the code pin's buffer chain, then PGI = B.UP and NGI = B.DNB, a NAND2 and an inverter each, scaled per bit |
 | `array` | ip/array.spice, layout/array.py | 63 `unit` cells (MIM capacitor, pfet and nfet switch, final inverters), 37 dummies; drawn, C-only extraction |
 | `outnet` | ip/outnet.spice | L1 and L2 as lumped coils of Q = 10, Cm as three MIM capacitors |
-| `danvera` | ip/danvera.spice | the top level, with the bit drivers' sizes and the estimated wiring outside the array |
+| `danvera` | ip/danvera.spice | the top level, with the estimated wiring outside the array |
 
 ## Model
 
