@@ -29,8 +29,8 @@
 * about the phase generator's CLK-to-UP delay and tracks it, so that a code launched
 * on CLK's falling edge reaches the NAND2s while UP is low at every corner. The last
 * stage's nfet is 0.0962 um per um of the two inverter nfets, at least 0.42 um: the
-* static inputs are 1.325 um of gate a um of those nfets at 1.26 fF/um, over 4 x 4.34
-* fF/um. The stage before it is bit 5's in every bit, and a gate load of 6.85 um less
+* static inputs carry 1.325 um of gate for each um of those nfets, at 1.26 fF/um,
+* over 4 x 4.34 fF/um. The stage before it is bit 5's in every bit, and a gate load of 6.85 um less
 * the last stage's nfet (at least 0.42 um) pads code5 to bit 5's load, so that every
 * bit's chain has the same delay.
 *

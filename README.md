@@ -25,7 +25,7 @@ B[5:0] -------------------^                                              Cm
 | block | file | what it holds |
 |---|---|---|
 | `phasegen` | ip/phasegen.spice | delay line, input inverter, clock pair C and CD, UP = C and CD through a NAND, DNB = C or CD through a NOR, equal buffers |
-| `drivers` | ip/drivers.spice | six bit drivers, each the code pin's buffer chain, then PGI = B.UP and NGI = B.DNB, a NAND2 and an inverter each, scaled per bit |
+| `drivers` | ip/drivers.spice, layout/drivers.py | six bit drivers, each the code pin's buffer chain, then PGI = B.UP and NGI = B.DNB, a NAND2 and an inverter each, scaled per bit |
 | `array` | ip/array.spice, layout/array.py | 63 `unit` cells (MIM capacitor, pfet and nfet switch, final inverters), 37 dummies; drawn, C-only extraction |
 | `outnet` | ip/outnet.spice | L1 and L2 as lumped coils of Q = 10, Cm as three MIM capacitors |
 | `danvera` | ip/danvera.spice | the top level, with the estimated wiring outside the array |
@@ -128,6 +128,13 @@ before it the same rows read up to 88.9 ps of duty, -3.95 ps of non-overlap, H2 
 Every miss is listed in signoff/pending with its reason.
 `signoff run signoff/array.toml` signs off the drawn array alone: DRC clean in KLayout's
 deck and in Magic's full rules, LVS matched, and its TOP parasitic row (SIGNOFF PASS).
+`signoff run signoff/drivers.toml` checks the drawn bit drivers alone (layout/drivers.py):
+DRC clean in both decks and LVS matched, with its one row open (SIGNOFF OPEN): into fixed
+loads for each bit's line and units (`drivers_cell`, extracted), the bit-to-bit skew is
+16.6 ps at tt and 29.8 ps at ss_hot against 5 ps, because the wiring that every bit
+shares weighs most on the small ones and the drivers keep their schematic sizes until
+they are resized beside the array (design notes, Bit driver layout). The amplifier's
+rows still simulate the drivers' schematic.
 Four planted faults are caught in the same CI run: a spare dummy joined to TOP in the
 layout script (LVS of the array), NAND A's feedback nfet typed 60 um for 6 um in the
 latch (row phasegen_nonoverlap_nominal, -31.0 ps at ss_cold), the splitter's CB inverter
@@ -161,10 +168,11 @@ make check
 ```
 
 `make check` runs the unit tests of the measurement code and the model, draws the array
-(`make layout`, build/layout/array.gds from layout/array.py) and then runs `signoff run`
+and the bit drivers (`make layout`, build/layout/array.gds and drivers.gds from
+layout/array.py and layout/drivers.py) and then runs `signoff run`
 on every configuration in signoff/. `make run` simulates the whole amplifier at tt and
 prints its table. `make tables` remakes the sizing tables in tables/ from the decks in
-benches/tables/, `make layout-plot` the layout picture, and `make plots` the
+benches/tables/, `make layout-plot` the layout pictures, and `make plots` the
 datasheet's curves in doc/plots/ (the `model` and `codes` benches at the four
 corners, danvera.plots, which also prints the datasheet's harmonic tables). `make
 design` runs the model bench at tt and ss_hot and writes doc/design.md: the sweep of
@@ -188,6 +196,7 @@ array only there.
 | run | time, 8 cores |
 |---|---|
 | `signoff run signoff/array.toml` (DRC, LVS, extraction, `array_ac`, one fault) | 1 min |
+| `signoff run -j 2 signoff/drivers.toml` (DRC, LVS, extraction, `drivers_cell` at four corners) | 18 s |
 | `make crossings` (`CROSSING_JOBS=6`, beside other jobs) | 22 min |
 | CI (`.ci/run`), a fresh clone of c0ef4b6 (the latch build) with an empty HOME, four simulations at once, nothing else running | 21 min 1 s wall, 80 core-minutes (user 4723 s + sys 76 s) |
 

@@ -170,6 +170,35 @@ metal 2 trunk below the grid, where the ports are.
 
 ![Array layout](plots/array_layout.png)
 
+The six bit drivers are one cell, `drivers`, of 109.5 x 27.2 um (signoff's
+drivers.area_um2, 2976 um^2), drawn by layout/drivers.py and signed off alone by
+signoff/drivers.toml. The bits stand side by side in one row, bit 5 on the left, each
+drawn alike: the nfets under the pfets, gate bars on both sides of a channel of five
+metal 2 tracks, and devices under 14 um in one finger and wider ones in fingers of at
+least 7 um. UP and DNB run straight along the whole cell on metal 3. The ports, with x
+measured from the cell's left edge (VSS rail centre at y = 0, VDD at y = 26.54 um):
+
+| port | layer | edge | x (um) |
+|---|---|---|---|
+| PGI5, NGI5, PGI4, NGI4, PGI3, NGI3 | metal 2 | top | 14.47, 27.59, 43.48, 50.44, 61.93, 66.69 |
+| PGI2, NGI2, PGI1, NGI1, PGI0, NGI0 | metal 2 | top | 77.30, 81.18, 91.79, 95.23, 105.40, 108.40 |
+| B5, B4, B3, B2, B1, B0 | metal 2 | bottom | 0.75, 33.28, 53.49, 68.86, 82.91, 96.52 |
+| UP, DNB | metal 3 | left, along the cell | y = 10.44 and 11.82 um |
+| VSS, VDD | metal 1 | bottom and top rails | along the cell |
+
+The outputs leave in the order of the array's metal 2 trunk, PGI5 to NGI0, so that each
+bit line can run straight to its trunk line. Inside the cell the wiring (C-only
+extraction, every capacitance counted in full) is 28.8 fF on UP and 25.2 fF on DNB, 5.95
+fF of it between the two, on top of the NAND2 gates they drive; each line carries 5.8
+(PGI0) to 40.7 fF (PGI5) and 4.2 (NGI0) to 22.8 fF (NGI5). That wiring is about the
+same in every bit, so it slows the small bits most: into fixed loads that stand for
+each bit's line and units (`drivers_cell`), the extracted cell's bit-to-bit skew is 16.6
+ps at tt and 29.8 ps at ss_hot, against 2.7 and 5.3 ps for its schematic, with bit 0 the
+latest. The drivers keep their schematic sizes until they are resized for their own
+extraction beside the array (design notes, Bit driver layout).
+
+![Bit driver layout](plots/drivers_layout.png)
+
 ## Code window
 
 The IP has no retiming. A bit may change only while UP is low at the drivers'
@@ -276,23 +305,23 @@ code; all 63 in parallel give about 2 ohm.
 
 **Final inverters**, in each unit: PG 10.9/3.5 um and NG 3.72/1.53 um (pfet/nfet),
 0.875 times the first drawn sizes with the switches. The bit drivers are still sized
-for the first sizes' inputs (17.9 fF on PGI and 6.56 fF on NGI, ip/danvera.spice), about
+for the first sizes' inputs (17.9 fF on PGI and 6.56 fF on NGI, ip/drivers.spice), about
 an eighth above the present ones.
 
 **Bit drivers.** Each path is a NAND2 at a fanout of 4 and an inverter at a fanout of
 3.5 into its load, the same in every bit and both paths. The load is 2^k unit inputs
 with 4 fF of coupling each, the bit's line in the drawn array (15 to 151 fF), 5 fF of
 route to the array's edge and 8 fF of the driver's own fixed parasitics. The
-inverters' nfet widths (pfets 2.5 times):
+inverters' nfet widths (pfets 2.5 times), as built in ip/drivers.spice:
 
 | bit | PGI inverter | NGI inverter |
 |---|---|---|
-| 0 | 3.48 um | 2.39 um |
-| 1 | 6.17 um | 4.21 um |
-| 2 | 9.99 um | 6.24 um |
-| 3 | 17.70 um | 10.14 um |
-| 4 | 32.11 um | 17.10 um |
-| 5 | 62.40 um | 33.00 um |
+| 0 | 3.305 um | 2.33 um |
+| 1 | 5.815 um | 4.085 um |
+| 2 | 9.28 um | 5.98 um |
+| 3 | 16.28 um | 9.635 um |
+| 4 | 29.26 um | 16.09 um |
+| 5 | 56.72 um | 30.98 um |
 
 The bit-to-bit skew is 9.4 ps at tt and 11.5 ps at ss_hot, over the architecture's
 5 ps, and the pfet and nfet paths inside a bit differ by up to 12.9 ps (ss_cold)

@@ -285,6 +285,66 @@ more, inside the 1.4 pF that the supply power at code 63 has room for. TOP to VS
 against the array row's limit of 100 fF and the 50 fF estimated. BOT to TOP adds 2.3
 fF per unit outside the capm, the same on every unit.
 
+## Bit driver layout
+
+The six bit drivers are one cell, `drivers`, written with every width a number and
+drawn by layout/drivers.py (`make layout`). The bits stand side by side in one row,
+bit 5 on the left, and each is drawn alike: the code chain, the UP NAND2, the PGI
+inverter, the DNB NAND2 and the NGI inverter, every gate an nfet below a pfet with one
+metal 1 gate link between their bars, and the bit's nets on five metal 2 tracks in the
+channel between the bars. UP and DNB run on metal 3 along the whole cell. PGI and NGI
+leave on the top edge in the order of the array's trunk, the code pins on the bottom
+edge. A device under 14 um is one finger, and a wider one is fingers of at least 7 um,
+where the kit's widest model bin starts, so that each drawn finger simulates in the
+bin of the schematic's single device: at tt and 1.8 V a 7.09 um pfet finger conducts
+0.7 % more a um than one 141.8 um device, a 3.545 um finger 1.4 % less (an ngspice
+operating point). Figures below are from
+`signoff run signoff/drivers.toml` and `signoff sim signoff/drivers.toml drivers_cell
+--schematic`, the drivers into fixed loads for each bit's line and units (the loads of
+the sizing formula, less its 8 fF of the driver's own parasitics).
+
+**Widths as numbers.** The six parameterised drivers became one cell with the
+formulas' widths rounded to whole fingers on the 5 nm grid. `bitdrv` at tt (extracted
+array, schematic drivers) moved by rounding only: skew 9.439 to 9.388 ps, path spread
+10.37 ps in both, dead time 0.636 to 0.641 ps at most and -14.32 to -14.21 ps at
+least, crowbar 0.089 to 0.081 %, driver power 10.6616 to 10.6615 mW. `phasegen` at tt
+read 2.0126 to 2.0125 mW, 9.543 to 9.538 ps of non-overlap and 5.257 to 5.258 ps of
+duty error.
+
+**Via cut off the grid.** The first cell failed via.1a in KLayout's deck and via.1a +
+2 x via.4a in Magic's, at the two stack vias of bit 0's DNB NAND2. The via sat at the
+middle of a 1.165 um finger, 0.5825 um below the row's edge and off the 5 nm grid, so
+its edges snapped to a cut narrower than 0.15 um. The via's centre is now snapped first, and
+both decks are clean.
+
+**UP and DNB coupled.** With the two metal 3 lines over channel tracks 1 and 3, 0.92 um
+apart, the extraction gave 8.6 fF between them along the cell. They now run over tracks
+0 and 3, 1.38 um apart, with the static code nets under UP: 5.95 fF between them, and
+28.8 fF of wiring on UP and 25.2 fF on DNB in all.
+
+**Small bits late after extraction.** The drawn cell's skew is 2 to 13 times its
+schematic's, with bit 0 the latest (`drivers_cell`):
+
+| corner | skew, schematic | skew, extracted | path spread, schematic / extracted | bit 0 and bit 5 slowest edge, extracted |
+|---|---|---|---|---|
+| tt | 2.72 ps | 16.56 ps | 1.87 / 4.72 ps | 146.8 and 132.8 ps |
+| ss_hot | 5.33 ps | 29.76 ps | 2.05 / 6.23 ps | 184.3 and 158.9 ps |
+| ss_cold | 1.75 ps | 22.45 ps | 2.27 / 6.47 ps | 187.9 and 166.8 ps |
+| ff_cold | 8.35 ps | 18.21 ps | 8.40 / 9.92 ps | 124.3 and 106.2 ps |
+
+The cause is the wiring. Every bit has the same tracks, gate links and output run,
+and only the finger stripes grow with its width, so the wiring weighs most on the small
+bits: 4.7 fF on bit 0's UP NAND2 output is a third of its inverter's input (3.305 um at
+4.34 fF/um), where bit 5's 35.6 fF is a seventh, and PGI0's 5.8 fF is 12 % of its line's
+load, PGI5's 40.7 fF 5 %. The sizing formula carries 8 fF of fixed load on the line
+only. The tt run's deck with the extracted netlist's capacitors removed (ngspice,
+outside signoff) gives 4.2 ps, and bit 5 then leads by 4 ps, since its fingers share
+their drains. The sizes are kept as the schematic's until the drivers
+are placed beside the array and resized for their own extraction and the routes
+between the blocks; row cell_skew stays open in signoff/pending. The schematic misses
+it too at ss_hot and ff_cold, from the model bins (Bit drivers, above). Into these
+loads the cell draws 13.83 mW at tt extracted, against 13.18 mW on the schematic.
+
 ## Switch stress
 
 The selected bottom plates left the rails just before each edge. Bench `codes` records
