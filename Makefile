@@ -93,14 +93,16 @@ crossings: setup
 	-$(CROSSING_SIM) -j $(CROSSING_JOBS) --out build/crossings
 	python3 -m danvera.crossings build/crossings $(CROSSINGS) "$(CROSSING_SIM)" --out doc/crossings.md
 
-# Array layout from its gdstk script
+# Array and phase generator layouts from their gdstk scripts
 layout: setup
 	@mkdir -p build/layout
 	python3 layout/array.py build/layout/array.gds
+	python3 layout/phasegen.py build/layout/phasegen.gds
 
-# Layout plot for the docs, doc/plots/array_layout.png, by layout/plot.py
+# Layout plots for the docs, doc/plots/array_layout.png and phasegen_layout.png, by layout/plot.py
 layout-plot: layout
 	python3 layout/plot.py build/layout/array.gds doc/plots/array_layout.png
+	python3 layout/plot.py build/layout/phasegen.gds doc/plots/phasegen_layout.png
 
 clean:
 	rm -rf build
