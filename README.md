@@ -24,7 +24,7 @@ B[5:0] -------------------^                                              Cm
 
 | block | file | what it holds |
 |---|---|---|
-| `phasegen` | ip/phasegen.spice | delay line, input inverter, clock pair C and CD, UP = C and CD through a NAND, DNB = C or CD through a NOR, equal buffers |
+| `phasegen` | ip/phasegen.spice, layout/phasegen.py | splitter into CT and CB, cross-coupled NAND latch, a three-inverter UP leg and a four-inverter DNB leg; drawn and signed off alone (signoff/phasegen.toml), while the amplifier's rows still take its schematic |
 | `bitdrv` | ip/bitdrv.spice | the code pin's buffer chain, then PGI = B.UP and NGI = B.DNB, a NAND2 and an inverter each, scaled per bit |
 | `array` | ip/array.spice, layout/array.py | 63 `unit` cells (MIM capacitor, pfet and nfet switch, final inverters), 37 dummies; drawn, C-only extraction |
 | `outnet` | ip/outnet.spice | L1 and L2 as lumped coils of Q = 10, Cm as three MIM capacitors |
@@ -128,6 +128,10 @@ before it the same rows read up to 88.9 ps of duty, -3.95 ps of non-overlap, H2 
 Every miss is listed in signoff/pending with its reason.
 `signoff run signoff/array.toml` signs off the drawn array alone: DRC clean in KLayout's
 deck and in Magic's full rules, LVS matched, and its TOP parasitic row (SIGNOFF PASS).
+`signoff run signoff/phasegen.toml` does the same for the drawn phase generator, with
+its non-overlap row into fixed loads at the four corners (0.78 ps at ff_cold at least)
+and a planted layout fault, a drain via left off UP's last inverter, caught by LVS
+(SIGNOFF PASS; design notes, Phase generator layout).
 Four planted faults are caught in the same CI run: a spare dummy joined to TOP in the
 layout script (LVS of the array), NAND A's feedback nfet typed 60 um for 6 um in the
 latch (row phasegen_nonoverlap_nominal, -31.0 ps at ss_cold), the splitter's CB inverter
@@ -161,10 +165,11 @@ make check
 ```
 
 `make check` runs the unit tests of the measurement code and the model, draws the array
-(`make layout`, build/layout/array.gds from layout/array.py) and then runs `signoff run`
+and the phase generator (`make layout`, build/layout/array.gds and phasegen.gds from
+layout/array.py and layout/phasegen.py) and then runs `signoff run`
 on every configuration in signoff/. `make run` simulates the whole amplifier at tt and
 prints its table. `make tables` remakes the sizing tables in tables/ from the decks in
-benches/tables/, `make layout-plot` the layout picture, and `make plots` the
+benches/tables/, `make layout-plot` the layout pictures, and `make plots` the
 datasheet's curves in doc/plots/ (the `model` and `codes` benches at the four
 corners, danvera.plots, which also prints the datasheet's harmonic tables). `make
 design` runs the model bench at tt and ss_hot and writes doc/design.md: the sweep of
@@ -188,6 +193,7 @@ array only there.
 | run | time, 8 cores |
 |---|---|
 | `signoff run signoff/array.toml` (DRC, LVS, extraction, `array_ac`, one fault) | 1 min |
+| `signoff run -j 2 signoff/phasegen.toml` (DRC, LVS, extraction, `phasegen_cell` at four corners, one fault) | 10 s wall |
 | `make crossings` (`CROSSING_JOBS=6`, beside other jobs) | 22 min |
 | CI (`.ci/run`), a fresh clone of c0ef4b6 (the latch build) with an empty HOME, four simulations at once, nothing else running | 21 min 1 s wall, 80 core-minutes (user 4723 s + sys 76 s) |
 

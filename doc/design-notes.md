@@ -831,6 +831,81 @@ the nominal rows; on the latch they are NAND A's feedback nfet typed 60 um for 6
 (phasegen_nonoverlap_nominal, -31.0 ps at ss_cold) and the splitter's CB inverter nfet
 typed 0.77 um for 2.77 um (phase_duty_nominal, 200 ps at ss_hot).
 
+## Phase generator layout
+
+The phase generator is drawn by layout/phasegen.py (`make layout`), 24.5 x 18.2 um
+(446.9 um^2, signoff's phasegen.area_um2). Its nfets stand in one row and its pfets in
+another, each device with the schematic's fingers. From left to right come the CT
+path, the CB path, NAND A, NAND B, the UP leg and the DNB leg. The channel between the
+rows, 2.57 um high, holds the gate bars and five met2 track levels. CLK enters on met2
+at the left edge, UP and DNB leave on met2 at the right edge, and the met1 rails (VSS
+at the bottom, VDD at the top) run the whole width. The NAND is one cell placed twice,
+and both splitter paths and both NANDs repeat at one pitch of 3.28 um.
+`signoff run signoff/phasegen.toml` holds the extraction into fixed loads
+(benches/phasegen_cell.sp) at the four corners: SIGNOFF PASS. Both DRC decks and LVS
+passed from the first cut. Each column is placed at its least clearance from the x
+extents of its layers, and no two nets share a track level where they overlap. The
+failures below were all in the extracted timing. Figures are from `phasegen_cell`
+unless named.
+
+**Fixed loads.** A scratch copy of the `phasegen` bench with a sense source in UP and
+DNB (schematic) puts the six drivers' charge per swing at 202 fF on UP and 115 fF on
+DNB at tt, and 186 to 205 and 106 to 117 fF over the corners. As fixed capacitors of
+the tt values they read the schematic's duty at 10.26 ps, against 5.26 ps into the
+drivers (`phasegen`, tt). UP's high time comes out 2.4 ps longer and DNB's low time
+2.5 ps shorter, because a NAND2 input does not draw its charge as a linear capacitor
+does. No one value on UP matched both of its edges (a sweep of 160 to 202 fF). A duty
+row of 10 ps would fail on the schematic itself at tt, so the block's row is the
+non-overlap (at least 0 ps at every corner), and the duty is printed beside it.
+
+**Duty moved by split fingers.** The first cut drew every device in fingers of at most
+3 um (nfets) and 5 um (pfets) and read a duty of 15.2 ps at tt and 19.3 ps at ff_cold
+on the extraction. With every wiring capacitor removed, its devices alone read 12.59
+ps against the schematic's 9.02 ps at ff_cold. The kit's models are binned by finger
+width (W/nf), so a 5.4 um nfet drawn as two 2.7 um fingers is another device. Each
+device now has the schematic's fingers. The extracted devices alone then read 8.58 ps
+at ff_cold and 10.29 ps at tt.
+
+**Latch nodes and CLK coupled.** NA and NB on neighbouring tracks over the NANDs and
+the UP leg coupled 3.2 fF. They now run two levels apart, and 1.6 fF is left. ct1
+took 0.89 fF from CLK through the first inverter's gate riser beside its drain and the
+CLK track above ct1's. ct1 swings against CLK, so that coupling counts about twice.
+CLK now runs on the pfet bars' level with no riser at the pfet gate, which leaves 0.49
+fF.
+
+**The duty's and the non-overlap's sensitivity to wiring.** Each net's wiring was
+removed in turn from the extraction (ff_cold, legs interleaved). On the splitter and
+the latch the two sides pull the duty opposite ways, by unequal amounts: per fF, ct1
++4.1 ps, cb1 -2.4 ps, CT +1.7 ps, CB -2.7 ps, NA +1.0 ps and NB -1.4 ps. The legs set
+the DNB-rise edge's non-overlap, +1.4 to +1.6 ps per fF on up1 and up2 and -1.7 ps
+per fF on dn0, dn1 and dn1b. The DNB leg has one inner net more, so its wiring delays
+DNB's rise against UP's.
+
+**Legs interleaved.** With the legs' stages interleaved (u1, v0, u2, v1, u3, v1b, v2),
+so that NA and NB stay short, each inner net of one leg ran beside one of the other
+leg, and the DNB-rise edge's non-overlap fell to 0.11 ps at ff_cold. Each leg in one
+piece gives 0.78 ps there and 0.5 ps more duty at ff_cold, and is built.
+
+The built layout against its schematic on the same bench (`signoff run
+signoff/phasegen.toml` for the extraction, `signoff sim signoff/phasegen.toml
+phasegen_cell --schematic` at each corner):
+
+| corner | duty, schematic / extracted | UP-fall edge | DNB-rise edge | power | CLK to UP's rise |
+|---|---|---|---|---|---|
+| tt | 10.26 / 11.69 ps | 23.42 / 31.80 ps | 9.69 / 8.64 ps | 2.01 / 2.23 mW | 308 / 358 ps |
+| ss_hot | 9.23 / 9.40 ps | 32.31 / 42.19 ps | 12.98 / 11.19 ps | 1.80 / 2.00 mW | 391 / 456 ps |
+| ss_cold | 0.21 / 5.51 ps | 28.65 / 38.74 ps | 6.39 / 4.48 ps | 1.76 / 1.96 mW | 388 / 454 ps |
+| ff_cold | 9.02 / 10.64 ps | 9.71 / 15.25 ps | 2.57 / 0.78 ps | 2.21 / 2.46 mW | 238 / 276 ps |
+
+The wiring comes to 90.1 fF (signoff's phasegen.wiring_fF). Each net's extracted
+capacitance, couplings included, is NA 8.34 fF, NB 8.92 fF, CT 6.16 fF, CB 5.53 fF, UP
+6.96 fF and DNB 3.15 fF (`signoff extract signoff/phasegen.toml phasegen`). CT and CB
+are equally long but run on different levels beside different nets, and differ by
+0.63 fF. The drawn block costs 1.8 ps of the DNB-rise edge at
+ff_cold, where the amplifier's sample rows read 0.89 ps on the schematic, and adds 38
+to 66 ps from CLK to UP, which the `step` rows will judge once the amplifier takes
+the extraction.
+
 ## Open rows and their attempts
 
 Five project rows stay open on the 0.875x design point with equal phases, each listed in
