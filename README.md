@@ -24,7 +24,7 @@ B[5:0] -------------------^                                              Cm
 
 | block | file | what it holds |
 |---|---|---|
-| `phasegen` | ip/phasegen.spice | delay line, input inverter, clock pair C and CD, UP = C and CD through a NAND, DNB = C or CD through a NOR, equal buffers |
+| `phasegen` | ip/phasegen.spice, layout/phasegen.py | splitter into CT and CB, cross-coupled NAND latch, a three-inverter UP leg and a four-inverter DNB leg; drawn and signed off alone (signoff/phasegen.toml), while the amplifier's rows still take its schematic |
 | `drivers` | ip/drivers.spice, layout/drivers.py | six bit drivers, each the code pin's buffer chain, then PGI = B.UP and NGI = B.DNB, a NAND2 and an inverter each, scaled per bit |
 | `array` | ip/array.spice, layout/array.py | 63 `unit` cells (MIM capacitor, pfet and nfet switch, final inverters), 37 dummies; drawn, C-only extraction |
 | `outnet` | ip/outnet.spice | L1 and L2 as lumped coils of Q = 10, Cm as three MIM capacitors |
@@ -138,6 +138,10 @@ loads for each bit's line and units (`drivers_cell`, extracted), the bit-to-bit 
 shares weighs most on the small ones and the drivers keep their schematic sizes until
 they are resized beside the array (design notes, Bit driver layout). The amplifier's
 rows still simulate the drivers' schematic.
+`signoff run signoff/phasegen.toml` does the same for the drawn phase generator, with
+its non-overlap row into fixed loads at the four corners (0.78 ps at ff_cold at least)
+and a planted layout fault, a drain via left off UP's last inverter, caught by LVS
+(SIGNOFF PASS; design notes, Phase generator layout).
 Four planted faults are caught in the same CI run: a spare dummy joined to TOP in the
 layout script (LVS of the array), NAND A's feedback nfet typed 60 um for 6 um in the
 latch (row phasegen_nonoverlap_nominal, -31.0 ps at ss_cold), the splitter's CB inverter
@@ -171,8 +175,9 @@ make check
 ```
 
 `make check` runs the unit tests of the measurement code and the model, draws the array
-and the bit drivers (`make layout`, build/layout/array.gds and drivers.gds from
-layout/array.py and layout/drivers.py) and then runs `signoff run`
+and the phase generator and the bit drivers (`make layout`, build/layout/array.gds,
+phasegen.gds and drivers.gds from layout/array.py, layout/phasegen.py and
+layout/drivers.py) and then runs `signoff run`
 on every configuration in signoff/. `make run` simulates the whole amplifier at tt and
 prints its table. `make tables` remakes the sizing tables in tables/ from the decks in
 benches/tables/, `make layout-plot` the layout pictures, and `make plots` the
@@ -200,6 +205,7 @@ array only there.
 |---|---|
 | `signoff run signoff/array.toml` (DRC, LVS, extraction, `array_ac`, one fault) | 1 min |
 | `signoff run -j 2 signoff/drivers.toml` (DRC, LVS, extraction, `drivers_cell` at four corners) | 18 s |
+| `signoff run -j 2 signoff/phasegen.toml` (DRC, LVS, extraction, `phasegen_cell` at four corners, one fault) | 10 s wall |
 | `make crossings` (`CROSSING_JOBS=6`, beside other jobs) | 22 min |
 | CI (`.ci/run`), a fresh clone of be86bb2 (the latch with its duty trim) with an empty HOME, four simulations at once, while other design jobs shared the machine | 27 min 3 s wall, 99 core-minutes (user 5845 s + sys 75 s) |
 | CI, a fresh clone of c0ef4b6 (the latch before its duty trim), nothing else running | 21 min 1 s wall, 80 core-minutes (user 4723 s + sys 76 s) |
