@@ -100,11 +100,13 @@ layout: setup
 	python3 layout/drivers.py build/layout/drivers.gds
 	python3 layout/phasegen.py build/layout/phasegen.gds
 
-# Layout plots for the docs, doc/plots/array_layout.png, drivers_layout.png and phasegen_layout.png, by layout/plot.py
+# Layout plots for the docs: doc/plots/array_layout.png, drivers_layout.png and
+# phasegen_layout.png by layout/plot.py, and the core's placement, core_placement.png, by layout/core.py
 layout-plot: layout
 	python3 layout/plot.py build/layout/array.gds doc/plots/array_layout.png
 	python3 layout/plot.py build/layout/drivers.gds doc/plots/drivers_layout.png
 	python3 layout/plot.py build/layout/phasegen.gds doc/plots/phasegen_layout.png
+	python3 layout/core.py build/layout doc/plots/core_placement.png
 
 clean:
 	rm -rf build
