@@ -30,7 +30,7 @@ xbd bdvdd 0 b b b b b b up dnb pgi0 pgi1 pgi2 pgi3 pgi4 pgi5 ngi0 ngi1 ngi2 ngi3
 
 * ten cycles: power-up and settling, then two whole cycles measured
 .control
-save clk up dnb pgsupply vpg#branch
+save clk up dnb pgsupply vpg#branch vclk#branch
 let period = 1 / f0
 let stop = 10 * period
 tran 1p $&stop 0 2p
@@ -66,6 +66,11 @@ meas tran t_dnb_fall when v(dnb)=$&half fall=1 td=$&dnb_from
 meas tran t_dnb_rise when v(dnb)=$&half rise=1 td=$&t_dnb_fall
 let pinst = -v(pgsupply) * i(vpg)
 meas tran ppg avg pinst from=$&t1 to=$&t2
+* CLK's load: the charge that the carrier source delivers over CLK's high half, over VDD
+let qclk = -1e9
+let iclk = -i(vclk)
+let th = t1 + 0.5 * period
+meas tran qclk integ iclk from=$&t1 to=$&th
 if nonoverlap_fall < -1e8
   let failed = 1
 end
@@ -82,6 +87,9 @@ if up_edge < -1e8
   let failed = 1
 end
 if ppg < -1e8
+  let failed = 1
+end
+if qclk < -1e8
   let failed = 1
 end
 if t_up_rise < -1e8
@@ -112,6 +120,8 @@ echo "clk_up_fall_ps = $&clk_up_fall_ps"
 echo "clk_up_rise_ps = $&clk_up_rise_ps"
 echo "up_edge_ps = $&up_edge_ps"
 echo "power_mw = $&power_mw"
+let clk_pin_ff = qclk / vdd * 1e15
+echo "clk_pin_ff = $&clk_pin_ff"
 
 * Duty: the pull-up phase (UP high) against the pull-down phase (DNB low)
 let up_high_ps = (t_up_fall - t_up_rise) * 1e12
