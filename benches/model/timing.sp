@@ -57,54 +57,67 @@ xgdswn 0 gdng 0 0 sky130_fd_pr__nfet_01v8 w=5.25 l=0.15 nf=1 ad=1.5225 as=1.5225
 cgdpg gdpg 0 {cpg_wire}
 cgdng gdng 0 {cng_wire}
 
-.save v(pgvdd) v(bdvdd) i(vpg) i(vbd) i(vgd) v(gdsupply) v(xarr.xb5_0.pg) v(xarr.xb5_0.ng)
+* Probes: the gates of each bit's first unit, copied by B sources, whose names a
+* control loop can build; every inner net that the deck reads is named here.
+btpg0 tpg0 0 v=v(xarr.xb0_0.pg)
+btng0 tng0 0 v=v(xarr.xb0_0.ng)
+btpg1 tpg1 0 v=v(xarr.xb1_0.pg)
+btng1 tng1 0 v=v(xarr.xb1_0.ng)
+btpg2 tpg2 0 v=v(xarr.xb2_0.pg)
+btng2 tng2 0 v=v(xarr.xb2_0.ng)
+btpg3 tpg3 0 v=v(xarr.xb3_0.pg)
+btng3 tng3 0 v=v(xarr.xb3_0.ng)
+btpg4 tpg4 0 v=v(xarr.xb4_0.pg)
+btng4 tng4 0 v=v(xarr.xb4_0.ng)
+btpg5 tpg5 0 v=v(xarr.xb5_0.pg)
+btng5 tng5 0 v=v(xarr.xb5_0.ng)
+
+.save v(pgvdd) v(bdvdd) i(vpg) i(vbd) i(vgd) v(gdsupply)
+.save v(tpg0) v(tpg1) v(tpg2) v(tpg3) v(tpg4) v(tpg5) v(tng0) v(tng1) v(tng2) v(tng3) v(tng4) v(tng5)
 
 .control
 set num_threads=1
 tran 2p 6.6n 0 5p
 let period = 1/f0
 let start = 4*period
+echo "cycle_start_s = $&start"
 
-* The model's conductance ramps linearly from the start of conduction to full; the
-* gate's crossings of 20 % and 80 % conductance give the ramp, extrapolated to 0 and
-* 100 %, without the tails near the threshold and the rail.
+* Each bit's gate crossings of the levels at which its switches reach 20 % and 80 %
+* of full conductance, in one cycle from the pfets' turn-on after the carrier's
+* fourth cycle starts. danvera.model.bench extrapolates the model's linear ramps to
+* 0 and 100 % from them. A failed measure keeps its old value: each is set to -1
+* first, which the bench refuses.
 let p20 = p_gate20
 let p80 = p_gate80
 let n20 = n_gate20
 let n80 = n_gate80
-
-* pfets on (PG falls), off (PG rises), nfets on (NG rises), off (NG falls), and the
-* pfets on again a period later
-meas tran p_on20 when v(xarr.xb5_0.pg)=$&p20 fall=1 td=$&start
-meas tran p_on80 when v(xarr.xb5_0.pg)=$&p80 fall=1 td=$&start
-meas tran p_off80 when v(xarr.xb5_0.pg)=$&p80 rise=1 td=$&p_on80
-meas tran p_off20 when v(xarr.xb5_0.pg)=$&p20 rise=1 td=$&p_on80
-meas tran n_on20 when v(xarr.xb5_0.ng)=$&n20 rise=1 td=$&p_off80
-meas tran n_on80 when v(xarr.xb5_0.ng)=$&n80 rise=1 td=$&p_off80
-meas tran n_off80 when v(xarr.xb5_0.ng)=$&n80 fall=1 td=$&n_on80
-meas tran n_off20 when v(xarr.xb5_0.ng)=$&n20 fall=1 td=$&n_on80
-let ramp_p_on = (p_on80 - p_on20)/0.6
-let ramp_p_off = (p_off20 - p_off80)/0.6
-let ramp_n_on = (n_on80 - n_on20)/0.6
-let ramp_n_off = (n_off20 - n_off80)/0.6
-let p_on = p_on20 - 0.2*ramp_p_on
-let p_off = p_off20 + 0.2*ramp_p_off
-let n_on = n_on20 - 0.2*ramp_n_on
-let n_off = n_off20 + 0.2*ramp_n_off
-let up_ps = (p_off - p_on)*1e12
-let dead_ud_ps = (n_on - p_off)*1e12
-let dead_du_ps = (p_on + period - n_off)*1e12
-let ramp_p_on_ps = ramp_p_on*1e12
-let ramp_p_off_ps = ramp_p_off*1e12
-let ramp_n_on_ps = ramp_n_on*1e12
-let ramp_n_off_ps = ramp_n_off*1e12
-echo "up_ps = $&up_ps"
-echo "dead_ud_ps = $&dead_ud_ps"
-echo "dead_du_ps = $&dead_du_ps"
-echo "ramp_p_on_ps = $&ramp_p_on_ps"
-echo "ramp_p_off_ps = $&ramp_p_off_ps"
-echo "ramp_n_on_ps = $&ramp_n_on_ps"
-echo "ramp_n_off_ps = $&ramp_n_off_ps"
+foreach bit 0 1 2 3 4 5
+  let p_on20 = -1
+  let p_on80 = -1
+  let p_off80 = -1
+  let p_off20 = -1
+  let n_on20 = -1
+  let n_on80 = -1
+  let n_off80 = -1
+  let n_off20 = -1
+  meas tran p_on20 when v(tpg{$bit})=$&p20 fall=1 td=$&start
+  meas tran p_on80 when v(tpg{$bit})=$&p80 fall=1 td=$&p_on20
+  meas tran p_off80 when v(tpg{$bit})=$&p80 rise=1 td=$&p_on80
+  meas tran p_off20 when v(tpg{$bit})=$&p20 rise=1 td=$&p_off80
+  let middle = (p_on80 + p_off80)/2
+  meas tran n_on20 when v(tng{$bit})=$&n20 rise=1 td=$&middle
+  meas tran n_on80 when v(tng{$bit})=$&n80 rise=1 td=$&n_on20
+  meas tran n_off80 when v(tng{$bit})=$&n80 fall=1 td=$&n_on80
+  meas tran n_off20 when v(tng{$bit})=$&n20 fall=1 td=$&n_off80
+  echo "p_on20_b{$bit}_s = $&p_on20"
+  echo "p_on80_b{$bit}_s = $&p_on80"
+  echo "p_off80_b{$bit}_s = $&p_off80"
+  echo "p_off20_b{$bit}_s = $&p_off20"
+  echo "n_on20_b{$bit}_s = $&n_on20"
+  echo "n_on80_b{$bit}_s = $&n_on80"
+  echo "n_off80_b{$bit}_s = $&n_off80"
+  echo "n_off20_b{$bit}_s = $&n_off20"
+end
 
 * phase generator, bit drivers and the 63 units' gate drive, over two whole cycles
 let stop = start + 2*period

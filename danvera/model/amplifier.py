@@ -5,7 +5,8 @@
     eff(n)  = Pout(n) / Ps(n)
 
 U1 is the fundamental at RFOUT and P_pfets the power that the selected pfets draw
-from VDD, both from the periodic steady state. The bit drivers' power is taken as
+from VDD, both from the periodic steady state with each selected bit's units as a
+group on that bit's switch timing. The bit drivers' power is taken as
 proportional to the selected weight: each bit's driver is sized for its units, and
 an unselected bit's gates hold still. INL is against the line through codes 0 and
 63, AM-PM against code 63, as the transistor benches measure them.
@@ -14,7 +15,7 @@ an unselected bit's gates hold still. INL is against the line through codes 0 an
 import math
 
 from .. import measure
-from .params import circuit, timing
+from .params import bit_timings, circuit
 from .steady import steady_state
 
 CODES = tuple(range(64))
@@ -24,7 +25,7 @@ def code_figures(values, codes=CODES, harmonics=(1,)):
     """Per code: complex amplitude at RFOUT, output and supply power in W, efficiency
     in %, and the harmonics asked for (complex, at RFOUT)."""
     net = circuit(values)
-    switching = timing(values)
+    switching = bit_timings(values)
     full = net.units
     result = {}
     for n in codes:

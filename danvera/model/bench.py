@@ -1,20 +1,25 @@
 """The command bench `model`: block runs at the corner, the model at all 64 codes, and
-the whole amplifier at code 32 on transistors for comparison.
+the whole amplifier at codes 8, 32 and 63 on transistors for comparison.
 
 Signoff starts it in the project's root with $SIGNOFF_HEADER (the corner's models),
 $SIGNOFF_NETLIST (the blocks, the array extracted where it is drawn) and $SIGNOFF_DIR.
 Each deck under benches/model/ runs in $SIGNOFF_DIR with the header and the netlist
 before it and its project includes written out in place:
 
-    switch.sp   a unit's switches: gate voltages at 20 % and 80 % of full conductance
+    switch.sp   a unit's switches: gate voltages at 20 % and 80 % of full conductance,
+                and drain sweeps at those gates and at full drive for the current limits
     array.sp    the array with its wiring at f0: Cu, TOP parasitic, on-conductances, Cb
     outnet_ac   the output network at f0: Cm at the corner (the outnet_ac bench's deck)
-    timing.sp   the blocks at code 63: the switch gates' timing, driver and phase-generator
-                power, and a replica of a unit's gate drive loaded by its extracted wiring
-    code32.sp   the amplifier at code 32, with the codes bench's settling and window
+    timing.sp   the blocks at code 63: each bit's switch gate timing, driver and
+                phase-generator power, and a replica of a unit's gate drive loaded by
+                its extracted wiring
+    transistors.sp  the amplifier at codes 8, 32 and 63, with the codes bench's settling
+                and window
 
 L1, L2 and their resistors are read from the netlist as built. The parameters go to
-params.txt, which the model reads back. Any failed run or missing figure exits 1.
+params.txt, which the model reads back. The model's output power at code 32, INL at
+code 32 and AM-PM at code 8 are compared with the transistors'. Any failed run or
+missing figure exits 1.
 """
 
 import cmath
@@ -26,6 +31,9 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+from scipy.optimize import brentq
+
 from .. import measure, post
 from . import amplifier, params
 from .network import ModelError
@@ -34,6 +42,7 @@ ROOT = Path(__file__).resolve().parents[2]
 F0 = 915e6
 LOAD_OHM = 50.0
 UNITS = 63
+TRANSISTOR_CODES = (8, 32, 63)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -168,6 +177,178 @@ def array_parameters(figures, f0=F0, units=UNITS):
     }
 
 
+SLEW_FLOOR = 0.1
+
+
+def swing_time(conductance, limit, vdd, floor=SLEW_FLOOR):
+    """Time in s a F to move a capacitor from VDD to floor x VDD through a conductance
+    that saturates at the limit, integral of dv / min(g v, I)."""
+    low = floor * vdd
+    knee = limit / conductance
+    if knee <= low:
+        return (vdd - low) / limit
+    if knee >= vdd:
+        return math.log(vdd / low) / conductance
+    return math.log(knee / low) / conductance + (vdd - knee) / limit
+
+
+def slew_limit(vds, current, conductance, vdd, floor=SLEW_FLOOR):
+    """The current limit I at which a conductance g, min(g v, I), moves a capacitor from
+    VDD to floor x VDD in the time that the switch's swept current i(v) does:
+
+        integral from floor VDD to VDD of dv / min(g v, I) = integral of dv / i(v).
+
+    A switch that saturates nowhere in the swing gives g VDD, the limit at its top;
+    one whose current lies above its own conductance's line is refused."""
+    vds = np.asarray(vds, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vds.ndim != 1 or vds.shape != current.shape or len(vds) < 3:
+        raise BenchError(f"switch sweep: {len(vds)} voltages and {len(current)} currents, not one curve of 3 points or more")
+    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(current))):
+        raise BenchError("switch sweep: holds a value that is not finite")
+    if not conductance > 0 or not vdd > 0:
+        raise BenchError(f"switch sweep: conductance {conductance:g} S and supply {vdd:g} V must be positive")
+    order = np.argsort(vds)
+    vds, current = vds[order], current[order]
+    if np.any(np.diff(vds) <= 0):
+        raise BenchError("switch sweep: a drain voltage repeats")
+    low = floor * vdd
+    if vds[0] > low or vds[-1] < vdd * (1 - 1e-6):
+        raise BenchError(f"switch sweep: {vds[0]:g} to {vds[-1]:g} V does not span {low:g} to {vdd:g} V")
+    grid = np.linspace(low, vdd, 2001)
+    along = np.interp(grid, vds, current)
+    if np.any(along <= 0):
+        raise BenchError("switch sweep: the current is not positive over the swing; the sweep's sign is swapped")
+    measured = float(np.trapezoid(1.0 / along, grid))
+    unlimited = swing_time(conductance, math.inf, vdd, floor)
+    if measured < 0.98 * unlimited:
+        raise BenchError(f"switch sweep: the current moves the swing in {measured:.4g} s/F, faster than its conductance "
+                         f"alone ({unlimited:.4g} s/F): the conductance or the sweep is wrong")
+    if measured <= unlimited:
+        return conductance * vdd
+    return brentq(lambda limit: swing_time(conductance, limit, vdd, floor) - measured, 1e-9 * conductance * vdd, conductance * vdd,
+                  xtol=1e-15, rtol=1e-12)
+
+
+def switch_limits(folder, gn, gp, vdd):
+    """The model's current limits in mA, at 100, 80 and 20 % of each switch's
+    conductance, from the switch deck's drain sweeps."""
+    values = {}
+    for name, conductance in (("n", gn), ("p", gp)):
+        for share, suffix in ((1.0, ""), (0.8, "80"), (0.2, "20")):
+            path = Path(folder) / f"switch_{name}{round(100 * share)}.dat"
+            record = read_sweep(path)
+            try:
+                limit = slew_limit(record["vds"], record["current"], share * conductance, vdd)
+            except BenchError as error:
+                raise BenchError(f"{path}: {error}") from None
+            values[f"limit_{name}{suffix}_ma"] = limit * 1e3
+    return values
+
+
+def read_sweep(path):
+    """Columns vds and current of a drain sweep's record."""
+    try:
+        return measure.read_record(path, ("vds", "current"))
+    except measure.MeasurementError as error:
+        raise BenchError(str(error)) from None
+
+
+CROSSINGS = ("p_on20", "p_on80", "p_off80", "p_off20", "n_on20", "n_on80", "n_off80", "n_off20")
+
+
+def bit_timing(figures, bit, period, cycle_start):
+    """One bit's switch timing in ps, as the parameter file's keys, from its gates'
+    crossings of the levels of 20 % and 80 % conductance (figures CROSSING_bBIT_s, in
+    s, one cycle from the pfets' turn-on after cycle_start). Each edge's linear ramp
+    is extrapolated from its two crossings to 0 and 100 %:
+
+        ramp = |t80 - t20| / 0.6,   threshold at t20 -+ 0.2 ramp (turning on, off)
+        up = p_off - p_on,   dead_ud = n_on - p_off,   dead_du = p_on + T - n_off
+        start = (p_on - cycle_start) mod T
+
+    A crossing that is missing, not a number, before cycle_start (a failed measure) or
+    out of order on its edge fails."""
+    times = {}
+    for name in CROSSINGS:
+        key = f"{name}_b{bit}_s"
+        value = figures.get(key)
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"timing: bit {bit}: no crossing {key}")
+        if value < cycle_start:
+            raise BenchError(f"timing: bit {bit}: {key} = {value:.6g} s lies before the cycle that starts at {cycle_start:.6g} s: its measure failed")
+        times[name] = value
+    ramps = {
+        "ramp_p_on": (times["p_on80"] - times["p_on20"]) / 0.6,
+        "ramp_p_off": (times["p_off20"] - times["p_off80"]) / 0.6,
+        "ramp_n_on": (times["n_on80"] - times["n_on20"]) / 0.6,
+        "ramp_n_off": (times["n_off20"] - times["n_off80"]) / 0.6,
+    }
+    for name, ramp in ramps.items():
+        if ramp <= 0:
+            raise BenchError(f"timing: bit {bit}: the 20 % and 80 % crossings of {name[5:]} are out of order")
+    p_on = times["p_on20"] - 0.2 * ramps["ramp_p_on"]
+    p_off = times["p_off20"] + 0.2 * ramps["ramp_p_off"]
+    n_on = times["n_on20"] - 0.2 * ramps["ramp_n_on"]
+    n_off = times["n_off20"] + 0.2 * ramps["ramp_n_off"]
+    spans = {"up": p_off - p_on, "dead_ud": n_on - p_off, "dead_du": p_on + period - n_off}
+    down = period - sum(spans.values())
+    if spans["up"] <= 0 or n_off <= n_on:
+        raise BenchError(f"timing: bit {bit}: no pull-up or no pull-down between the crossings")
+    for name in ("dead_ud", "dead_du"):
+        if abs(spans[name]) >= period / 4:
+            raise BenchError(f"timing: bit {bit}: {name} of {spans[name] * 1e12:.1f} ps is not an edge's dead time; the crossings are from different cycles")
+    if abs(down - (n_off - n_on)) > 1e-6 * period:
+        raise BenchError(f"timing: bit {bit}: the edges do not close one period")
+    timing = {"start": (p_on - cycle_start) % period, **spans, **ramps}
+    return {f"{name}_b{bit}_ps": value * 1e12 for name, value in timing.items()}
+
+
+def inl_from_origin(amplitudes, code, full=63):
+    """INL of one code in LSB against the line through zero and the full code:
+    (A(n) - n A(full) / full) / (A(full) / full)."""
+    for needed in (code, full):
+        if needed not in amplitudes or not math.isfinite(amplitudes[needed]):
+            raise BenchError(f"INL: no amplitude at code {needed}")
+    lsb = amplitudes[full] / full
+    if lsb <= 0:
+        raise BenchError(f"INL: code {full} has no output")
+    return (amplitudes[code] - code * lsb) / lsb
+
+
+def ampm_against(phases, code, reference=63):
+    """Phase of one code against the reference code in deg, wrapped to (-180, 180]."""
+    for needed in (code, reference):
+        if needed not in phases or not math.isfinite(phases[needed]):
+            raise BenchError(f"AM-PM: no phase at code {needed}")
+    return measure.wrap_degrees(phases[code] - phases[reference])
+
+
+def comparison(model, circuit, inl_code=32, ampm_code=8):
+    """The model's INL and AM-PM against the transistors', each side given as
+    {code: (amplitude, phase in deg)}: signed figures of both and the differences,
+
+        inl_err = |INL_model - INL_circuit|,   ampm_err = |wrap(AMPM_model - AMPM_circuit)|.
+
+    Code 0 is not needed: the model's is zero, and the transistors' lies 126 dB below
+    code 63 (the codes bench's leakage), which moves INL at code 32 by 2e-5 LSB."""
+    figures = {}
+    for side, runs in (("model", model), ("circuit", circuit)):
+        amplitudes = {code: run[0] for code, run in runs.items()}
+        phases = {code: run[1] for code, run in runs.items()}
+        figures[f"inl{inl_code}_{side}_lsb"] = inl_from_origin(amplitudes, inl_code)
+        figures[f"ampm{ampm_code}_{side}_deg"] = ampm_against(phases, ampm_code)
+    inl_signed = figures[f"inl{inl_code}_model_lsb"] - figures[f"inl{inl_code}_circuit_lsb"]
+    ampm_signed = measure.wrap_degrees(figures[f"ampm{ampm_code}_model_deg"] - figures[f"ampm{ampm_code}_circuit_deg"])
+    figures.update({
+        f"inl{inl_code}_err_lsb": abs(inl_signed),
+        f"inl{inl_code}_err_signed_lsb": inl_signed,
+        f"ampm{ampm_code}_err_deg": abs(ampm_signed),
+        f"ampm{ampm_code}_err_signed_deg": ampm_signed,
+    })
+    return figures
+
+
 def write_codes(path, per_code):
     """The model at every code, for the datasheet's curves."""
     with open(path, "w") as out:
@@ -200,20 +381,23 @@ def main():
         def deck(name, path, wanted, preamble=()):
             return run(name, compose(path, header, netlist_path, extracted, preamble), folder, wanted)
 
-        switch = deck("switch", "benches/model/switch.sp", ("n_gate20_v", "n_gate80_v", "p_gate20_v", "p_gate80_v"))
+        switch = deck("switch", "benches/model/switch.sp", ("gn_switch_ms", "gp_switch_ms", "n_gate20_v", "n_gate80_v", "p_gate20_v", "p_gate80_v"))
+        values.update(switch_limits(folder, switch["gn_switch_ms"] * 1e-3, switch["gp_switch_ms"] * 1e-3, vdd))
         array = deck("array", "benches/model/array.sp", ("ztop_n_re", "ztop_n_im", "ztop_p_re", "ztop_p_im", "divider", "follow"))
         values.update(array_parameters(array))
         outnet = deck("outnet", "benches/outnet_ac.sp", ("cm_pf",))
         values["cm_pf"] = outnet["cm_pf"]
-        timing_keys = ("up_ps", "dead_ud_ps", "dead_du_ps", "ramp_p_on_ps", "ramp_p_off_ps", "ramp_n_on_ps", "ramp_n_off_ps", "phasegen_mw", "driver_mw")
         pg, ng = ("xb5_0_pg", "xb5_0_ng") if extracted else ("", "")
         timing_params = (
             f".param n_gate20={switch['n_gate20_v']:.6g} n_gate80={switch['n_gate80_v']:.6g}",
             f".param p_gate20={switch['p_gate20_v']:.6g} p_gate80={switch['p_gate80_v']:.6g}",
             f".param cpg_wire={wiring(netlist, pg) if pg else 0:.6g} cng_wire={wiring(netlist, ng) if ng else 0:.6g}",
         )
-        timing = deck("timing", "benches/model/timing.sp", timing_keys + ("bitdrv_mw", "gate_mw"), timing_params)
-        values.update({key: timing[key] for key in timing_keys})
+        crossings = tuple(f"{name}_b{bit}_s" for bit in range(params.BITS) for name in CROSSINGS)
+        timing = deck("timing", "benches/model/timing.sp", crossings + ("cycle_start_s", "phasegen_mw", "driver_mw", "bitdrv_mw", "gate_mw"), timing_params)
+        for bit in range(params.BITS):
+            values.update(bit_timing(timing, bit, 1 / F0, timing["cycle_start_s"]))
+        values.update(phasegen_mw=timing["phasegen_mw"], driver_mw=timing["driver_mw"])
         parameter_file = Path(folder) / "params.txt"
         params.write(parameter_file, values, (
             f"Danvera model parameters at {corner}, written by the model bench (danvera.model.bench)",
@@ -227,16 +411,20 @@ def main():
         model_s = time.perf_counter() - started
 
         started = time.perf_counter()
-        deck("code32", "benches/model/code32.sp", ())
+        deck("transistors", "benches/model/transistors.sp", ())
         transistor_s = time.perf_counter() - started
-        code32 = post.code_figures(Path(folder) / "code_32.dat")
+        circuit = {code: post.code_figures(Path(folder) / f"code_{code}.dat") for code in TRANSISTOR_CODES}
         write_codes(Path(folder) / "model_codes.csv", per_code)
+        against = comparison(
+            {code: (abs(per_code[code]["u1"]), math.degrees(cmath.phase(per_code[code]["u1"]))) for code in TRANSISTOR_CODES},
+            {code: (run["amplitude"], run["phase"]) for code, run in circuit.items()},
+        )
     except (BenchError, ModelError, params.ParameterError, measure.MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     pout32_model = measure.dbm(per_code[32]["pout_w"])
-    pout32_circuit = measure.dbm(measure.output_power(code32["amplitude"], LOAD_OHM))
+    pout32_circuit = measure.dbm(measure.output_power(circuit[32]["amplitude"], LOAD_OHM))
     figures = {
         "err32_db": abs(pout32_model - pout32_circuit),
         "err32_signed_db": pout32_model - pout32_circuit,
@@ -250,11 +438,12 @@ def main():
         "inl64_code": over_codes["inl64_code"],
         "ampm64_deg": over_codes["ampm64_deg"],
         "ampm64_code": over_codes["ampm64_code"],
+        **against,
         "bitdrv_mw": timing["bitdrv_mw"],
         "gate_mw": timing["gate_mw"],
         "model_64_codes_s": model_s,
-        "transistor_code32_s": transistor_s,
-        "model_share_pct": 100 * model_s / transistor_s,
+        "transistor_codes_s": transistor_s,
+        "model_share_pct": 100 * model_s / (transistor_s / len(TRANSISTOR_CODES)),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -6,7 +6,8 @@ The two files are the model bench's parameters at the typical corner and at the 
 corner (ss, 1.7 V, 85 C). Each point (r_opt, Cu) is scaled from the as-built point of
 each file, with s = Cu / Cu_tt:
 
-    gp, gn, Cb, P_drivers   times s (switches and drivers sized for their unit: a constant time constant)
+    gp, gn, the switches' current limits, Cb, P_drivers
+                            times s (switches and drivers sized for their unit: a constant time constant)
     Ctop, P_phasegen        kept
     L1                      w0 L1 - 1 / (w0 (N Cu + Ctop)) kept at the as-built offset (tt), R1 = w0 L1 / Q
     Cm, L2                  matching formulas for r_opt with Q = 10, R2 = w0 L2 / Q
@@ -29,6 +30,7 @@ Q = 10.0
 R_OPTS = tuple(10.0 + 2.5 * k for k in range(17))
 CUS_FF = tuple(range(30, 121, 10))
 EFF32_GOAL_PCT = 15.0
+LIMITS = ("limit_p_ma", "limit_p80_ma", "limit_p20_ma", "limit_n_ma", "limit_n80_ma", "limit_n20_ma")
 
 # name: (figure, lowest, highest, meaning)
 BOUNDS = {
@@ -51,7 +53,7 @@ def point(tt, slow, r_opt, cu_ff):
     corners = []
     for values in (tt, slow):
         new = dict(values)
-        for key in ("gp_ms", "gn_ms", "cb_ff", "driver_mw"):
+        for key in ("gp_ms", "gn_ms", "cb_ff", "driver_mw", *LIMITS):
             new[key] = values[key] * scale
         new["cu_ff"] = cu_ff * values["cu_ff"] / tt["cu_ff"]
         new["cm_pf"] = cm * 1e12 * values["cm_pf"] / tt["cm_pf"]

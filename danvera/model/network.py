@@ -1,28 +1,46 @@
 """Kirchhoff's equations of the series-tuned switched-capacitor array.
 
-n of the N units are selected and switch between VDD and VSS; the other N - n are
-held at VSS by their nfets. Each unit is Cu from its bottom plate to TOP, with Cb
-from the bottom plate to VSS (the MIM's bottom plate and the switches' drains). TOP
-has Ctop to VSS. L1 with R1 and L2 with R2 carry one current I in series from TOP to
-RFOUT, where Cm and the load RL sit; no capacitance sits between the coils at X.
+The selected units form groups, each switching between VDD and VSS on its own
+schedule (one group a code bit, 2^k units, each bit with its own gate timing); the
+N - n unselected units are held at VSS by their nfets. Each unit is Cu from its
+bottom plate to TOP, with Cb from the bottom plate to VSS (the MIM's bottom plate and
+the switches' drains). TOP has Ctop to VSS. L1 with R1 and L2 with R2 carry one
+current I in series from TOP to RFOUT, where Cm and the load RL sit; no capacitance
+sits between the coils at X.
 
-With the state x = [Va, Vg, V, I, u] (selected plates, unselected plates, TOP, coil
-current, RFOUT), between two switch events:
+With the state x = [V_1 .. V_m, Vg, V, I, u] (the m selected groups' plates, the
+unselected plates, TOP, coil current, RFOUT), between two switch events:
 
-    selected, per unit:    (Cb + Cu) dVa/dt - Cu dV/dt = ap gp (VDD - Va) - an gn Va
-    unselected, per unit:  (Cb + Cu) dVg/dt - Cu dV/dt = -gn Vg
-    TOP:                   -n Cu dVa/dt - (N - n) Cu dVg/dt + (N Cu + Ctop) dV/dt = -I
-    coils:                 (L1 + L2) dI/dt = V - (R1 + R2) I - u
-    output:                Cm du/dt = I - u / RL
+    selected group k, per unit:  (Cb + Cu) dV_k/dt - Cu dV/dt = ip_k - in_k + j_k
+    unselected, per unit:        (Cb + Cu) dVg/dt - Cu dV/dt = -gn Vg
+    TOP:     -Cu sum_k n_k dV_k/dt - (N - n) Cu dVg/dt + (N Cu + Ctop) dV/dt = -I
+    coils:   (L1 + L2) dI/dt = V - (R1 + R2) I - u
+    output:  Cm du/dt = I - u / RL
 
-gp and gn are a unit's on-conductances and ap, an in [0, 1] the share of them that
-conducts (0 open, 1 fully on, between them on an edge). Written as M dx/dt = A x + b.
-This is the paper's network with L1 moved from shunt to series: its L1 from TOP to
-ground and its separate L2 current become the one series current I.
+n_k is group k's units and n their sum. A switch is a conductance that saturates at
+its current limit: the pfet of group k delivers into its plate, and the nfet takes
+from it,
 
-An empty group has no state: Va is dropped at n = 0 and Vg at n = N. Without any
-parasitic (Cb = Ctop = 0) M is singular: TOP then has no capacitance of its own, and
-the equation along M's null space is a constraint (the coil current equals the
+    ip_k = clip(ap gp (VDD - V_k), -Ip(ap), Ip(ap))
+    in_k = clip(an gn V_k, -In(an), In(an))
+
+where gp, gn are a unit's on-conductances, ap, an in [0, 1] the share of them that
+conducts (0 open, 1 fully on, between them on an edge), and Ip(a), In(a) the current
+limits at that share (a table of shares against currents, through 0 at a = 0; an
+empty table is no limit). The unselected nfets are fully on and stay linear: they
+carry only TOP's swing through their plates (letting them saturate too moved AM-PM
+by 0.02 deg at most, at tt), and they keep a path for the coil current without
+parasitics. j_k is the charge that the group's moving gates couple into its plates
+through the switches' gate-drain capacitance (overlap and channel), a current set by
+the schedule (danvera.model.steady). On each
+interval a switch is either linear (its conductance) or saturated (a current source
+of Ip or In, with the sign of its voltage), so the network is linear there, written
+as M dx/dt = A x + b. This is the paper's network with L1 moved from shunt to series:
+its L1 from TOP to ground and its separate L2 current become the one series current I.
+
+An empty group has no state: no selected group at n = 0 and no Vg at n = N. Without
+any parasitic (Cb = Ctop = 0) M is singular: TOP then has no capacitance of its own,
+and the equation along M's null space is a constraint (the coil current equals the
 switches' current), solved for the common-mode voltage at each instant.
 """
 
@@ -30,7 +48,7 @@ from dataclasses import dataclass
 
 import numpy as np
 
-STATES = ("Va", "Vg", "V", "I", "u")
+LINEAR = 0
 
 
 class ModelError(ValueError):
@@ -39,7 +57,13 @@ class ModelError(ValueError):
 
 @dataclass(frozen=True)
 class Circuit:
-    """Element values in SI units; conductances and capacitances of one unit."""
+    """Element values in SI units; conductances, current limits and capacitances of one
+    unit. limit_p and limit_n are ((share, amperes), ...) with shares rising in (0, 1].
+    gate_p and gate_n are each gate's voltage at its switch's threshold and at full
+    conductance (the linear conductance's ends); couple_p and couple_n the charge in C
+    that the gate couples into the plate before, during and after the conduction ramp,
+    as the switch turns on and as it turns off: ((before, ramp, after), (before, ramp,
+    after)). Empty tables: no limit, no coupling."""
 
     vdd: float
     cu: float
@@ -54,35 +78,121 @@ class Circuit:
     cm: float
     rl: float
     units: int = 63
+    limit_p: tuple = ()
+    limit_n: tuple = ()
+    gate_p: tuple = ()
+    gate_n: tuple = ()
+    couple_p: tuple = ()
+    couple_n: tuple = ()
+
+    @property
+    def saturates(self):
+        return bool(self.limit_p or self.limit_n)
 
 
-def equations(circuit, n, ap, an):
-    """M, A, b and the names of the states kept, for n selected units with the
-    selected switches conducting the shares ap (pfet) and an (nfet)."""
+@dataclass(frozen=True)
+class Group:
+    """Selected units switching together: their count, the conducting shares of their
+    pfets and nfets on this interval, the current that their gates couple into each
+    plate, and each switch's mode (LINEAR, or +1 or -1 for a current source of the
+    limit with that sign)."""
+
+    units: int
+    ap: float
+    an: float
+    injection: float = 0.0
+    mode_p: int = LINEAR
+    mode_n: int = LINEAR
+
+
+def current_limit(table, share):
+    """A switch's current limit at a conducting share, interpolated linearly between
+    the table's points and from 0 at share 0; no table, no limit."""
+    if not table:
+        return np.inf
+    shares = [0.0] + [point[0] for point in table]
+    currents = [0.0] + [point[1] for point in table]
+    return float(np.interp(share, shares, currents))
+
+
+def check_limit(table, name):
+    """A limit table whose shares rise within (0, 1] to 1 and whose currents are positive."""
+    if not table:
+        return
+    shares = [point[0] for point in table]
+    currents = [point[1] for point in table]
+    if any(b <= a for a, b in zip(shares, shares[1:])) or shares[0] <= 0 or shares[-1] != 1.0:
+        raise ModelError(f"{name}: shares {shares} do not rise from above 0 to 1")
+    if any(not current > 0 for current in currents):
+        raise ModelError(f"{name}: currents {currents} are not all positive")
+
+
+def mode(share, conductance, limit, voltage):
+    """LINEAR while the conductance's current stays within the limit, else the sign of
+    the voltage across the switch (saturated)."""
+    if share <= 0 or abs(share * conductance * voltage) <= limit:
+        return LINEAR
+    return 1 if voltage > 0 else -1
+
+
+def excess(share, conductance, limit, voltage):
+    """How far the conductance's current lies beyond the limit, in amperes (negative
+    inside it); its sign change marks the edge between the two modes."""
+    if share <= 0 or not np.isfinite(limit):
+        return -np.inf
+    return abs(share * conductance * voltage) - limit
+
+
+def state_names(groups, circuit):
+    """The states kept, with the selected groups named V1, V2, ...; no Vg when every unit
+    is selected."""
+    n = sum(group.units for group in groups)
+    names = [f"V{index + 1}" for index in range(len(groups))]
+    if n < circuit.units:
+        names.append("Vg")
+    return tuple(names + ["V", "I", "u"])
+
+
+def equations(circuit, groups):
+    """M, A, b and the names of the states, for the selected groups (Group)."""
     c = circuit
     N = c.units
-    if not 0 <= n <= N:
-        raise ModelError(f"code {n} is outside 0 to {N}")
+    n = sum(group.units for group in groups)
+    if not 0 <= n <= N or any(group.units <= 0 for group in groups):
+        raise ModelError(f"groups of {[group.units for group in groups]} units do not fit {N}")
     L = c.l1 + c.l2
     R = c.r1 + c.r2
     if L <= 0 or c.cm <= 0 or c.rl <= 0 or c.cu <= 0:
         raise ModelError("L1 + L2, Cm, RL and Cu must be positive")
-    M = np.zeros((5, 5))
-    A = np.zeros((5, 5))
-    b = np.zeros(5)
-    va, vg, v, i, u = range(5)
-    # selected plates, per unit
-    M[va, va] = c.cb + c.cu
-    M[va, v] = -c.cu
-    A[va, va] = -(ap * c.gp + an * c.gn)
-    b[va] = ap * c.gp * c.vdd
+    names = state_names(groups, c)
+    size = len(names)
+    M = np.zeros((size, size))
+    A = np.zeros((size, size))
+    b = np.zeros(size)
+    v, i, u = size - 3, size - 2, size - 1
+    # selected plates, per unit of each group
+    for k, group in enumerate(groups):
+        M[k, k] = c.cb + c.cu
+        M[k, v] = -c.cu
+        b[k] += group.injection
+        if group.mode_p == LINEAR:
+            A[k, k] -= group.ap * c.gp
+            b[k] += group.ap * c.gp * c.vdd
+        else:
+            b[k] += group.mode_p * current_limit(c.limit_p, group.ap)
+        if group.mode_n == LINEAR:
+            A[k, k] -= group.an * c.gn
+        else:
+            b[k] -= group.mode_n * current_limit(c.limit_n, group.an)
+        M[v, k] = -group.units * c.cu
     # unselected plates, per unit, held by their nfets
-    M[vg, vg] = c.cb + c.cu
-    M[vg, v] = -c.cu
-    A[vg, vg] = -c.gn
+    if n < N:
+        g = len(groups)
+        M[g, g] = c.cb + c.cu
+        M[g, v] = -c.cu
+        A[g, g] = -c.gn
+        M[v, g] = -(N - n) * c.cu
     # TOP
-    M[v, va] = -n * c.cu
-    M[v, vg] = -(N - n) * c.cu
     M[v, v] = N * c.cu + c.ctop
     A[v, i] = -1.0
     # coils in series
@@ -94,9 +204,7 @@ def equations(circuit, n, ap, an):
     M[u, u] = c.cm
     A[u, i] = 1.0
     A[u, u] = -1.0 / c.rl
-    keep = [k for k in range(5) if not (k == va and n == 0) and not (k == vg and n == N)]
-    names = tuple(STATES[k] for k in keep)
-    return M[np.ix_(keep, keep)], A[np.ix_(keep, keep)], b[keep], names
+    return M, A, b, names
 
 
 def coordinates(M, tolerance=1e-7):
@@ -131,7 +239,7 @@ def explicit(M, A, b, tolerance=1e-7):
     A21, A22 = U2.T @ A @ V1, U2.T @ A @ V2
     b1, b2 = U1.T @ b, U2.T @ b
     if np.linalg.matrix_rank(A22) < A22.shape[0]:
-        raise ModelError("the coil current has no conducting path: no parasitic capacitance at TOP or the plates, and every switch open")
+        raise ModelError("the coil current has no conducting path: no parasitic capacitance at TOP or the plates, and every switch open or saturated")
     K = np.linalg.solve(A22, np.column_stack([A21, b2]))
     K21, k2 = K[:, :rank], K[:, rank]
     F = (A11 - A12 @ K21) / s[:rank, None]

@@ -1,7 +1,9 @@
 """The model's parameter file: one `key = value` line a parameter, in the units that
 the key names, with comment lines after '#'. The model bench writes one at each
 corner; every key must be there once, be a number, and lie in its range, or
-reading fails with a message that names the key.
+reading fails with a message that names the key. Each bit's switch timing has its
+own keys (start_b0_ps to ramp_n_off_b5_ps), and a switch's current limit is given at
+20 %, 80 % and 100 % of its conductance.
 """
 
 import math
@@ -21,22 +23,36 @@ KEYS = {
     "ctop_ff": (0.0, 1e5, "TOP parasitic to VSS, array and wiring"),
     "gp_ms": (1e-3, 1e9, "a unit's pfet on-conductance"),
     "gn_ms": (1e-3, 1e9, "a unit's nfet on-conductance"),
+    "limit_p_ma": (1e-6, 1e6, "a unit's pfet current limit at full conductance"),
+    "limit_p80_ma": (1e-6, 1e6, "a unit's pfet current limit at 80 % of full conductance"),
+    "limit_p20_ma": (1e-6, 1e6, "a unit's pfet current limit at 20 % of full conductance"),
+    "limit_n_ma": (1e-6, 1e6, "a unit's nfet current limit at full conductance"),
+    "limit_n80_ma": (1e-6, 1e6, "a unit's nfet current limit at 80 % of full conductance"),
+    "limit_n20_ma": (1e-6, 1e6, "a unit's nfet current limit at 20 % of full conductance"),
     "cm_pf": (0.01, 1e3, "matching capacitor at the corner"),
     "l1_nh": (0.01, 1e3, "series tuning coil"),
     "r1_ohm": (0.0, 1e3, "series resistance of L1"),
     "l2_nh": (0.01, 1e3, "matching coil"),
     "r2_ohm": (0.0, 1e3, "series resistance of L2"),
     "rl_ohm": (1.0, 1e4, "load"),
-    "up_ps": (1.0, 1e6, "pfets conducting, threshold to threshold"),
-    "dead_ud_ps": (-1e3, 1e3, "pfets' turn-off to nfets' turn-on (negative: overlap)"),
-    "dead_du_ps": (-1e3, 1e3, "nfets' turn-off to pfets' turn-on (negative: overlap)"),
-    "ramp_p_on_ps": (0.0, 1e3, "pfet gate edge, threshold to full conductance, turning on"),
-    "ramp_p_off_ps": (0.0, 1e3, "pfet gate edge, full conductance to threshold, turning off"),
-    "ramp_n_on_ps": (0.0, 1e3, "nfet gate edge, threshold to full conductance, turning on"),
-    "ramp_n_off_ps": (0.0, 1e3, "nfet gate edge, full conductance to threshold, turning off"),
     "driver_mw": (0.0, 1e3, "bit drivers' and the units' final inverters' supply power at code 63"),
     "phasegen_mw": (0.0, 1e3, "phase generator's supply power"),
 }
+
+# each bit's switch timing, at a unit of that bit
+BITS = 6
+TIMING = {
+    "start": (0.0, 1e6, "pfets' turn-on, from the carrier source's cycle start"),
+    "up": (1.0, 1e6, "pfets conducting, threshold to threshold"),
+    "dead_ud": (-1e3, 1e3, "pfets' turn-off to nfets' turn-on (negative: overlap)"),
+    "dead_du": (-1e3, 1e3, "nfets' turn-off to pfets' turn-on (negative: overlap)"),
+    "ramp_p_on": (0.0, 1e3, "pfet gate edge, threshold to full conductance, turning on"),
+    "ramp_p_off": (0.0, 1e3, "pfet gate edge, full conductance to threshold, turning off"),
+    "ramp_n_on": (0.0, 1e3, "nfet gate edge, threshold to full conductance, turning on"),
+    "ramp_n_off": (0.0, 1e3, "nfet gate edge, full conductance to threshold, turning off"),
+}
+KEYS.update({f"{name}_b{bit}_ps": (low, high, f"bit {bit}: {meaning}")
+             for bit in range(BITS) for name, (low, high, meaning) in TIMING.items()})
 
 
 class ParameterError(ValueError):
@@ -76,10 +92,16 @@ def read(path):
         raise ParameterError(f"{path}: missing {', '.join(missing)}")
     if values["units"] != int(values["units"]):
         raise ParameterError(f"{path}: units is not a whole number: {values['units']:g}")
+    if 2 ** BITS - 1 != values["units"]:
+        raise ParameterError(f"{path}: units = {values['units']:g} is not the {2 ** BITS - 1} of {BITS} bits")
     period_ps = 1e12 / values["f0_hz"]
-    down_ps = period_ps - values["up_ps"] - values["dead_ud_ps"] - values["dead_du_ps"]
-    if down_ps <= 0:
-        raise ParameterError(f"{path}: up_ps, dead_ud_ps and dead_du_ps leave no pull-down in the period of {period_ps:.1f} ps")
+    for bit in range(BITS):
+        keys = [f"{name}_b{bit}_ps" for name in ("up", "dead_ud", "dead_du")]
+        down_ps = period_ps - sum(values[key] for key in keys)
+        if down_ps <= 0:
+            raise ParameterError(f"{path}: {', '.join(keys)} leave no pull-down in the period of {period_ps:.1f} ps")
+        if values[f"start_b{bit}_ps"] >= period_ps:
+            raise ParameterError(f"{path}: start_b{bit}_ps = {values[f'start_b{bit}_ps']:g} is not within the period of {period_ps:.1f} ps")
     return values
 
 
@@ -111,18 +133,22 @@ def circuit(values):
         cm=values["cm_pf"] * 1e-12,
         rl=values["rl_ohm"],
         units=int(values["units"]),
+        limit_p=tuple((share, values[f"limit_p{suffix}_ma"] * 1e-3) for share, suffix in LIMIT_SHARES),
+        limit_n=tuple((share, values[f"limit_n{suffix}_ma"] * 1e-3) for share, suffix in LIMIT_SHARES),
     )
 
 
-def timing(values):
-    """The selected switches' timing in seconds."""
+LIMIT_SHARES = ((0.2, "20"), (0.8, "80"), (1.0, ""))
+
+
+def timing(values, bit=BITS - 1):
+    """One bit's switch timing in seconds (bit 5's unless named)."""
     return Timing(
         period=1.0 / values["f0_hz"],
-        up=values["up_ps"] * PS,
-        dead_ud=values["dead_ud_ps"] * PS,
-        dead_du=values["dead_du_ps"] * PS,
-        ramp_p_on=values["ramp_p_on_ps"] * PS,
-        ramp_p_off=values["ramp_p_off_ps"] * PS,
-        ramp_n_on=values["ramp_n_on_ps"] * PS,
-        ramp_n_off=values["ramp_n_off_ps"] * PS,
+        **{name: values[f"{name}_b{bit}_ps"] * PS for name in TIMING},
     )
+
+
+def bit_timings(values):
+    """Every bit's switch timing, bit 0 first."""
+    return tuple(timing(values, bit) for bit in range(BITS))

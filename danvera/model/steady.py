@@ -1,24 +1,36 @@
-"""The switch schedule over one carrier period and the network's periodic steady state.
+"""The switch schedule over a carrier period and the network's periodic steady state.
 
-Phases, from the instant the selected pfets start to conduct (t = 0): pull-up, both
-open (dead time up to down), pull-down, both open (dead time down to up). A negative
-dead time is an overlap, in which both conduct. Each switch's conductance ramps
-linearly over its gate edge, from zero at its threshold to full at the rail (a
-linear gate edge and a conductance linear in overdrive); a ramp is cut into equal
-steps of constant conductance.
+Each group of selected units has its own schedule, from the instant its pfets start
+to conduct (its start): pull-up, both open (dead time up to down), pull-down, both
+open (dead time down to up). A negative dead time is an overlap, in which both
+conduct. Each switch's conductance ramps linearly over its gate edge, from zero at
+its threshold to full at the rail (a linear gate edge and a conductance linear in
+overdrive). The period is cut at every group's ramp steps into intervals of constant
+conducting shares, taken at each interval's middle, and where the switches can
+saturate into intervals of at most SATURATING_STEP.
 
-On each step the network is linear, dz/dt = F z + g, and with y = [z; 1]
+On each interval the network is linear in each switch's mode, dz/dt = F z + g, and
+with y = [z; 1]
 
-    y(t0 + s) = expm(Ab s) y(t0),    Ab = [[F, g], [0, 0]],
+    y(t0 + s) = expm(Ab s) y(t0),    Ab = [[F, g], [0, 0]].
 
-so one period maps z0 to Phi z0 + gamma, and the periodic steady state is
-z0 = (I - Phi)^-1 gamma. The harmonic k of any state over the period is
+A switch's mode is set by the state at the interval's start. Where the state crosses
+the edge between the modes (a switch's excess current, |a g v| - I(a), changes sign)
+the interval is cut at the crossing, found by linear interpolation of the excess
+between the interval's ends, and the switch changes mode there. With the pieces of a
+trace fixed, one period maps z0 to Phi z0 + gamma, and
 
-    X_k = 2/T sum over steps of exp(-j k w t0) [integral from 0 to s of expm((Ab - j k w) r) dr] y(t0),
+    z0 = (I - Phi)^-1 gamma
+
+is the periodic steady state of that piecewise-linear network. A saturating network
+is traced again from each z0 until z0 holds still (the pieces move with it); linear
+switches need one trace. The harmonic k of any state over the period is
+
+    X_k = 2/T sum over pieces of exp(-j k w t0) [integral from 0 to s of expm((Ab - j k w) r) dr] y(t0),
 
 with the integral as the upper right block of expm([[Ab - j k w, I], [0, 0]] s)
 (Van Loan). The supply charge is the same integral at k = 0 of the pfets' current,
-n ap gp (VDD - Va).
+n ap gp (VDD - V_k) while linear and the limit while saturated.
 """
 
 from dataclasses import dataclass, field
@@ -26,19 +38,24 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.linalg import expm
 
-from .network import ModelError, equations, explicit
+from .network import LINEAR, Group, ModelError, check_limit, current_limit, equations, excess, explicit, mode
 
 RAMP_STEPS = 4
+SATURATING_STEP = 5e-12
+SPLITS_PER_INTERVAL = 8
+ITERATIONS = 60
+TOLERANCE = 1e-9
 
 
 @dataclass(frozen=True)
 class Timing:
-    """Switch timing of the selected units in seconds, from the pfets' turn-on.
+    """Switch timing of one group of selected units in seconds.
 
-    up: pfets conducting, threshold to threshold; dead_ud: from the pfets' turn-off
-    to the nfets' turn-on; dead_du: from the nfets' turn-off to the pfets' turn-on
-    (negative: an overlap). The pull-down lasts what remains of the period. Each
-    ramp is the time from the threshold to full conductance on that edge."""
+    start: the pfets' turn-on in the period; up: pfets conducting, threshold to
+    threshold; dead_ud: from the pfets' turn-off to the nfets' turn-on; dead_du: from
+    the nfets' turn-off to the pfets' turn-on (negative: an overlap). The pull-down
+    lasts what remains of the period. Each ramp is the time from the threshold to
+    full conductance on that edge."""
 
     period: float
     up: float
@@ -48,6 +65,7 @@ class Timing:
     ramp_p_off: float = 0.0
     ramp_n_on: float = 0.0
     ramp_n_off: float = 0.0
+    start: float = 0.0
 
     @property
     def down(self):
@@ -57,6 +75,26 @@ class Timing:
     def ideal(cls, period):
         """Instantaneous switches at a 50 % duty cycle, no dead time (D = 1)."""
         return cls(period, period / 2, 0.0, 0.0)
+
+    def edges(self):
+        """(start, stop, ramp on, ramp off) of the pfets' and of the nfets' conduction."""
+        p_on, p_off = self.start, self.start + self.up
+        n_on = p_off + self.dead_ud
+        return ((p_on, p_off, self.ramp_p_on, self.ramp_p_off),
+                (n_on, n_on + self.down, self.ramp_n_on, self.ramp_n_off))
+
+    def shares(self, t):
+        """(ap, an) at t."""
+        (p_on, p_off, p_ramp_on, p_ramp_off), (n_on, n_off, n_ramp_on, n_ramp_off) = self.edges()
+        return (conduction(t, p_on, p_off, p_ramp_on, p_ramp_off, self.period),
+                conduction(t, n_on, n_off, n_ramp_on, n_ramp_off, self.period))
+
+    def check(self):
+        if self.up <= 0 or self.down <= 0:
+            raise ModelError(f"switch timing leaves no pull-up or no pull-down: up {self.up:.4g} s, down {self.down:.4g} s")
+        for name in ("ramp_p_on", "ramp_p_off", "ramp_n_on", "ramp_n_off"):
+            if getattr(self, name) < 0:
+                raise ModelError(f"{name} is negative")
 
 
 def conduction(t, start, stop, ramp_on, ramp_off, period):
@@ -74,34 +112,100 @@ def conduction(t, start, stop, ramp_on, ramp_off, period):
     return max(0.0, min(1.0, share))
 
 
-def schedule(timing, steps=RAMP_STEPS):
-    """Steps (start, length, ap, an) over one period, in order from t = 0."""
-    T = timing.period
-    p_on, p_off = 0.0, timing.up
-    n_on = timing.up + timing.dead_ud
-    n_off = n_on + timing.down
-    if timing.up <= 0 or timing.down <= 0:
-        raise ModelError(f"switch timing leaves no pull-up or no pull-down: up {timing.up:.4g} s, down {timing.down:.4g} s")
-    for name in ("ramp_p_on", "ramp_p_off", "ramp_n_on", "ramp_n_off"):
-        if getattr(timing, name) < 0:
-            raise ModelError(f"{name} is negative")
-    edges = {0.0, T}
-    for start, stop, ramp_on, ramp_off in (
-        (p_on, p_off, timing.ramp_p_on, timing.ramp_p_off),
-        (n_on, n_off, timing.ramp_n_on, timing.ramp_n_off),
+def code_groups(timing, n, units):
+    """The selected groups at code n as (units, Timing): one group of n units for one
+    Timing, or, for one Timing a bit (bit k holding 2^k units), one group a set bit."""
+    if not 0 <= n <= units:
+        raise ModelError(f"code {n} is outside 0 to {units}")
+    if isinstance(timing, Timing):
+        return [(n, timing)] if n else []
+    timings = tuple(timing)
+    if 2 ** len(timings) - 1 != units:
+        raise ModelError(f"{len(timings)} bit timings do not make {units} units")
+    return [(2 ** bit, timings[bit]) for bit in range(len(timings)) if n >> bit & 1]
+
+
+def coupling(circuit, timing):
+    """(start, length, current) of each part of the gates' edges in which a gate couples
+    charge into its plate. A gate moves at one slope over its whole swing, the slope of
+    its conduction ramp, (V100 - V0) / ramp, from V0 at the threshold to V100 at full
+    conductance; before and after the ramp it runs on to its rails, and each part
+    carries its charge as a constant current. A switch with an instant edge couples
+    nothing."""
+    segments = []
+    (p_on, p_off, p_ramp_on, p_ramp_off), (n_on, n_off, n_ramp_on, n_ramp_off) = timing.edges()
+    for gate, couple, rail_off, rail_on, on, ramp_on, off, ramp_off in (
+        (circuit.gate_p, circuit.couple_p, circuit.vdd, 0.0, p_on, p_ramp_on, p_off, p_ramp_off),
+        (circuit.gate_n, circuit.couple_n, 0.0, circuit.vdd, n_on, n_ramp_on, n_off, n_ramp_off),
     ):
-        for k in range(steps + 1):
-            edges.add((start + ramp_on * k / steps) % T)
-            edges.add((stop - ramp_off * k / steps) % T)
+        if not couple:
+            continue
+        threshold, full = gate
+        span = abs(full - threshold)
+        off_travel = abs(threshold - rail_off)
+        on_travel = max(0.0, (rail_on - full) * (1 if rail_on > rail_off else -1))
+        for ramp, regions, charges in (
+            (ramp_on, ((on - off_travel * ramp_on / span, on), (on, on + ramp_on), (on + ramp_on, on + ramp_on + on_travel * ramp_on / span)), couple[0]),
+            (ramp_off, ((off - ramp_off - on_travel * ramp_off / span, off - ramp_off), (off - ramp_off, off), (off, off + off_travel * ramp_off / span)), couple[1]),
+        ):
+            if ramp <= 0:
+                continue
+            for (start, stop), charge in zip(regions, charges):
+                if stop > start and charge:
+                    segments.append((start, stop - start, charge / (stop - start)))
+    return segments
+
+
+def injection(segments, t, period):
+    """Current that the segments couple into a plate at t."""
+    return sum(current for start, length, current in segments if (t - start) % period < length)
+
+
+def schedule(timings, steps=RAMP_STEPS, longest=None, circuit=None):
+    """Intervals (start, length, groups) over one period, in order from t = 0, with each
+    timing's group as (ap, an, injection): its shares and the current that its gates
+    couple into a plate (none without a circuit); no interval longer than longest if
+    given."""
+    if isinstance(timings, Timing):
+        timings = [timings]
+    if not timings:
+        raise ModelError("no timing to schedule")
+    T = timings[0].period
+    edges = {0.0, T}
+    couplings = []
+    for timing in timings:
+        timing.check()
+        if timing.period != T:
+            raise ModelError("the groups' timings have different periods")
+        for start, stop, ramp_on, ramp_off in timing.edges():
+            for k in range(steps + 1):
+                edges.add((start + ramp_on * k / steps) % T)
+                edges.add((stop - ramp_off * k / steps) % T)
+        segments = coupling(circuit, timing) if circuit is not None else []
+        for start, length, _ in segments:
+            if length >= T:
+                raise ModelError("a gate's edge outlasts the period")
+            edges.add(start % T)
+            edges.add((start + length) % T)
+        couplings.append(segments)
     times = sorted(edges)
+    if longest:
+        # whole steps of `longest` and one remainder, so that equal intervals share their maps
+        cut = []
+        for t0, t1 in zip(times[:-1], times[1:]):
+            t = t0
+            while t1 - t > longest * (1 + 1e-9):
+                cut.append(t)
+                t += longest
+            cut.append(t)
+        times = cut + [T]
     result = []
     for t0, t1 in zip(times[:-1], times[1:]):
         if t1 - t0 <= T * 1e-12:
             continue
         middle = 0.5 * (t0 + t1)
-        ap = conduction(middle, p_on, p_off, timing.ramp_p_on, timing.ramp_p_off, T)
-        an = conduction(middle, n_on, n_off, timing.ramp_n_on, timing.ramp_n_off, T)
-        result.append((t0, t1 - t0, ap, an))
+        result.append((t0, t1 - t0, tuple((*timing.shares(middle), injection(segments, middle, T))
+                                          for timing, segments in zip(timings, couplings))))
     return result
 
 
@@ -135,48 +239,184 @@ class Operating:
         return self.harmonics[k][self.names.index(state)]
 
 
-def steady_state(circuit, timing, n, harmonics=(1,), steps=RAMP_STEPS):
-    """Periodic steady state at n selected units: the complex amplitudes of every
-    state at the given harmonics of the carrier, and the power that the pfets draw
-    from VDD. n = 0 has no selected group and draws nothing."""
-    T = timing.period
-    omega = 2 * np.pi / T
-    segments = []
-    for t0, length, ap, an in schedule(timing, steps):
-        M, A, b, names = equations(circuit, n, ap, an)
-        F, g, C, d = explicit(M, A, b)
-        segments.append((t0, length, ap, augmented(F, g), np.column_stack([C, d])))
-    size = segments[0][3].shape[0]
-    # one period: y(T) = P y(0)
+class Network:
+    """One code's network: its groups, the linear system of each set of shares and
+    modes, and the trace of a period from a start state."""
+
+    def __init__(self, circuit, groups, intervals):
+        self.circuit = circuit
+        self.units = [units for units, _ in groups]
+        self.intervals = intervals
+        self.systems = {}
+        self.maps = {}
+
+    def system(self, key):
+        """(Ab, out, names) for key = ((ap, an, injection, mode_p, mode_n) a group, ...), out giving x = out y."""
+        if key not in self.systems:
+            groups = [Group(units, *group) for units, group in zip(self.units, key)]
+            M, A, b, names = equations(self.circuit, groups)
+            F, g, C, d = explicit(M, A, b)
+            self.systems[key] = (augmented(F, g), np.column_stack([C, d]), names)
+        return self.systems[key]
+
+    def step(self, key, length):
+        if (key, length) not in self.maps:
+            self.maps[key, length] = expm(self.system(key)[0] * length)
+        return self.maps[key, length]
+
+    def decide(self, shares, x):
+        """The key of each switch's mode at the physical state x."""
+        c = self.circuit
+        groups = []
+        for k, (ap, an, current) in enumerate(shares):
+            mode_p = mode(ap, c.gp, current_limit(c.limit_p, ap), c.vdd - x[k])
+            mode_n = mode(an, c.gn, current_limit(c.limit_n, an), x[k])
+            groups.append((ap, an, current, mode_p, mode_n))
+        return tuple(groups)
+
+    def switches(self, key, x):
+        """(excess, mode) of every switch at x, in a fixed order."""
+        c = self.circuit
+        result = []
+        for k, (ap, an, _, mode_p, mode_n) in enumerate(key):
+            result.append((excess(ap, c.gp, current_limit(c.limit_p, ap), c.vdd - x[k]), mode_p))
+            result.append((excess(an, c.gn, current_limit(c.limit_n, an), x[k]), mode_n))
+        return result
+
+    def crossing(self, key, x0, x1):
+        """The earliest fraction of an interval at which a switch leaves its mode, with
+        the switch's index, or None."""
+        found = None
+        for index, ((e0, current), (e1, _)) in enumerate(zip(self.switches(key, x0), self.switches(key, x1))):
+            leaves = (e1 > 0) if current == LINEAR else (e1 < 0)
+            if not leaves:
+                continue
+            theta = e0 / (e0 - e1) if e0 != e1 else 0.0
+            theta = min(max(theta, 0.0), 1.0)
+            if found is None or theta < found[0]:
+                found = (theta, index)
+        return found
+
+    def flip(self, key, index, x):
+        """key with switch `index` in its other mode at x."""
+        groups = [list(group) for group in key]
+        k, which = divmod(index, 2)
+        voltage = self.circuit.vdd - x[k] if which == 0 else x[k]
+        slot = 3 + which
+        groups[k][slot] = LINEAR if groups[k][slot] != LINEAR else (1 if voltage > 0 else -1)
+        return tuple(tuple(group) for group in groups)
+
+    def trace(self, y, saturating=True):
+        """Pieces (start, length, key, map) of one period from y = [z0; 1]."""
+        pieces = []
+        linear_out = None
+        for t0, length, shares in self.intervals:
+            linear = tuple((ap, an, current, LINEAR, LINEAR) for ap, an, current in shares)
+            key = self.decide(shares, self.system(linear)[1] @ y) if saturating else linear
+            t, remaining, splits = t0, length, 0
+            while True:
+                step = self.step(key, length) if remaining == length else expm(self.system(key)[0] * remaining)
+                end = step @ y
+                found = None
+                if saturating and splits < SPLITS_PER_INTERVAL:
+                    out = self.system(key)[1]
+                    found = self.crossing(key, out @ y, out @ end)
+                if found is None:
+                    pieces.append((t, remaining, key, step))
+                    y = end
+                    break
+                theta, index = found
+                part = remaining * theta
+                if part > 1e-6 * length:
+                    step = expm(self.system(key)[0] * part)
+                    pieces.append((t, part, key, step))
+                    y = step @ y
+                    t, remaining = t + part, remaining - part
+                key = self.flip(key, index, self.system(key)[1] @ y)
+                splits += 1
+        return pieces, y
+
+
+def fixed_point(pieces, size):
     period_map = np.eye(size)
-    maps = []
-    for t0, length, ap, Ab, out in segments:
-        step = expm(Ab * length)
-        maps.append(step)
+    for _, _, _, step in pieces:
         period_map = step @ period_map
     m = size - 1
     Phi, gamma = period_map[:m, :m], period_map[:m, m]
+    return np.linalg.solve(np.eye(m) - Phi, gamma)
+
+
+def steady_state(circuit, timing, n, harmonics=(1,), steps=RAMP_STEPS):
+    """Periodic steady state at n selected units: the complex amplitudes of every
+    state at the given harmonics of the carrier, and the power that the pfets draw
+    from VDD. timing is one Timing for all selected units, or one a bit. n = 0 has no
+    selected group and draws nothing."""
+    check_limit(circuit.limit_p, "pfet current limit")
+    check_limit(circuit.limit_n, "nfet current limit")
+    groups = code_groups(timing, n, circuit.units)
+    timings = [t for _, t in groups] or ([timing] if isinstance(timing, Timing) else list(timing)[:1])
+    T = timings[0].period
+    omega = 2 * np.pi / T
+    intervals = schedule(timings, steps, SATURATING_STEP if circuit.saturates else None, circuit)
+    if not groups:
+        intervals = [(t0, length, ()) for t0, length, _ in intervals]
+    network = Network(circuit, groups, intervals)
+    first = tuple((ap, an, current, LINEAR, LINEAR) for ap, an, current in intervals[0][2])
+    Ab, out, names = network.system(first)
+    size = Ab.shape[0]
+    scale = np.array([circuit.vdd / circuit.rl if name == "I" else circuit.vdd for name in names])
+
+    def physical(z):
+        return out @ np.append(z, 1.0)
+
     try:
-        z0 = np.linalg.solve(np.eye(m) - Phi, gamma)
+        pieces, _ = network.trace(np.append(np.zeros(size - 1), 1.0), saturating=False)
+        z0 = fixed_point(pieces, size)
+        if circuit.saturates:
+            for _ in range(ITERATIONS):
+                pieces, _ = network.trace(np.append(z0, 1.0))
+                z1 = fixed_point(pieces, size)
+                moved = np.max(np.abs(physical(z1) - physical(z0)) / scale)
+                z0 = z1
+                if moved < TOLERANCE:
+                    break
+            else:
+                raise ModelError(f"code {n}: the saturating switches' steady state did not settle in {ITERATIONS} traces (last change {moved:.3g} of full scale)")
+            pieces, _ = network.trace(np.append(z0, 1.0))
     except np.linalg.LinAlgError:
         raise ModelError(f"code {n}: the network has no periodic steady state") from None
+
     result = Operating(code=n, names=names)
     starts = []
     y = np.append(z0, 1.0)
-    for step in maps:
+    for piece in pieces:
         starts.append(y)
-        y = step @ y
+        y = piece[3] @ y
+    integrals = {}
+
+    def moment(key, length, k):
+        if (key, length, k) not in integrals:
+            integrals[key, length, k] = integral(network.system(key)[0], length, k * omega)
+        return integrals[key, length, k]
+
     for k in harmonics:
         total = np.zeros(len(names), dtype=complex)
-        for (t0, length, ap, Ab, out), y0 in zip(segments, starts):
-            total += np.exp(-1j * k * omega * t0) * (out @ integral(Ab, length, k * omega) @ y0)
+        for (t0, length, key, _), y0 in zip(pieces, starts):
+            total += np.exp(-1j * k * omega * t0) * (network.system(key)[1] @ moment(key, length, k) @ y0)
         result.harmonics[k] = total * 2.0 / T
-    if n:
-        va = names.index("Va")
+    if groups:
         charge = 0.0
-        for (t0, length, ap, Ab, out), y0 in zip(segments, starts):
-            if ap:
-                mean_va = (out @ integral(Ab, length, 0.0) @ y0)[va].real
-                charge += n * ap * circuit.gp * (circuit.vdd * length - mean_va)
+        for (t0, length, key, _), y0 in zip(pieces, starts):
+            mean = None
+            for index, (ap, an, _, mode_p, mode_n) in enumerate(key):
+                if not ap:
+                    continue
+                units = network.units[index]
+                if mode_p == LINEAR:
+                    if mean is None:
+                        mean = (network.system(key)[1] @ moment(key, length, 0) @ y0).real
+                    charge += units * ap * circuit.gp * (circuit.vdd * length - mean[index])
+                else:
+                    charge += units * mode_p * current_limit(circuit.limit_p, ap) * length
         result.supply_w = circuit.vdd * charge / T
     return result

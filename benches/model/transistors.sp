@@ -1,6 +1,6 @@
-Danvera model: the whole amplifier at code 32, as the codes bench runs it
+Danvera model: the whole amplifier at codes 8, 32 and 63, as the codes bench runs it
 .control
-set codes = ( 32 )
+set codes = ( 8 32 63 )
 set plates = ""
 .endc
 .include benches/amplifier.inc
