@@ -1,4 +1,4 @@
-Danvera model: switch gate timing and block power at code 63
+Danvera model: switch gate timing and block power at code 63, and bit 2's timing at code 4
 
 * The phase generator, the bit drivers and the array with its output network, as in
 * the amplifier. The bench sets the gate voltages at which each switch reaches 20 %
@@ -135,5 +135,46 @@ echo "phasegen_mw = $&phasegen_mw"
 echo "bitdrv_mw = $&bitdrv_mw"
 echo "gate_mw = $&gate_mw"
 echo "driver_mw = $&driver_mw"
+
+* The same blocks at code 4, bit 2 alone. Each edge comes earlier at low codes than
+* at code 63 by several ps, mostly in UP and DNB, whose load from the drivers' NAND
+* inputs grows with the selected bits (design notes, State-space model); the model
+* moves every bit's edges in proportion to the selected units between the two runs.
+set p20 = "$&p20"
+set p80 = "$&p80"
+set n20 = "$&n20"
+set n80 = "$&n80"
+set start = "$&start"
+alter vb0 dc = 0
+alter vb1 dc = 0
+alter vb3 dc = 0
+alter vb4 dc = 0
+alter vb5 dc = 0
+tran 2p 6.6n 0 5p
+let p_on20 = -1
+let p_on80 = -1
+let p_off80 = -1
+let p_off20 = -1
+let n_on20 = -1
+let n_on80 = -1
+let n_off80 = -1
+let n_off20 = -1
+meas tran p_on20 when v(tpg2)=$p20 fall=1 td=$start
+meas tran p_on80 when v(tpg2)=$p80 fall=1 td=$&p_on20
+meas tran p_off80 when v(tpg2)=$p80 rise=1 td=$&p_on80
+meas tran p_off20 when v(tpg2)=$p20 rise=1 td=$&p_off80
+let middle = (p_on80 + p_off80)/2
+meas tran n_on20 when v(tng2)=$n20 rise=1 td=$&middle
+meas tran n_on80 when v(tng2)=$n80 rise=1 td=$&n_on20
+meas tran n_off80 when v(tng2)=$n80 fall=1 td=$&n_on80
+meas tran n_off20 when v(tng2)=$n20 fall=1 td=$&n_off80
+echo "p_on20_low_s = $&p_on20"
+echo "p_on80_low_s = $&p_on80"
+echo "p_off80_low_s = $&p_off80"
+echo "p_off20_low_s = $&p_off20"
+echo "n_on20_low_s = $&n_on20"
+echo "n_on80_low_s = $&n_on80"
+echo "n_off80_low_s = $&n_off80"
+echo "n_off20_low_s = $&n_off20"
 .endc
 .end

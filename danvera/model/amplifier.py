@@ -6,7 +6,7 @@
 
 U1 is the fundamental at RFOUT and P_pfets the power that the selected pfets draw
 from VDD, both from the periodic steady state with each selected bit's units as a
-group on that bit's switch timing. The bit drivers' power is taken as
+group on that bit's switch timing at the code. The bit drivers' power is taken as
 proportional to the selected weight: each bit's driver is sized for its units, and
 an unselected bit's gates hold still. INL is against the line through codes 0 and
 63, AM-PM against code 63, as the transistor benches measure them.
@@ -25,11 +25,10 @@ def code_figures(values, codes=CODES, harmonics=(1,)):
     """Per code: complex amplitude at RFOUT, output and supply power in W, efficiency
     in %, and the harmonics asked for (complex, at RFOUT)."""
     net = circuit(values)
-    switching = bit_timings(values)
     full = net.units
     result = {}
     for n in codes:
-        state = steady_state(net, switching, n, harmonics=tuple(sorted(set(harmonics) | {1})))
+        state = steady_state(net, bit_timings(values, n), n, harmonics=tuple(sorted(set(harmonics) | {1})))
         u1 = state.phasor("u")
         pout = abs(u1) ** 2 / (2 * net.rl)
         supply = state.supply_w + 1e-3 * (values["phasegen_mw"] + values["driver_mw"] * n / full)

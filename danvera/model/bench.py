@@ -230,36 +230,77 @@ def slew_limit(vds, current, conductance, vdd, floor=SLEW_FLOOR):
                   xtol=1e-15, rtol=1e-12)
 
 
-def switch_limits(folder, gn, gp, vdd):
-    """The model's current limits in mA, at 100, 80 and 20 % of each switch's
-    conductance, from the switch deck's drain sweeps."""
-    values = {}
-    for name, conductance in (("n", gn), ("p", gp)):
-        for share, suffix in ((1.0, ""), (0.8, "80"), (0.2, "20")):
-            path = Path(folder) / f"switch_{name}{round(100 * share)}.dat"
-            record = read_sweep(path)
+def coupled_charge(drive, capacitance, grid, sign):
+    """Charge in C that a gate couples into the drain as it moves from its off rail to
+    each gate drive of the grid, sign x integral from 0 of C(drive) d(drive): +1 for the
+    nfet, whose gate rises with its drive, and -1 for the pfet, whose gate falls."""
+    drive = np.asarray(drive, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if drive.ndim != 1 or drive.shape != capacitance.shape or len(drive) < 2:
+        raise BenchError("coupling: no curve of two points or more")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(capacitance))):
+        raise BenchError("coupling: holds a value that is not finite")
+    if np.any(np.diff(drive) <= 0):
+        raise BenchError("coupling: the gate drives do not rise")
+    if drive[0] > 0 or drive[-1] < grid[-1] * (1 - 1e-6):
+        raise BenchError(f"coupling: {drive[0]:g} to {drive[-1]:g} V does not span the gate's travel to {grid[-1]:g} V")
+    if np.any(capacitance < 0):
+        raise BenchError("coupling: a negative gate-drain capacitance; the current's sign is swapped")
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (capacitance[1:] + capacitance[:-1]) * np.diff(drive))))
+    return tuple(sign * float(np.interp(point, drive, cumulative)) + 0.0 for point in grid)
+
+
+def switch_tables(folder, figures, vdd):
+    """Both switches' tables over their gates' travel for the parameter file, from the
+    switch deck's records: the conducting share from the gate sweep, the current limit
+    by slew_limit from the drain sweep at each gate drive (none at the off rail), and
+    the coupled charge, turning on with the drain at the far rail and turning off with
+    it at the near rail."""
+    grid = params.drives({"vdd_v": vdd})
+    coupling = read_columns(Path(folder) / "switch_coupling.dat", ("drive", "cn_low", "cp_low", "cn_high", "cp_high"))
+    values = {
+        "n_drive20_v": figures["n_gate20_v"], "n_drive80_v": figures["n_gate80_v"],
+        "p_drive20_v": vdd - figures["p_gate20_v"], "p_drive80_v": vdd - figures["p_gate80_v"],
+    }
+    for name, full, sign, turning_on, turning_off in (
+        ("n", figures["gn_switch_ms"] * 1e-3, 1, "cn_high", "cn_low"),
+        ("p", figures["gp_switch_ms"] * 1e-3, -1, "cp_low", "cp_high"),
+    ):
+        gate = read_columns(Path(folder) / f"switch_{name}_gate.dat", ("drive", "share"))
+        order = np.argsort(gate["drive"])
+        share = np.clip(np.interp(grid, gate["drive"][order], gate["share"][order]), 0.0, 1.0)
+        limits = [0.0]
+        for step in range(1, len(grid)):
+            path = Path(folder) / f"switch_{name}_{step}.dat"
+            sweep = read_columns(path, ("vds", "current"))
             try:
-                limit = slew_limit(record["vds"], record["current"], share * conductance, vdd)
+                limits.append(slew_limit(sweep["vds"], sweep["current"], share[step] * full, vdd))
             except BenchError as error:
                 raise BenchError(f"{path}: {error}") from None
-            values[f"limit_{name}{suffix}_ma"] = limit * 1e3
+        values[f"{name}_share"] = tuple(float(value) for value in share)
+        values[f"{name}_limit_ma"] = tuple(limit * 1e3 for limit in limits)
+        for edge, column in (("on", turning_on), ("off", turning_off)):
+            charge = coupled_charge(coupling["drive"], coupling[column], grid, sign)
+            values[f"{name}_charge_{edge}_fc"] = tuple(value * 1e15 for value in charge)
     return values
 
 
-def read_sweep(path):
-    """Columns vds and current of a drain sweep's record."""
+def read_columns(path, columns):
+    """Named columns of a record that the switch deck wrote."""
     try:
-        return measure.read_record(path, ("vds", "current"))
+        return measure.read_record(path, columns)
     except measure.MeasurementError as error:
         raise BenchError(str(error)) from None
 
 
 CROSSINGS = ("p_on20", "p_on80", "p_off80", "p_off20", "n_on20", "n_on80", "n_off80", "n_off20")
+LOW_CODE = 4
+LOW_BIT = 2
 
 
-def bit_timing(figures, bit, period, cycle_start):
-    """One bit's switch timing in ps, as the parameter file's keys, from its gates'
-    crossings of the levels of 20 % and 80 % conductance (figures CROSSING_bBIT_s, in
+def edge_timing(figures, name, period, cycle_start):
+    """A unit's switch timing in s by the model's Timing fields, from its gates'
+    crossings of the levels of 20 % and 80 % conductance (figures CROSSING_NAME_s, in
     s, one cycle from the pfets' turn-on after cycle_start). Each edge's linear ramp
     is extrapolated from its two crossings to 0 and 100 %:
 
@@ -270,38 +311,58 @@ def bit_timing(figures, bit, period, cycle_start):
     A crossing that is missing, not a number, before cycle_start (a failed measure) or
     out of order on its edge fails."""
     times = {}
-    for name in CROSSINGS:
-        key = f"{name}_b{bit}_s"
+    for crossing in CROSSINGS:
+        key = f"{crossing}_{name}_s"
         value = figures.get(key)
         if value is None or not math.isfinite(value):
-            raise BenchError(f"timing: bit {bit}: no crossing {key}")
+            raise BenchError(f"timing: {name}: no crossing {key}")
         if value < cycle_start:
-            raise BenchError(f"timing: bit {bit}: {key} = {value:.6g} s lies before the cycle that starts at {cycle_start:.6g} s: its measure failed")
-        times[name] = value
+            raise BenchError(f"timing: {name}: {key} = {value:.6g} s lies before the cycle that starts at {cycle_start:.6g} s: its measure failed")
+        times[crossing] = value
     ramps = {
         "ramp_p_on": (times["p_on80"] - times["p_on20"]) / 0.6,
         "ramp_p_off": (times["p_off20"] - times["p_off80"]) / 0.6,
         "ramp_n_on": (times["n_on80"] - times["n_on20"]) / 0.6,
         "ramp_n_off": (times["n_off20"] - times["n_off80"]) / 0.6,
     }
-    for name, ramp in ramps.items():
+    for field, ramp in ramps.items():
         if ramp <= 0:
-            raise BenchError(f"timing: bit {bit}: the 20 % and 80 % crossings of {name[5:]} are out of order")
+            raise BenchError(f"timing: {name}: the 20 % and 80 % crossings of {field[5:]} are out of order")
     p_on = times["p_on20"] - 0.2 * ramps["ramp_p_on"]
     p_off = times["p_off20"] + 0.2 * ramps["ramp_p_off"]
     n_on = times["n_on20"] - 0.2 * ramps["ramp_n_on"]
     n_off = times["n_off20"] + 0.2 * ramps["ramp_n_off"]
     spans = {"up": p_off - p_on, "dead_ud": n_on - p_off, "dead_du": p_on + period - n_off}
-    down = period - sum(spans.values())
     if spans["up"] <= 0 or n_off <= n_on:
-        raise BenchError(f"timing: bit {bit}: no pull-up or no pull-down between the crossings")
-    for name in ("dead_ud", "dead_du"):
-        if abs(spans[name]) >= period / 4:
-            raise BenchError(f"timing: bit {bit}: {name} of {spans[name] * 1e12:.1f} ps is not an edge's dead time; the crossings are from different cycles")
-    if abs(down - (n_off - n_on)) > 1e-6 * period:
-        raise BenchError(f"timing: bit {bit}: the edges do not close one period")
-    timing = {"start": (p_on - cycle_start) % period, **spans, **ramps}
-    return {f"{name}_b{bit}_ps": value * 1e12 for name, value in timing.items()}
+        raise BenchError(f"timing: {name}: no pull-up or no pull-down between the crossings")
+    for field in ("dead_ud", "dead_du"):
+        if abs(spans[field]) >= period / 4:
+            raise BenchError(f"timing: {name}: {field} of {spans[field] * 1e12:.1f} ps is not an edge's dead time; the crossings are from different cycles")
+    return {"start": (p_on - cycle_start) % period, **spans, **ramps}
+
+
+def bit_timing(figures, bit, period, cycle_start):
+    """One bit's switch timing in ps, as the parameter file's keys (edge_timing of the
+    crossings CROSSING_bBIT_s)."""
+    return {f"{field}_b{bit}_ps": value * 1e12 for field, value in edge_timing(figures, f"b{bit}", period, cycle_start).items()}
+
+
+def timing_per_unit(figures, period, cycle_start, full=UNITS):
+    """How each timing field moves for each unit selected, in ps, from bit LOW_BIT's
+    timing at code 63 and at LOW_CODE (crossings CROSSING_low_s):
+
+        per unit = (field(LOW_CODE) - field(63)) / (LOW_CODE - 63)
+
+    with the start's difference wrapped to within half a period."""
+    high = edge_timing(figures, f"b{LOW_BIT}", period, cycle_start)
+    low = edge_timing(figures, "low", period, cycle_start)
+    result = {}
+    for field in high:
+        change = low[field] - high[field]
+        if field == "start":
+            change = (change + period / 2) % period - period / 2
+        result[f"{field}_per_unit_ps"] = change * 1e12 / (LOW_CODE - full)
+    return result
 
 
 def inl_from_origin(amplitudes, code, full=63):
@@ -382,7 +443,7 @@ def main():
             return run(name, compose(path, header, netlist_path, extracted, preamble), folder, wanted)
 
         switch = deck("switch", "benches/model/switch.sp", ("gn_switch_ms", "gp_switch_ms", "n_gate20_v", "n_gate80_v", "p_gate20_v", "p_gate80_v"))
-        values.update(switch_limits(folder, switch["gn_switch_ms"] * 1e-3, switch["gp_switch_ms"] * 1e-3, vdd))
+        values.update(switch_tables(folder, switch, vdd))
         array = deck("array", "benches/model/array.sp", ("ztop_n_re", "ztop_n_im", "ztop_p_re", "ztop_p_im", "divider", "follow"))
         values.update(array_parameters(array))
         outnet = deck("outnet", "benches/outnet_ac.sp", ("cm_pf",))
@@ -393,10 +454,11 @@ def main():
             f".param p_gate20={switch['p_gate20_v']:.6g} p_gate80={switch['p_gate80_v']:.6g}",
             f".param cpg_wire={wiring(netlist, pg) if pg else 0:.6g} cng_wire={wiring(netlist, ng) if ng else 0:.6g}",
         )
-        crossings = tuple(f"{name}_b{bit}_s" for bit in range(params.BITS) for name in CROSSINGS)
+        crossings = tuple(f"{name}_{run}_s" for run in (*(f"b{bit}" for bit in range(params.BITS)), "low") for name in CROSSINGS)
         timing = deck("timing", "benches/model/timing.sp", crossings + ("cycle_start_s", "phasegen_mw", "driver_mw", "bitdrv_mw", "gate_mw"), timing_params)
         for bit in range(params.BITS):
             values.update(bit_timing(timing, bit, 1 / F0, timing["cycle_start_s"]))
+        values.update(timing_per_unit(timing, 1 / F0, timing["cycle_start_s"]))
         values.update(phasegen_mw=timing["phasegen_mw"], driver_mw=timing["driver_mw"])
         parameter_file = Path(folder) / "params.txt"
         params.write(parameter_file, values, (
@@ -448,7 +510,8 @@ def main():
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for key in params.KEYS:
-        print(f"{key} = {values[key]:.6g}")
+        if key not in params.TABLES:
+            print(f"{key} = {values[key]:.6g}")
     return 0
 
 

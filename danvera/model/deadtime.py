@@ -4,7 +4,7 @@
 
 While both switches of a selected unit are open its bottom plate floats, and how far
 the tank current slews it depends on the code. With the corner's parameters, the
-gate ramps set to zero, the switches linear (no current limit) and the pfet and nfet
+gate ramps set to zero, the switches ideal (a linear conductance, no current limit and no gate coupling) and the pfet and nfet
 given the same conductance (their mean), the only source of AM-PM and INL left is
 the dead time: at 0 ps the selected and
 unselected plates see the same source impedance, the network is one linear circuit
@@ -17,7 +17,7 @@ import sys
 
 from . import params
 from .amplifier import summary
-from .network import ModelError
+from .network import IDEAL, ModelError
 from .steady import steady_state
 
 DEAD_TIMES_PS = (0, 10, 20, 30, 40, 60, 80, 100, 120)
@@ -27,7 +27,7 @@ def sweep(values, dead_times_ps=DEAD_TIMES_PS, codes=tuple(range(64))):
     """Rows of (dead time in ps, worst INL in LSB, worst AM-PM in deg from code 8)."""
     net = params.circuit(values)
     mean = 0.5 * (net.gp + net.gn)
-    net = dataclasses.replace(net, gp=mean, gn=mean, limit_p=(), limit_n=())
+    net = dataclasses.replace(net, gp=mean, gn=mean, switch_p=IDEAL, switch_n=IDEAL)
     period = 1.0 / values["f0_hz"]
     rows = []
     for dead_ps in dead_times_ps:

@@ -6,7 +6,7 @@ The two files are the model bench's parameters at the typical corner and at the 
 corner (ss, 1.7 V, 85 C). Each point (r_opt, Cu) is scaled from the as-built point of
 each file, with s = Cu / Cu_tt:
 
-    gp, gn, the switches' current limits, Cb, P_drivers
+    gp, gn, Cb, P_drivers, the switches' current limits and coupled charges
                             times s (switches and drivers sized for their unit: a constant time constant)
     Ctop, P_phasegen        kept
     L1                      w0 L1 - 1 / (w0 (N Cu + Ctop)) kept at the as-built offset (tt), R1 = w0 L1 / Q
@@ -30,7 +30,7 @@ Q = 10.0
 R_OPTS = tuple(10.0 + 2.5 * k for k in range(17))
 CUS_FF = tuple(range(30, 121, 10))
 EFF32_GOAL_PCT = 15.0
-LIMITS = ("limit_p_ma", "limit_p80_ma", "limit_p20_ma", "limit_n_ma", "limit_n80_ma", "limit_n20_ma")
+SWITCH_TABLES = tuple(f"{switch}_{name}" for switch in ("p", "n") for name in ("limit_ma", "charge_on_fc", "charge_off_fc"))
 
 # name: (figure, lowest, highest, meaning)
 BOUNDS = {
@@ -53,8 +53,10 @@ def point(tt, slow, r_opt, cu_ff):
     corners = []
     for values in (tt, slow):
         new = dict(values)
-        for key in ("gp_ms", "gn_ms", "cb_ff", "driver_mw", *LIMITS):
+        for key in ("gp_ms", "gn_ms", "cb_ff", "driver_mw"):
             new[key] = values[key] * scale
+        for key in SWITCH_TABLES:
+            new[key] = tuple(value * scale for value in values[key])
         new["cu_ff"] = cu_ff * values["cu_ff"] / tt["cu_ff"]
         new["cm_pf"] = cm * 1e12 * values["cm_pf"] / tt["cm_pf"]
         new.update(l1_nh=l1 * 1e9, r1_ohm=w0 * l1 / Q, l2_nh=l2 * 1e9, r2_ohm=w0 * l2 / Q)

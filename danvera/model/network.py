@@ -21,21 +21,20 @@ n_k is group k's units and n their sum. A switch is a conductance that saturates
 its current limit: the pfet of group k delivers into its plate, and the nfet takes
 from it,
 
-    ip_k = clip(ap gp (VDD - V_k), -Ip(ap), Ip(ap))
-    in_k = clip(an gn V_k, -In(an), In(an))
+    ip_k = clip(ap gp (VDD - V_k), -Ip, Ip)
+    in_k = clip(an gn V_k, -In, In)
 
 where gp, gn are a unit's on-conductances, ap, an in [0, 1] the share of them that
-conducts (0 open, 1 fully on, between them on an edge), and Ip(a), In(a) the current
-limits at that share (a table of shares against currents, through 0 at a = 0; an
-empty table is no limit). The unselected nfets are fully on and stay linear: they
-carry only TOP's swing through their plates (letting them saturate too moved AM-PM
-by 0.02 deg at most, at tt), and they keep a path for the coil current without
-parasitics. j_k is the charge that the group's moving gates couple into its plates
-through the switches' gate-drain capacitance (overlap and channel), a current set by
-the schedule (danvera.model.steady). On each
-interval a switch is either linear (its conductance) or saturated (a current source
-of Ip or In, with the sign of its voltage), so the network is linear there, written
-as M dx/dt = A x + b. This is the paper's network with L1 moved from shunt to series:
+conducts and Ip, In the current limits, all three set by the gate's progress over its
+edge (a Switch table from the switch's own sweeps). j_k is the charge that the
+group's moving gates couple into its plates through the switches' gate-drain
+capacitance (overlap and channel), a current set by the gates' progress too. The
+unselected nfets are fully on and stay linear: they carry only TOP's swing through
+their plates (letting them saturate too moved AM-PM by 0.02 deg at most, at tt), and
+they keep a path for the coil current without parasitics. On each interval a switch
+is either linear (its conductance) or saturated (a current source of its limit, with
+the sign of its voltage), so the network is linear there, written as
+M dx/dt = A x + b. This is the paper's network with L1 moved from shunt to series:
 its L1 from TOP to ground and its separate L2 current become the one series current I.
 
 An empty group has no state: no selected group at n = 0 and no Vg at n = N. Without
@@ -56,14 +55,60 @@ class ModelError(ValueError):
 
 
 @dataclass(frozen=True)
+class Switch:
+    """A switch over its gate's travel, as a table against the gate's progress u: 0 at
+    the threshold and 1 at full conductance of the linear conductance that the timing
+    ramps (extrapolated from 20 % and 80 %), from the gate's off rail (first point,
+    u <= 0) to its on rail (last point, u >= 1). At each point: the conducting share of
+    the full conductance at the on rail, the current limit in A, and the charge in C
+    coupled into the plate since the off rail, as the gate turns the switch on (drain
+    at the far rail) and as it turns it off (drain at the near rail). Between the
+    points each is interpolated linearly."""
+
+    progress: tuple = (0.0, 1.0)
+    share: tuple = (0.0, 1.0)
+    limit: tuple = (np.inf, np.inf)
+    charge_on: tuple = (0.0, 0.0)
+    charge_off: tuple = (0.0, 0.0)
+
+    def __post_init__(self):
+        columns = (self.progress, self.share, self.limit, self.charge_on, self.charge_off)
+        if len({len(column) for column in columns}) != 1 or len(self.progress) < 2:
+            raise ModelError("a switch table needs columns of one length, 2 points or more")
+        if any(b <= a for a, b in zip(self.progress, self.progress[1:])):
+            raise ModelError(f"a switch table's progress {self.progress} does not rise")
+        if self.progress[0] > 0 or self.progress[-1] <= 0:
+            raise ModelError(f"a switch table's progress runs from {self.progress[0]:g} to {self.progress[-1]:g}, not across the threshold")
+        if any(not 0 <= share <= 1 for share in self.share) or any(not limit >= 0 for limit in self.limit):
+            raise ModelError("a switch table holds a share outside 0 to 1 or a negative current limit")
+
+    @property
+    def travel(self):
+        return self.progress[0], self.progress[-1]
+
+    @property
+    def saturates(self):
+        return bool(np.all(np.isfinite(self.limit)))
+
+    def at(self, u):
+        """(share, limit) at progress u."""
+        share = float(np.interp(u, self.progress, self.share))
+        limit = float(np.interp(u, self.progress, self.limit)) if self.saturates else np.inf
+        return share, limit
+
+    def charge(self, u, turning_on):
+        """Charge coupled into the plate since the off rail at progress u."""
+        return float(np.interp(u, self.progress, self.charge_on if turning_on else self.charge_off))
+
+
+IDEAL = Switch()
+
+
+@dataclass(frozen=True)
 class Circuit:
-    """Element values in SI units; conductances, current limits and capacitances of one
-    unit. limit_p and limit_n are ((share, amperes), ...) with shares rising in (0, 1].
-    gate_p and gate_n are each gate's voltage at its switch's threshold and at full
-    conductance (the linear conductance's ends); couple_p and couple_n the charge in C
-    that the gate couples into the plate before, during and after the conduction ramp,
-    as the switch turns on and as it turns off: ((before, ramp, after), (before, ramp,
-    after)). Empty tables: no limit, no coupling."""
+    """Element values in SI units; conductances and capacitances of one unit, and each
+    switch's table over its gate's edge (IDEAL: a conductance linear over the ramp,
+    with no limit and no coupling)."""
 
     vdd: float
     cu: float
@@ -78,53 +123,29 @@ class Circuit:
     cm: float
     rl: float
     units: int = 63
-    limit_p: tuple = ()
-    limit_n: tuple = ()
-    gate_p: tuple = ()
-    gate_n: tuple = ()
-    couple_p: tuple = ()
-    couple_n: tuple = ()
+    switch_p: Switch = IDEAL
+    switch_n: Switch = IDEAL
 
     @property
     def saturates(self):
-        return bool(self.limit_p or self.limit_n)
+        return self.switch_p.saturates or self.switch_n.saturates
 
 
 @dataclass(frozen=True)
 class Group:
-    """Selected units switching together: their count, the conducting shares of their
-    pfets and nfets on this interval, the current that their gates couple into each
-    plate, and each switch's mode (LINEAR, or +1 or -1 for a current source of the
-    limit with that sign)."""
+    """Selected units switching together on one interval: their count, the conducting
+    shares of their pfets and nfets, the current that their gates couple into each
+    plate, each switch's current limit and mode (LINEAR, or +1 or -1 for a current
+    source of the limit with that sign)."""
 
     units: int
     ap: float
     an: float
     injection: float = 0.0
+    limit_p: float = np.inf
+    limit_n: float = np.inf
     mode_p: int = LINEAR
     mode_n: int = LINEAR
-
-
-def current_limit(table, share):
-    """A switch's current limit at a conducting share, interpolated linearly between
-    the table's points and from 0 at share 0; no table, no limit."""
-    if not table:
-        return np.inf
-    shares = [0.0] + [point[0] for point in table]
-    currents = [0.0] + [point[1] for point in table]
-    return float(np.interp(share, shares, currents))
-
-
-def check_limit(table, name):
-    """A limit table whose shares rise within (0, 1] to 1 and whose currents are positive."""
-    if not table:
-        return
-    shares = [point[0] for point in table]
-    currents = [point[1] for point in table]
-    if any(b <= a for a, b in zip(shares, shares[1:])) or shares[0] <= 0 or shares[-1] != 1.0:
-        raise ModelError(f"{name}: shares {shares} do not rise from above 0 to 1")
-    if any(not current > 0 for current in currents):
-        raise ModelError(f"{name}: currents {currents} are not all positive")
 
 
 def mode(share, conductance, limit, voltage):
@@ -179,11 +200,11 @@ def equations(circuit, groups):
             A[k, k] -= group.ap * c.gp
             b[k] += group.ap * c.gp * c.vdd
         else:
-            b[k] += group.mode_p * current_limit(c.limit_p, group.ap)
+            b[k] += group.mode_p * group.limit_p
         if group.mode_n == LINEAR:
             A[k, k] -= group.an * c.gn
         else:
-            b[k] -= group.mode_n * current_limit(c.limit_n, group.an)
+            b[k] -= group.mode_n * group.limit_n
         M[v, k] = -group.units * c.cu
     # unselected plates, per unit, held by their nfets
     if n < N:

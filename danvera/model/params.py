@@ -2,13 +2,15 @@
 the key names, with comment lines after '#'. The model bench writes one at each
 corner; every key must be there once, be a number, and lie in its range, or
 reading fails with a message that names the key. Each bit's switch timing has its
-own keys (start_b0_ps to ramp_n_off_b5_ps), and a switch's current limit is given at
-20 %, 80 % and 100 % of its conductance.
+own keys (start_b0_ps to ramp_n_off_b5_ps), as timed at code 63, and every bit's
+timing moves with the selected units by the same per-unit keys. A switch's table over its gate's edge
+holds GATE_POINTS numbers a key, space-separated, at gate drives from 0 to VDD in
+equal steps (from the gate's off rail towards its on rail).
 """
 
 import math
 
-from .network import Circuit
+from .network import Circuit, Switch
 from .steady import Timing
 
 PS = 1e-12
@@ -23,12 +25,10 @@ KEYS = {
     "ctop_ff": (0.0, 1e5, "TOP parasitic to VSS, array and wiring"),
     "gp_ms": (1e-3, 1e9, "a unit's pfet on-conductance"),
     "gn_ms": (1e-3, 1e9, "a unit's nfet on-conductance"),
-    "limit_p_ma": (1e-6, 1e6, "a unit's pfet current limit at full conductance"),
-    "limit_p80_ma": (1e-6, 1e6, "a unit's pfet current limit at 80 % of full conductance"),
-    "limit_p20_ma": (1e-6, 1e6, "a unit's pfet current limit at 20 % of full conductance"),
-    "limit_n_ma": (1e-6, 1e6, "a unit's nfet current limit at full conductance"),
-    "limit_n80_ma": (1e-6, 1e6, "a unit's nfet current limit at 80 % of full conductance"),
-    "limit_n20_ma": (1e-6, 1e6, "a unit's nfet current limit at 20 % of full conductance"),
+    "p_drive20_v": (0.0, 5.0, "pfet gate drive at 20 % of full conductance"),
+    "p_drive80_v": (0.0, 5.0, "pfet gate drive at 80 % of full conductance"),
+    "n_drive20_v": (0.0, 5.0, "nfet gate drive at 20 % of full conductance"),
+    "n_drive80_v": (0.0, 5.0, "nfet gate drive at 80 % of full conductance"),
     "cm_pf": (0.01, 1e3, "matching capacitor at the corner"),
     "l1_nh": (0.01, 1e3, "series tuning coil"),
     "r1_ohm": (0.0, 1e3, "series resistance of L1"),
@@ -53,6 +53,20 @@ TIMING = {
 }
 KEYS.update({f"{name}_b{bit}_ps": (low, high, f"bit {bit}: {meaning}")
              for bit in range(BITS) for name, (low, high, meaning) in TIMING.items()})
+KEYS.update({f"{name}_per_unit_ps": (-1e3, 1e3, f"change of every bit's {name} for each unit selected, from code 63 down")
+             for name in TIMING})
+
+# each switch's table over its gate's edge, GATE_POINTS numbers a key
+GATE_POINTS = 13
+TABLE = {
+    "share": (0.0, 1.0, "conducting share of the conductance at full drive"),
+    "limit_ma": (0.0, 1e6, "current limit of a unit's switch"),
+    "charge_on_fc": (-1e6, 1e6, "charge coupled into the plate since the off rail, turning on"),
+    "charge_off_fc": (-1e6, 1e6, "charge coupled into the plate since the off rail, turning off"),
+}
+TABLES = {f"{switch}_{name}": (low, high, f"{kind}: {meaning}")
+          for switch, kind in (("p", "pfet"), ("n", "nfet")) for name, (low, high, meaning) in TABLE.items()}
+KEYS.update(TABLES)
 
 
 class ParameterError(ValueError):
@@ -60,7 +74,7 @@ class ParameterError(ValueError):
 
 
 def read(path):
-    """The parameters of a file, as floats by key."""
+    """The parameters of a file, as floats (tuples for the tables) by key."""
     try:
         text = open(path).read()
     except OSError as error:
@@ -77,16 +91,23 @@ def read(path):
             raise ParameterError(f"{path}:{number}: unknown key {key}")
         if key in values:
             raise ParameterError(f"{path}:{number}: {key} is given twice")
-        try:
-            number_value = float(value)
-        except ValueError:
-            raise ParameterError(f"{path}:{number}: {key} is not a number: {value!r}") from None
-        if not math.isfinite(number_value):
-            raise ParameterError(f"{path}:{number}: {key} is not finite: {value!r}")
-        low, high, meaning = KEYS[key]
-        if not low <= number_value <= high:
-            raise ParameterError(f"{path}:{number}: {key} = {number_value:g} is outside {low:g} to {high:g} ({meaning})")
-        values[key] = number_value
+        words = value.split()
+        count = GATE_POINTS if key in TABLES else 1
+        if len(words) != count:
+            raise ParameterError(f"{path}:{number}: {key} holds {len(words)} numbers, not {count}: {value!r}")
+        numbers = []
+        for word in words:
+            try:
+                number_value = float(word)
+            except ValueError:
+                raise ParameterError(f"{path}:{number}: {key} is not a number: {value!r}") from None
+            if not math.isfinite(number_value):
+                raise ParameterError(f"{path}:{number}: {key} is not finite: {value!r}")
+            low, high, meaning = KEYS[key]
+            if not low <= number_value <= high:
+                raise ParameterError(f"{path}:{number}: {key} = {number_value:g} is outside {low:g} to {high:g} ({meaning})")
+            numbers.append(number_value)
+        values[key] = tuple(numbers) if key in TABLES else numbers[0]
     missing = [key for key in KEYS if key not in values]
     if missing:
         raise ParameterError(f"{path}: missing {', '.join(missing)}")
@@ -102,6 +123,9 @@ def read(path):
             raise ParameterError(f"{path}: {', '.join(keys)} leave no pull-down in the period of {period_ps:.1f} ps")
         if values[f"start_b{bit}_ps"] >= period_ps:
             raise ParameterError(f"{path}: start_b{bit}_ps = {values[f'start_b{bit}_ps']:g} is not within the period of {period_ps:.1f} ps")
+    for switch in ("p", "n"):
+        if not 0 < values[f"{switch}_drive20_v"] < values[f"{switch}_drive80_v"] <= values["vdd_v"]:
+            raise ParameterError(f"{path}: {switch}_drive20_v and {switch}_drive80_v do not rise within the supply")
     return values
 
 
@@ -114,11 +138,40 @@ def write(path, values, heading=()):
         for line in heading:
             out.write(f"# {line}\n")
         for key in KEYS:
-            out.write(f"{key} = {values[key]:.8g}\n")
+            if key in TABLES:
+                if len(values[key]) != GATE_POINTS:
+                    raise ParameterError(f"{path}: {key} holds {len(values[key])} numbers, not {GATE_POINTS}")
+                out.write(f"{key} = {' '.join(f'{value:.8g}' for value in values[key])}\n")
+            else:
+                out.write(f"{key} = {values[key]:.8g}\n")
+
+
+def drives(values):
+    """The table's gate drives in V, from the off rail."""
+    return tuple(values["vdd_v"] * k / (GATE_POINTS - 1) for k in range(GATE_POINTS))
+
+
+def switch(values, name):
+    """One switch's table against its gate's progress: 0 at the threshold and 1 at full
+    conductance of the line through its drives at 20 % and 80 % conductance."""
+    low, high = values[f"{name}_drive20_v"], values[f"{name}_drive80_v"]
+    span = (high - low) / 0.6
+    threshold = low - 0.2 * span
+    return Switch(
+        progress=tuple((drive - threshold) / span for drive in drives(values)),
+        share=values[f"{name}_share"],
+        limit=tuple(value * 1e-3 for value in values[f"{name}_limit_ma"]),
+        charge_on=tuple(value * 1e-15 for value in values[f"{name}_charge_on_fc"]),
+        charge_off=tuple(value * 1e-15 for value in values[f"{name}_charge_off_fc"]),
+    )
 
 
 def circuit(values):
     """The network's element values in SI units."""
+    try:
+        tables = {f"switch_{name}": switch(values, name) for name in ("p", "n")}
+    except ValueError as error:
+        raise ParameterError(f"switch table: {error}") from None
     return Circuit(
         vdd=values["vdd_v"],
         cu=values["cu_ff"] * 1e-15,
@@ -133,22 +186,22 @@ def circuit(values):
         cm=values["cm_pf"] * 1e-12,
         rl=values["rl_ohm"],
         units=int(values["units"]),
-        limit_p=tuple((share, values[f"limit_p{suffix}_ma"] * 1e-3) for share, suffix in LIMIT_SHARES),
-        limit_n=tuple((share, values[f"limit_n{suffix}_ma"] * 1e-3) for share, suffix in LIMIT_SHARES),
+        **tables,
     )
 
 
-LIMIT_SHARES = ((0.2, "20"), (0.8, "80"), (1.0, ""))
-
-
-def timing(values, bit=BITS - 1):
-    """One bit's switch timing in seconds (bit 5's unless named)."""
+def timing(values, bit=BITS - 1, code=None):
+    """One bit's switch timing in seconds (bit 5's unless named), at a code (63 unless
+    named): each field is the bit's at code 63 plus its per-unit change times
+    (code - 63)."""
+    full = int(values["units"])
+    selected = full if code is None else code
     return Timing(
         period=1.0 / values["f0_hz"],
-        **{name: values[f"{name}_b{bit}_ps"] * PS for name in TIMING},
+        **{name: (values[f"{name}_b{bit}_ps"] + values[f"{name}_per_unit_ps"] * (selected - full)) * PS for name in TIMING},
     )
 
 
-def bit_timings(values):
-    """Every bit's switch timing, bit 0 first."""
-    return tuple(timing(values, bit) for bit in range(BITS))
+def bit_timings(values, code=None):
+    """Every bit's switch timing at a code (63 unless named), bit 0 first."""
+    return tuple(timing(values, bit, code) for bit in range(BITS))

@@ -3,11 +3,15 @@
 Each group of selected units has its own schedule, from the instant its pfets start
 to conduct (its start): pull-up, both open (dead time up to down), pull-down, both
 open (dead time down to up). A negative dead time is an overlap, in which both
-conduct. Each switch's conductance ramps linearly over its gate edge, from zero at
-its threshold to full at the rail (a linear gate edge and a conductance linear in
-overdrive). The period is cut at every group's ramp steps into intervals of constant
-conducting shares, taken at each interval's middle, and where the switches can
-saturate into intervals of at most SATURATING_STEP.
+conduct. Each gate moves linearly over its edge, and its progress u is 0 at the
+switch's threshold and 1 at full conductance of the linear ramp (the ramp is the time
+between them), running on from its off rail to its on rail as the switch's table
+says (an IDEAL switch travels from 0 to 1, a conductance linear over the ramp). The
+table gives the conducting share, the current limit and the coupled charge at each
+progress. The period is cut at every edge's steps into intervals on which each group
+has one share and limit per switch, taken at the interval's middle, and one coupled
+current, the charge coupled over the interval by its length; where the switches can
+saturate no interval is longer than SATURATING_STEP.
 
 On each interval the network is linear in each switch's mode, dz/dt = F z + g, and
 with y = [z; 1]
@@ -15,10 +19,10 @@ with y = [z; 1]
     y(t0 + s) = expm(Ab s) y(t0),    Ab = [[F, g], [0, 0]].
 
 A switch's mode is set by the state at the interval's start. Where the state crosses
-the edge between the modes (a switch's excess current, |a g v| - I(a), changes sign)
-the interval is cut at the crossing, found by linear interpolation of the excess
-between the interval's ends, and the switch changes mode there. With the pieces of a
-trace fixed, one period maps z0 to Phi z0 + gamma, and
+the edge between the modes (a switch's excess current, |a g v| - I, changes sign) the
+interval is cut at the crossing, found by linear interpolation of the excess between
+the interval's ends, and the switch changes mode there. With the pieces of a trace
+fixed, one period maps z0 to Phi z0 + gamma, and
 
     z0 = (I - Phi)^-1 gamma
 
@@ -33,14 +37,16 @@ with the integral as the upper right block of expm([[Ab - j k w, I], [0, 0]] s)
 n ap gp (VDD - V_k) while linear and the limit while saturated.
 """
 
+import math
 from dataclasses import dataclass, field
 
 import numpy as np
 from scipy.linalg import expm
 
-from .network import LINEAR, Group, ModelError, check_limit, current_limit, equations, excess, explicit, mode
+from .network import IDEAL, LINEAR, ModelError, Group, equations, excess, explicit, mode
 
 RAMP_STEPS = 4
+EDGE_STEP = 2.5e-12
 SATURATING_STEP = 5e-12
 SPLITS_PER_INTERVAL = 8
 ITERATIONS = 60
@@ -83,12 +89,6 @@ class Timing:
         return ((p_on, p_off, self.ramp_p_on, self.ramp_p_off),
                 (n_on, n_on + self.down, self.ramp_n_on, self.ramp_n_off))
 
-    def shares(self, t):
-        """(ap, an) at t."""
-        (p_on, p_off, p_ramp_on, p_ramp_off), (n_on, n_off, n_ramp_on, n_ramp_off) = self.edges()
-        return (conduction(t, p_on, p_off, p_ramp_on, p_ramp_off, self.period),
-                conduction(t, n_on, n_off, n_ramp_on, n_ramp_off, self.period))
-
     def check(self):
         if self.up <= 0 or self.down <= 0:
             raise ModelError(f"switch timing leaves no pull-up or no pull-down: up {self.up:.4g} s, down {self.down:.4g} s")
@@ -97,19 +97,17 @@ class Timing:
                 raise ModelError(f"{name} is negative")
 
 
-def conduction(t, start, stop, ramp_on, ramp_off, period):
-    """Share of full conductance at t of a switch that conducts from start to stop
-    (stop may pass the period's end), ramping over ramp_on and ramp_off."""
-    t = (t - start) % period
-    length = stop - start
-    if t >= length:
-        return 0.0
-    share = 1.0
-    if ramp_on > 0:
-        share = min(share, t / ramp_on)
-    if ramp_off > 0:
-        share = min(share, (length - t) / ramp_off)
-    return max(0.0, min(1.0, share))
+def progress(t, on, off, ramp_on, ramp_off, travel, period):
+    """A gate's progress at t and whether it is turning its switch on, for conduction
+    from `on` to `off` (threshold crossings; off may pass the period's end): rising at
+    1 / ramp_on through 0 at `on`, falling at 1 / ramp_off through 0 at `off`, held
+    within the travel (low, high) between its rails. An instant edge jumps."""
+    low, high = travel
+    begin = on + low * ramp_on
+    t = begin + (t - begin) % period
+    rise = (t - on) / ramp_on if ramp_on > 0 else (math.inf if t >= on else -math.inf)
+    fall = (off - t) / ramp_off if ramp_off > 0 else (math.inf if t < off else -math.inf)
+    return min(max(min(rise, fall), low), high), rise < fall
 
 
 def code_groups(timing, n, units):
@@ -125,69 +123,37 @@ def code_groups(timing, n, units):
     return [(2 ** bit, timings[bit]) for bit in range(len(timings)) if n >> bit & 1]
 
 
-def coupling(circuit, timing):
-    """(start, length, current) of each part of the gates' edges in which a gate couples
-    charge into its plate. A gate moves at one slope over its whole swing, the slope of
-    its conduction ramp, (V100 - V0) / ramp, from V0 at the threshold to V100 at full
-    conductance; before and after the ramp it runs on to its rails, and each part
-    carries its charge as a constant current. A switch with an instant edge couples
-    nothing."""
-    segments = []
-    (p_on, p_off, p_ramp_on, p_ramp_off), (n_on, n_off, n_ramp_on, n_ramp_off) = timing.edges()
-    for gate, couple, rail_off, rail_on, on, ramp_on, off, ramp_off in (
-        (circuit.gate_p, circuit.couple_p, circuit.vdd, 0.0, p_on, p_ramp_on, p_off, p_ramp_off),
-        (circuit.gate_n, circuit.couple_n, 0.0, circuit.vdd, n_on, n_ramp_on, n_off, n_ramp_off),
-    ):
-        if not couple:
-            continue
-        threshold, full = gate
-        span = abs(full - threshold)
-        off_travel = abs(threshold - rail_off)
-        on_travel = max(0.0, (rail_on - full) * (1 if rail_on > rail_off else -1))
-        for ramp, regions, charges in (
-            (ramp_on, ((on - off_travel * ramp_on / span, on), (on, on + ramp_on), (on + ramp_on, on + ramp_on + on_travel * ramp_on / span)), couple[0]),
-            (ramp_off, ((off - ramp_off - on_travel * ramp_off / span, off - ramp_off), (off - ramp_off, off), (off, off + off_travel * ramp_off / span)), couple[1]),
-        ):
-            if ramp <= 0:
-                continue
-            for (start, stop), charge in zip(regions, charges):
-                if stop > start and charge:
-                    segments.append((start, stop - start, charge / (stop - start)))
-    return segments
+def edge_times(timing, switches, steps):
+    """The instants that cut each gate's edges: equal steps of its travel, RAMP_STEPS of
+    them for an IDEAL switch, else as many as keep each within EDGE_STEP."""
+    times = []
+    for (on, off, ramp_on, ramp_off), switch in zip(timing.edges(), switches):
+        low, high = switch.travel
+        for at, ramp, sign in ((on, ramp_on, 1), (off, ramp_off, -1)):
+            count = steps if switch is IDEAL else max(steps, math.ceil((high - low) * ramp / EDGE_STEP))
+            times += [at + sign * ramp * (low + (high - low) * k / count) for k in range(count + 1)]
+    return times
 
 
-def injection(segments, t, period):
-    """Current that the segments couple into a plate at t."""
-    return sum(current for start, length, current in segments if (t - start) % period < length)
-
-
-def schedule(timings, steps=RAMP_STEPS, longest=None, circuit=None):
-    """Intervals (start, length, groups) over one period, in order from t = 0, with each
-    timing's group as (ap, an, injection): its shares and the current that its gates
-    couple into a plate (none without a circuit); no interval longer than longest if
-    given."""
+def schedule(timings, steps=RAMP_STEPS, longest=None, switches=(IDEAL, IDEAL)):
+    """Intervals (start, length, groups) over one period, in order from t = 0, each
+    timing's group as (ap, an, injection, limit_p, limit_n) for the switches (pfet,
+    nfet); no interval longer than longest if given."""
     if isinstance(timings, Timing):
         timings = [timings]
     if not timings:
         raise ModelError("no timing to schedule")
     T = timings[0].period
     edges = {0.0, T}
-    couplings = []
     for timing in timings:
         timing.check()
         if timing.period != T:
             raise ModelError("the groups' timings have different periods")
-        for start, stop, ramp_on, ramp_off in timing.edges():
-            for k in range(steps + 1):
-                edges.add((start + ramp_on * k / steps) % T)
-                edges.add((stop - ramp_off * k / steps) % T)
-        segments = coupling(circuit, timing) if circuit is not None else []
-        for start, length, _ in segments:
-            if length >= T:
-                raise ModelError("a gate's edge outlasts the period")
-            edges.add(start % T)
-            edges.add((start + length) % T)
-        couplings.append(segments)
+        for (on, off, ramp_on, ramp_off), switch in zip(timing.edges(), switches):
+            low, high = switch.travel
+            if (off - low * ramp_off) - (on + low * ramp_on) >= T:
+                raise ModelError("a gate's edges overlap the next period's")
+        edges.update(t % T for t in edge_times(timing, switches, steps))
     times = sorted(edges)
     if longest:
         # whole steps of `longest` and one remainder, so that equal intervals share their maps
@@ -203,9 +169,20 @@ def schedule(timings, steps=RAMP_STEPS, longest=None, circuit=None):
     for t0, t1 in zip(times[:-1], times[1:]):
         if t1 - t0 <= T * 1e-12:
             continue
-        middle = 0.5 * (t0 + t1)
-        result.append((t0, t1 - t0, tuple((*timing.shares(middle), injection(segments, middle, T))
-                                          for timing, segments in zip(timings, couplings))))
+        groups = []
+        for timing in timings:
+            group = []
+            injection = 0.0
+            for (on, off, ramp_on, ramp_off), switch in zip(timing.edges(), switches):
+                u, turning_on = progress(0.5 * (t0 + t1), on, off, ramp_on, ramp_off, switch.travel, T)
+                group.append(switch.at(u))
+                if switch is not IDEAL:
+                    first, _ = progress(t0, on, off, ramp_on, ramp_off, switch.travel, T)
+                    last, _ = progress(t1, on, off, ramp_on, ramp_off, switch.travel, T)
+                    injection += (switch.charge(last, turning_on) - switch.charge(first, turning_on)) / (t1 - t0)
+            (ap, limit_p), (an, limit_n) = group
+            groups.append((ap, an, injection, limit_p, limit_n))
+        result.append((t0, t1 - t0, tuple(groups)))
     return result
 
 
@@ -240,18 +217,19 @@ class Operating:
 
 
 class Network:
-    """One code's network: its groups, the linear system of each set of shares and
-    modes, and the trace of a period from a start state."""
+    """One code's network: its groups, the linear system of each interval's groups and
+    modes, and the trace of a period from a start state. A key holds a group's
+    (ap, an, injection, limit_p, limit_n, mode_p, mode_n) for every group."""
 
-    def __init__(self, circuit, groups, intervals):
+    def __init__(self, circuit, units, intervals):
         self.circuit = circuit
-        self.units = [units for units, _ in groups]
+        self.units = units
         self.intervals = intervals
         self.systems = {}
         self.maps = {}
 
     def system(self, key):
-        """(Ab, out, names) for key = ((ap, an, injection, mode_p, mode_n) a group, ...), out giving x = out y."""
+        """(Ab, out, names) for a key, out giving the physical state x = out y."""
         if key not in self.systems:
             groups = [Group(units, *group) for units, group in zip(self.units, key)]
             M, A, b, names = equations(self.circuit, groups)
@@ -264,23 +242,20 @@ class Network:
             self.maps[key, length] = expm(self.system(key)[0] * length)
         return self.maps[key, length]
 
-    def decide(self, shares, x):
-        """The key of each switch's mode at the physical state x."""
+    def decide(self, groups, x):
+        """The key of the interval's groups with each switch's mode at the state x."""
         c = self.circuit
-        groups = []
-        for k, (ap, an, current) in enumerate(shares):
-            mode_p = mode(ap, c.gp, current_limit(c.limit_p, ap), c.vdd - x[k])
-            mode_n = mode(an, c.gn, current_limit(c.limit_n, an), x[k])
-            groups.append((ap, an, current, mode_p, mode_n))
-        return tuple(groups)
+        return tuple((ap, an, current, limit_p, limit_n,
+                      mode(ap, c.gp, limit_p, c.vdd - x[k]), mode(an, c.gn, limit_n, x[k]))
+                     for k, (ap, an, current, limit_p, limit_n) in enumerate(groups))
 
     def switches(self, key, x):
-        """(excess, mode) of every switch at x, in a fixed order."""
+        """(excess, mode) of every switch at x, pfet and nfet of each group in turn."""
         c = self.circuit
         result = []
-        for k, (ap, an, _, mode_p, mode_n) in enumerate(key):
-            result.append((excess(ap, c.gp, current_limit(c.limit_p, ap), c.vdd - x[k]), mode_p))
-            result.append((excess(an, c.gn, current_limit(c.limit_n, an), x[k]), mode_n))
+        for k, (ap, an, _, limit_p, limit_n, mode_p, mode_n) in enumerate(key):
+            result.append((excess(ap, c.gp, limit_p, c.vdd - x[k]), mode_p))
+            result.append((excess(an, c.gn, limit_n, x[k]), mode_n))
         return result
 
     def crossing(self, key, x0, x1):
@@ -291,7 +266,7 @@ class Network:
             leaves = (e1 > 0) if current == LINEAR else (e1 < 0)
             if not leaves:
                 continue
-            theta = e0 / (e0 - e1) if e0 != e1 else 0.0
+            theta = e0 / (e0 - e1) if e0 != e1 and math.isfinite(e0) else 0.0
             theta = min(max(theta, 0.0), 1.0)
             if found is None or theta < found[0]:
                 found = (theta, index)
@@ -302,17 +277,16 @@ class Network:
         groups = [list(group) for group in key]
         k, which = divmod(index, 2)
         voltage = self.circuit.vdd - x[k] if which == 0 else x[k]
-        slot = 3 + which
+        slot = 5 + which
         groups[k][slot] = LINEAR if groups[k][slot] != LINEAR else (1 if voltage > 0 else -1)
         return tuple(tuple(group) for group in groups)
 
     def trace(self, y, saturating=True):
         """Pieces (start, length, key, map) of one period from y = [z0; 1]."""
         pieces = []
-        linear_out = None
-        for t0, length, shares in self.intervals:
-            linear = tuple((ap, an, current, LINEAR, LINEAR) for ap, an, current in shares)
-            key = self.decide(shares, self.system(linear)[1] @ y) if saturating else linear
+        for t0, length, groups in self.intervals:
+            linear = tuple((*group, LINEAR, LINEAR) for group in groups)
+            key = self.decide(groups, self.system(linear)[1] @ y) if saturating else linear
             t, remaining, splits = t0, length, 0
             while True:
                 step = self.step(key, length) if remaining == length else expm(self.system(key)[0] * remaining)
@@ -334,7 +308,7 @@ class Network:
                     t, remaining = t + part, remaining - part
                 key = self.flip(key, index, self.system(key)[1] @ y)
                 splits += 1
-        return pieces, y
+        return pieces
 
 
 def fixed_point(pieces, size):
@@ -351,18 +325,16 @@ def steady_state(circuit, timing, n, harmonics=(1,), steps=RAMP_STEPS):
     state at the given harmonics of the carrier, and the power that the pfets draw
     from VDD. timing is one Timing for all selected units, or one a bit. n = 0 has no
     selected group and draws nothing."""
-    check_limit(circuit.limit_p, "pfet current limit")
-    check_limit(circuit.limit_n, "nfet current limit")
     groups = code_groups(timing, n, circuit.units)
     timings = [t for _, t in groups] or ([timing] if isinstance(timing, Timing) else list(timing)[:1])
     T = timings[0].period
     omega = 2 * np.pi / T
-    intervals = schedule(timings, steps, SATURATING_STEP if circuit.saturates else None, circuit)
+    switches = (circuit.switch_p, circuit.switch_n)
+    intervals = schedule(timings, steps, SATURATING_STEP if circuit.saturates else None, switches)
     if not groups:
         intervals = [(t0, length, ()) for t0, length, _ in intervals]
-    network = Network(circuit, groups, intervals)
-    first = tuple((ap, an, current, LINEAR, LINEAR) for ap, an, current in intervals[0][2])
-    Ab, out, names = network.system(first)
+    network = Network(circuit, [units for units, _ in groups], intervals)
+    Ab, out, names = network.system(tuple((*group, LINEAR, LINEAR) for group in intervals[0][2]))
     size = Ab.shape[0]
     scale = np.array([circuit.vdd / circuit.rl if name == "I" else circuit.vdd for name in names])
 
@@ -370,11 +342,11 @@ def steady_state(circuit, timing, n, harmonics=(1,), steps=RAMP_STEPS):
         return out @ np.append(z, 1.0)
 
     try:
-        pieces, _ = network.trace(np.append(np.zeros(size - 1), 1.0), saturating=False)
+        pieces = network.trace(np.append(np.zeros(size - 1), 1.0), saturating=False)
         z0 = fixed_point(pieces, size)
         if circuit.saturates:
             for _ in range(ITERATIONS):
-                pieces, _ = network.trace(np.append(z0, 1.0))
+                pieces = network.trace(np.append(z0, 1.0))
                 z1 = fixed_point(pieces, size)
                 moved = np.max(np.abs(physical(z1) - physical(z0)) / scale)
                 z0 = z1
@@ -382,7 +354,7 @@ def steady_state(circuit, timing, n, harmonics=(1,), steps=RAMP_STEPS):
                     break
             else:
                 raise ModelError(f"code {n}: the saturating switches' steady state did not settle in {ITERATIONS} traces (last change {moved:.3g} of full scale)")
-            pieces, _ = network.trace(np.append(z0, 1.0))
+            pieces = network.trace(np.append(z0, 1.0))
     except np.linalg.LinAlgError:
         raise ModelError(f"code {n}: the network has no periodic steady state") from None
 
@@ -408,7 +380,7 @@ def steady_state(circuit, timing, n, harmonics=(1,), steps=RAMP_STEPS):
         charge = 0.0
         for (t0, length, key, _), y0 in zip(pieces, starts):
             mean = None
-            for index, (ap, an, _, mode_p, mode_n) in enumerate(key):
+            for index, (ap, an, _, limit_p, _, mode_p, _) in enumerate(key):
                 if not ap:
                     continue
                 units = network.units[index]
@@ -417,6 +389,6 @@ def steady_state(circuit, timing, n, harmonics=(1,), steps=RAMP_STEPS):
                         mean = (network.system(key)[1] @ moment(key, length, 0) @ y0).real
                     charge += units * ap * circuit.gp * (circuit.vdd * length - mean[index])
                 else:
-                    charge += units * mode_p * current_limit(circuit.limit_p, ap) * length
+                    charge += units * mode_p * limit_p * length
         result.supply_w = circuit.vdd * charge / T
     return result
