@@ -9,9 +9,11 @@ from pathlib import Path
 import pytest
 
 from danvera import measure
-from danvera.model import amplifier, design, matching, params
-from danvera.model.network import Circuit, ModelError
-from danvera.model.steady import Timing, steady_state
+import numpy as np
+
+from danvera.model import amplifier, design, matching, network, params
+from danvera.model.network import Circuit, ModelError, Switch
+from danvera.model.steady import Timing, code_groups, schedule, steady_state
 
 CASES = Path(__file__).parent / "cases" / "model"
 TT = CASES / "tt_params.txt"
@@ -325,3 +327,137 @@ def test_dead_time_command_fails_on_a_garbled_file(capsys):
     from danvera.model import deadtime
     assert deadtime.main([str(CASES / "garbled_value.txt")]) == 2
     assert "deadtime:" in capsys.readouterr().err
+
+
+# Switches that saturate, gates that couple, a timing a bit
+
+def held_top(limit_n=math.inf):
+    """Ideal switches on a plate whose TOP is held by 1 uF, with the nfet a current
+    source of limit_n once on."""
+    switch_n = Switch(progress=(0.0, 1.0), share=(0.0, 1.0), limit=(limit_n, limit_n), charge_on=(0.0, 0.0), charge_off=(0.0, 0.0))
+    return dataclasses.replace(IDEAL, cb=20e-15, ctop=1e-6, switch_n=switch_n if math.isfinite(limit_n) else network.IDEAL)
+
+
+def ramp_fundamental(vdd, tau, period):
+    """Fundamental of a plate high for the first half period, then falling linearly to
+    zero over tau: 2/T times the integral of x(t) exp(-j w t)."""
+    t = np.linspace(0.0, period, 400001)
+    x = np.where(t < period / 2, vdd, np.clip(vdd * (1 - (t - period / 2) / tau), 0.0, vdd))
+    return 2 / period * np.trapezoid(x * np.exp(-2j * math.pi * t / period), t)
+
+
+@pytest.mark.parametrize("limit", [0.5e-3, 1e-3])
+def test_a_saturated_nfet_slews_its_plate_at_its_limit(limit):
+    circuit = held_top(limit)
+    state = steady_state(circuit, Timing.ideal(1 / F0), 1)
+    tau = circuit.vdd * (circuit.cb + circuit.cu) / limit
+    expected = ramp_fundamental(circuit.vdd, tau, 1 / F0)
+    assert abs(state.phasor("V1") - expected) <= 2e-3 * abs(expected)
+    assert state.supply_w == pytest.approx((circuit.cb + circuit.cu) * circuit.vdd ** 2 * F0, rel=2e-3)
+
+
+def test_an_unreached_limit_changes_nothing():
+    values = params.read(TT)
+    net, timing = params.circuit(values), params.bit_timings(values)
+    unlimited = dataclasses.replace(net, switch_p=dataclasses.replace(net.switch_p, limit=tuple(1e3 for _ in net.switch_p.limit)),
+                                    switch_n=dataclasses.replace(net.switch_n, limit=tuple(1e3 for _ in net.switch_n.limit)))
+    linear = dataclasses.replace(unlimited, switch_p=dataclasses.replace(unlimited.switch_p, limit=tuple(math.inf for _ in net.switch_p.limit)),
+                                 switch_n=dataclasses.replace(unlimited.switch_n, limit=tuple(math.inf for _ in net.switch_n.limit)))
+    assert unlimited.saturates and not linear.saturates
+    for n in (8, 63):
+        a, b = steady_state(unlimited, timing, n).phasor("u"), steady_state(linear, timing, n).phasor("u")
+        assert abs(a - b) <= 1e-6 * abs(b)
+
+
+def test_the_limits_delay_the_low_codes():
+    """Slewing makes code 8 lag code 63 further than linear switches do."""
+    values = params.read(TT)
+    net = params.circuit(values)
+    linear = dataclasses.replace(net, switch_p=dataclasses.replace(net.switch_p, limit=tuple(math.inf for _ in net.switch_p.limit)),
+                                 switch_n=dataclasses.replace(net.switch_n, limit=tuple(math.inf for _ in net.switch_n.limit)))
+
+    def ampm8(circuit):
+        u = {n: steady_state(circuit, params.bit_timings(values, n), n).phasor("u") for n in (8, 63)}
+        return math.degrees(np.angle(u[8] / u[63]))
+
+    assert ampm8(net) < ampm8(linear) - 0.5
+
+
+def test_coupled_charge_over_a_period_is_the_tables():
+    switch = Switch(progress=(-0.5, 0.0, 1.0, 1.5), share=(0.0, 0.0, 0.8, 1.0), limit=(0.0, 0.0, 1e-3, 2e-3),
+                    charge_on=(0.0, 1e-15, 3e-15, 4e-15), charge_off=(0.0, 2e-15, 5e-15, 7e-15))
+    timing = Timing(1 / F0, 540e-12, 5e-12, 5e-12, 30e-12, 25e-12, 40e-12, 20e-12, start=100e-12)
+    for switches, turning_on, turning_off in (((switch, network.IDEAL), 4e-15, -7e-15), ((network.IDEAL, switch), 4e-15, -7e-15)):
+        total = sum(length * groups[0][2] for _, length, groups in schedule(timing, switches=switches))
+        assert total == pytest.approx(turning_on + turning_off, abs=1e-21)
+        on_only = dataclasses.replace(switch, charge_off=(0.0, 0.0, 0.0, 0.0))
+        switches = tuple(on_only if part is switch else part for part in switches)
+        total = sum(length * groups[0][2] for _, length, groups in schedule(timing, switches=switches))
+        assert total == pytest.approx(turning_on, abs=1e-21)
+
+
+@pytest.mark.parametrize("table", [
+    dict(progress=(0.0, 1.0, 0.5)), dict(progress=(0.2, 1.0)), dict(share=(0.0, 1.5)), dict(limit=(0.0, -1e-3)),
+    dict(charge_on=(0.0,)),
+])
+def test_a_garbled_switch_table_is_refused(table):
+    columns = dict(progress=(0.0, 1.0), share=(0.0, 1.0), limit=(0.0, 1e-3), charge_on=(0.0, 0.0), charge_off=(0.0, 0.0))
+    columns.update(table)
+    if len(columns["progress"]) == 3:
+        columns.update({name: columns[name] + columns[name][-1:] for name in ("share", "limit", "charge_on", "charge_off")})
+    with pytest.raises(ModelError):
+        Switch(**columns)
+
+
+def test_one_timing_a_bit_equals_one_group_when_the_bits_agree():
+    values = params.read(TT)
+    net, timing = params.circuit(values), params.timing(values, 5)
+    for n in (5, 37, 63):
+        grouped = steady_state(net, (timing,) * 6, n)
+        single = steady_state(net, timing, n)
+        assert abs(grouped.phasor("u") - single.phasor("u")) <= 1e-6 * abs(single.phasor("u"))
+        assert grouped.supply_w == pytest.approx(single.supply_w, rel=1e-6)
+
+
+@pytest.mark.parametrize("delay", [20e-12, -35e-12])
+def test_a_later_bit_timing_turns_the_output_back(delay):
+    """Every edge later by d turns the fundamental by -w d."""
+    values = params.read(TT)
+    net, timings = params.circuit(values), params.bit_timings(values, 21)
+    later = tuple(dataclasses.replace(timing, start=(timing.start + delay) % timing.period) for timing in timings)
+    ratio = steady_state(net, later, 21).phasor("u") / steady_state(net, timings, 21).phasor("u")
+    assert abs(ratio) == pytest.approx(1.0, rel=1e-6)
+    assert math.degrees(np.angle(ratio)) == pytest.approx(-360 * F0 * delay, abs=1e-4)
+
+
+def test_code_groups_hold_the_set_bits():
+    timings = params.bit_timings(params.read(TT))
+    groups = code_groups(timings, 37, N)
+    assert [units for units, _ in groups] == [1, 4, 32]
+    assert [timing for _, timing in groups] == [timings[0], timings[2], timings[5]]
+    with pytest.raises(ModelError, match="5 bit timings"):
+        code_groups(timings[:5], 37, N)
+    with pytest.raises(ModelError, match="outside"):
+        code_groups(timings, 64, N)
+
+
+def test_bit_timing_moves_with_the_selected_units():
+    values = params.read(TT)
+    full, low = params.timing(values, 3), params.timing(values, 3, code=8)
+    assert full.start == pytest.approx(values["start_b3_ps"] * 1e-12)
+    assert low.start == pytest.approx((values["start_b3_ps"] + values["start_per_unit_ps"] * (8 - 63)) * 1e-12)
+    assert low.up == pytest.approx((values["up_b3_ps"] + values["up_per_unit_ps"] * (8 - 63)) * 1e-12)
+    assert params.timing(values, 3, code=63) == full
+
+
+@pytest.mark.parametrize("name, named", [("short_table.txt", "n_share"), ("garbled_table.txt", "p_limit_ma")])
+def test_a_bad_switch_table_names_its_key(name, named):
+    with pytest.raises(params.ParameterError, match=named):
+        params.read(CASES / name)
+
+
+def test_parameter_file_round_trip_keeps_the_tables(tmp_path):
+    values = params.read(TT)
+    params.write(tmp_path / "params.txt", values)
+    again = params.read(tmp_path / "params.txt")
+    assert again["p_charge_off_fc"] == values["p_charge_off_fc"] and len(again["n_share"]) == params.GATE_POINTS

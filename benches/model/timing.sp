@@ -72,6 +72,9 @@ btng4 tng4 0 v=v(xarr.xb4_0.ng)
 btpg5 tpg5 0 v=v(xarr.xb5_0.pg)
 btng5 tng5 0 v=v(xarr.xb5_0.ng)
 
+* KLU gives Sparse 1.3's figures here to six digits in about 20 % less time (tt,
+* extracted array; design notes, State-space model).
+.options klu
 .save v(pgvdd) v(bdvdd) i(vpg) i(vbd) i(vgd) v(gdsupply)
 .save v(tpg0) v(tpg1) v(tpg2) v(tpg3) v(tpg4) v(tpg5) v(tng0) v(tng1) v(tng2) v(tng3) v(tng4) v(tng5)
 

@@ -215,11 +215,12 @@ def slew_limit(vds, current, conductance, vdd, floor=SLEW_FLOOR):
     low = floor * vdd
     if vds[0] > low or vds[-1] < vdd * (1 - 1e-6):
         raise BenchError(f"switch sweep: {vds[0]:g} to {vds[-1]:g} V does not span {low:g} to {vdd:g} V")
-    grid = np.linspace(low, vdd, 2001)
+    # integral of v / i(v) over ln v, which a conductance's 1 / (g v) makes flat
+    grid = np.geomspace(low, vdd, 2001)
     along = np.interp(grid, vds, current)
     if np.any(along <= 0):
         raise BenchError("switch sweep: the current is not positive over the swing; the sweep's sign is swapped")
-    measured = float(np.trapezoid(1.0 / along, grid))
+    measured = float(np.trapezoid(grid / along, np.log(grid)))
     unlimited = swing_time(conductance, math.inf, vdd, floor)
     if measured < 0.98 * unlimited:
         raise BenchError(f"switch sweep: the current moves the swing in {measured:.4g} s/F, faster than its conductance "

@@ -46,9 +46,9 @@ from scipy.linalg import expm
 from .network import IDEAL, LINEAR, ModelError, Group, equations, excess, explicit, mode
 
 RAMP_STEPS = 4
-EDGE_STEP = 2.5e-12
-SATURATING_STEP = 5e-12
-SPLITS_PER_INTERVAL = 8
+EDGE_STEP = 5e-12
+SATURATING_STEP = 10e-12
+SPLITS_PER_INTERVAL = 8  # a group
 ITERATIONS = 60
 TOLERANCE = 1e-9
 
@@ -250,35 +250,42 @@ class Network:
                      for k, (ap, an, current, limit_p, limit_n) in enumerate(groups))
 
     def switches(self, key, x):
-        """(excess, mode) of every switch at x, pfet and nfet of each group in turn."""
+        """(excess, mode) of every switch at x, pfet and nfet of each group in turn; a
+        saturated switch's excess is taken in its current's direction, so that it turns
+        negative where its voltage falls through the knee or changes sign."""
         c = self.circuit
         result = []
         for k, (ap, an, _, limit_p, limit_n, mode_p, mode_n) in enumerate(key):
-            result.append((excess(ap, c.gp, limit_p, c.vdd - x[k]), mode_p))
-            result.append((excess(an, c.gn, limit_n, x[k]), mode_n))
+            for share, conductance, limit, voltage, current in ((ap, c.gp, limit_p, c.vdd - x[k], mode_p), (an, c.gn, limit_n, x[k], mode_n)):
+                if current == LINEAR:
+                    result.append((excess(share, conductance, limit, voltage), current))
+                else:
+                    result.append((current * share * conductance * voltage - limit, current))
         return result
 
     def crossing(self, key, x0, x1):
         """The earliest fraction of an interval at which a switch leaves its mode, with
-        the switch's index, or None."""
-        found = None
+        the indices of the switches that leave it there (within 1e-9 of it), or None."""
+        found = []
         for index, ((e0, current), (e1, _)) in enumerate(zip(self.switches(key, x0), self.switches(key, x1))):
             leaves = (e1 > 0) if current == LINEAR else (e1 < 0)
             if not leaves:
                 continue
             theta = e0 / (e0 - e1) if e0 != e1 and math.isfinite(e0) else 0.0
-            theta = min(max(theta, 0.0), 1.0)
-            if found is None or theta < found[0]:
-                found = (theta, index)
-        return found
+            found.append((min(max(theta, 0.0), 1.0), index))
+        if not found:
+            return None
+        first = min(theta for theta, _ in found)
+        return first, [index for theta, index in found if theta <= first + 1e-9]
 
-    def flip(self, key, index, x):
-        """key with switch `index` in its other mode at x."""
+    def flip(self, key, indices, x):
+        """key with the switches of `indices` in their other modes at x."""
         groups = [list(group) for group in key]
-        k, which = divmod(index, 2)
-        voltage = self.circuit.vdd - x[k] if which == 0 else x[k]
-        slot = 5 + which
-        groups[k][slot] = LINEAR if groups[k][slot] != LINEAR else (1 if voltage > 0 else -1)
+        for index in indices:
+            k, which = divmod(index, 2)
+            voltage = self.circuit.vdd - x[k] if which == 0 else x[k]
+            slot = 5 + which
+            groups[k][slot] = LINEAR if groups[k][slot] != LINEAR else (1 if voltage > 0 else -1)
         return tuple(tuple(group) for group in groups)
 
     def trace(self, y, saturating=True):
@@ -292,21 +299,21 @@ class Network:
                 step = self.step(key, length) if remaining == length else expm(self.system(key)[0] * remaining)
                 end = step @ y
                 found = None
-                if saturating and splits < SPLITS_PER_INTERVAL:
+                if saturating and splits < SPLITS_PER_INTERVAL * len(key):
                     out = self.system(key)[1]
                     found = self.crossing(key, out @ y, out @ end)
                 if found is None:
                     pieces.append((t, remaining, key, step))
                     y = end
                     break
-                theta, index = found
+                theta, indices = found
                 part = remaining * theta
                 if part > 1e-6 * length:
                     step = expm(self.system(key)[0] * part)
                     pieces.append((t, part, key, step))
                     y = step @ y
                     t, remaining = t + part, remaining - part
-                key = self.flip(key, index, self.system(key)[1] @ y)
+                key = self.flip(key, indices, self.system(key)[1] @ y)
                 splits += 1
         return pieces
 
