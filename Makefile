@@ -67,12 +67,14 @@ plots: layout
 	python3 -m danvera.plots build/plots/spec doc/plots > build/plots/tables.md
 	cat build/plots/tables.md
 
-# r_opt and the unit capacitance from the model at tt and ss_hot, outside CI
-# (danvera.model.design); doc/design.md is generated from its run
+# r_opt and the unit capacitance, and the switch width with both, from the model at tt
+# and ss_hot, outside CI (danvera.model.design, danvera.model.switchwidth);
+# doc/design.md is generated from its run
 design: layout
 	rm -rf build/design
 	$(DESIGN_SIM) -j 2 --out build/design
 	python3 -m danvera.model.design build/design/spec/model/tt/params.txt build/design/spec/model/ss_hot/params.txt > build/design/table.txt
+	python3 -m danvera.model.switchwidth build/design/spec/model/tt/params.txt build/design/spec/model/ss_hot/params.txt > build/design/width.txt
 	python3 -m danvera.model.deadtime build/design/spec/model/tt/params.txt > build/design/deadtime_tt.txt
 	python3 -m danvera.model.deadtime build/design/spec/model/ss_hot/params.txt > build/design/deadtime_ss_hot.txt
 	{ echo "# Design sweep"; echo; \
@@ -80,8 +82,11 @@ design: layout
 	  echo "(\`$(DESIGN_SIM)\`, extracted array). Do not edit."; echo; \
 	  echo "## r_opt and unit capacitance (danvera.model.design)"; echo; echo '```'; \
 	  cat build/design/table.txt; echo '```'; echo; \
+	  echo "## Switch width, r_opt and unit capacitance (danvera.model.switchwidth)"; echo; \
+	  echo "The switches, final inverters and bit drivers widened together; drive and switch loss at code 63, tt."; echo; \
+	  echo '```'; cat build/design/width.txt; echo '```'; echo; \
 	  echo "## AM-PM and INL against the dead time (danvera.model.deadtime)"; echo; \
-	  echo "Equal switch conductances and no gate ramps, so that the dead time alone acts."; echo; \
+	  echo "Ideal switches of equal conductance and no gate ramps, so that the dead time alone acts."; echo; \
 	  echo "tt:"; echo; echo '```'; cat build/design/deadtime_tt.txt; echo '```'; echo; \
 	  echo "ss_hot:"; echo; echo '```'; cat build/design/deadtime_ss_hot.txt; echo '```'; } > build/design/design.md
 	mv build/design/design.md doc/design.md

@@ -461,3 +461,43 @@ def test_parameter_file_round_trip_keeps_the_tables(tmp_path):
     params.write(tmp_path / "params.txt", values)
     again = params.read(tmp_path / "params.txt")
     assert again["p_charge_off_fc"] == values["p_charge_off_fc"] and len(again["n_share"]) == params.GATE_POINTS
+
+
+# Switch width against the drive power
+
+def test_point_scales_the_switches_and_drivers_with_the_width():
+    tt, slow = params.read(TT), params.read(SLOW)
+    narrow, _ = design.point(tt, slow, 25.0, 60.0, width=0.5)
+    wide, wide_slow = design.point(tt, slow, 25.0, 60.0, width=2.0)
+    assert wide["gp_ms"] == pytest.approx(4 * narrow["gp_ms"]) and wide["driver_mw"] == pytest.approx(4 * narrow["driver_mw"])
+    assert wide["n_limit_ma"] == pytest.approx([4 * value for value in narrow["n_limit_ma"]])
+    assert wide["p_charge_off_fc"] == pytest.approx([4 * value for value in narrow["p_charge_off_fc"]])
+    assert wide["cb_ff"] == narrow["cb_ff"] and wide["cu_ff"] == narrow["cu_ff"]
+    assert wide_slow["gn_ms"] == pytest.approx(2 * design.point(tt, slow, 25.0, 60.0)[1]["gn_ms"])
+
+
+def test_switch_loss_is_the_supply_less_the_load_and_coils():
+    from danvera.model import switchwidth
+    values = {"rl_ohm": 50.0, "r1_ohm": 4.0, "r2_ohm": 2.5}
+    figures = {"array_w": 0.030, "harmonics": {1: 1.0 + 0.5j, 3: 0.1j}, "current": {1: 0.02, 3: 0.002j}}
+    load = (abs(1.0 + 0.5j) ** 2 + 0.01) / 100
+    coils = 6.5 * (0.02 ** 2 + 0.002 ** 2) / 2
+    assert switchwidth.switch_loss_w(figures, values) == pytest.approx(0.030 - load - coils)
+
+
+def test_switch_width_command_refuses_bad_files(capsys):
+    from danvera.model import switchwidth
+    assert switchwidth.main([str(TT), str(CASES / "garbled_table.txt")]) == 2
+    assert "p_limit_ma" in capsys.readouterr().err
+    assert switchwidth.main([str(TT), str(CASES / "other_carrier.txt")]) == 2
+    assert "f0_hz" in capsys.readouterr().err
+    assert switchwidth.main([str(TT)]) == 2
+
+
+def test_narrow_switches_lag_and_wide_ones_cost_drive():
+    from danvera.model import switchwidth
+    tt, slow = params.read(TT), params.read(SLOW)
+    narrow, wide = (switchwidth.row(tt, slow, 25.0, 60.0, width) for width in (0.5, 1.5))
+    assert narrow["ampm8_slow_deg"] < wide["ampm8_slow_deg"]
+    assert wide["drive_tt_mw"] == pytest.approx(3 * narrow["drive_tt_mw"])
+    assert wide["switch_loss_tt_mw"] < narrow["switch_loss_tt_mw"]

@@ -23,7 +23,7 @@ CODES = tuple(range(64))
 
 def code_figures(values, codes=CODES, harmonics=(1,)):
     """Per code: complex amplitude at RFOUT, output and supply power in W, efficiency
-    in %, and the harmonics asked for (complex, at RFOUT)."""
+    in %, and the harmonics asked for (complex, at RFOUT and of the coil current)."""
     net = circuit(values)
     full = net.units
     result = {}
@@ -39,6 +39,7 @@ def code_figures(values, codes=CODES, harmonics=(1,)):
             "array_w": state.supply_w,
             "eff_pct": 100.0 * pout / supply if pout > 0 else 0.0,
             "harmonics": {k: state.phasor("u", k) for k in harmonics},
+            "current": {k: state.phasor("I", k) for k in harmonics},
         }
     return result
 

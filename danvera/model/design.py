@@ -41,8 +41,11 @@ BOUNDS = {
 }
 
 
-def point(tt, slow, r_opt, cu_ff):
-    """The two corners' parameters at (r_opt, Cu), scaled from the files' as-built point."""
+def point(tt, slow, r_opt, cu_ff, width=1.0):
+    """The two corners' parameters at (r_opt, Cu), scaled from the files' as-built point,
+    with the switches, their final inverters and the bit drivers `width` times as wide
+    as sized for their unit (gp, gn, the switches' limits and coupled charges, and the
+    drive power; Cb follows Cu, since the tile's wiring is most of it)."""
     f0, units, rl = tt["f0_hz"], tt["units"], tt["rl_ohm"]
     w0 = omega(f0)
     offset = tuning_offset(tt["l1_nh"] * 1e-9, (units * tt["cu_ff"] + tt["ctop_ff"]) * 1e-15, f0)
@@ -53,10 +56,11 @@ def point(tt, slow, r_opt, cu_ff):
     corners = []
     for values in (tt, slow):
         new = dict(values)
-        for key in ("gp_ms", "gn_ms", "cb_ff", "driver_mw"):
-            new[key] = values[key] * scale
+        for key in ("gp_ms", "gn_ms", "driver_mw"):
+            new[key] = values[key] * scale * width
+        new["cb_ff"] = values["cb_ff"] * scale
         for key in SWITCH_TABLES:
-            new[key] = tuple(value * scale for value in values[key])
+            new[key] = tuple(value * scale * width for value in values[key])
         new["cu_ff"] = cu_ff * values["cu_ff"] / tt["cu_ff"]
         new["cm_pf"] = cm * 1e12 * values["cm_pf"] / tt["cm_pf"]
         new.update(l1_nh=l1 * 1e9, r1_ohm=w0 * l1 / Q, l2_nh=l2 * 1e9, r2_ohm=w0 * l2 / Q)
