@@ -501,3 +501,15 @@ def test_narrow_switches_lag_and_wide_ones_cost_drive():
     assert narrow["ampm8_slow_deg"] < wide["ampm8_slow_deg"]
     assert wide["drive_tt_mw"] == pytest.approx(3 * narrow["drive_tt_mw"])
     assert wide["switch_loss_tt_mw"] < narrow["switch_loss_tt_mw"]
+
+
+def test_the_fixtures_supply_resistance_lowers_the_output_by_its_droop():
+    values = params.read(TT)
+    ideal = dict(values, supply_ohm=0.0)
+    droopy = dict(values, supply_ohm=0.5)
+    a, b = (amplifier.code_figures(v, (32, 63)) for v in (ideal, droopy))
+    for n in (32, 63):
+        supply = a[n]["supply_w"]
+        expected = 1 - 0.5 * supply / values["vdd_v"] ** 2
+        assert b[n]["u1"] / a[n]["u1"] == pytest.approx(expected, rel=1e-9)
+    assert b[63]["u1"] / a[63]["u1"] < b[32]["u1"] / a[32]["u1"] < 1

@@ -386,3 +386,21 @@ def test_comparison_needs_code_63_on_both_sides():
     del circuit[63]
     with pytest.raises(bench.BenchError, match="63"):
         bench.comparison(runs(0.0, -1.0), circuit)
+
+
+def test_the_fixtures_supply_resistor_is_read(tmp_path):
+    fixture = tmp_path / "amplifier.inc"
+    fixture.write_text("* fixture\nVSUP supply 0 {vdd}\nRSUP supply vdd 0.1\nRCLK carrier clk 50\n")
+    assert bench.fixture_supply(fixture) == pytest.approx(0.1)
+    fixture.write_text("* fixture\nVSUP supply 0 {vdd}\nRSUP supply vdd 100m\n")
+    assert bench.fixture_supply(fixture) == pytest.approx(0.1)
+    fixture.write_text("* fixture\nVSUP supply 0 {vdd}\nRSUP supply vdd {rs}\n")
+    with pytest.raises(bench.BenchError):
+        bench.fixture_supply(fixture)
+    fixture.write_text("* fixture\nVSUP supply 0 {vdd}\n")
+    with pytest.raises(bench.BenchError, match="RSUP"):
+        bench.fixture_supply(fixture)
+
+
+def test_the_projects_fixture_has_its_supply_resistor():
+    assert bench.fixture_supply(bench.ROOT / "benches" / "amplifier.inc") == pytest.approx(0.1)

@@ -13,13 +13,14 @@ Danvera model: switch gate timing and block power at code 63, and bit 2's timing
 .csparam p_gate20={p_gate20}
 .csparam p_gate80={p_gate80}
 
-* supplies through 0.1 ohm; phase generator, drivers and array apart, for their power
-VPG pgsupply 0 {vdd}
-RPG pgsupply pgvdd 0.1
-VBD bdsupply 0 {vdd}
-RBD bdsupply bdvdd 0.1
-VAR arsupply 0 {vdd}
-RAR arsupply arvdd 0.1
+* One supply through the whole-amplifier fixture's resistance, supply_ohm (the bench
+* sets it from the fixture), so that the edges droop with the code as they do there;
+* the phase generator, the drivers and the array draw through sense sources.
+VSUP supply 0 {vdd}
+RSUP supply common {supply_ohm}
+VPG common pgvdd 0
+VBD common bdvdd 0
+VAR common arvdd 0
 
 * carrier through 50 ohm, 50 % duty at mid-swing
 VCLK carrier 0 pulse(0 {vdd} 0 {edge} {edge} {0.5/f0-edge} {1/f0})
@@ -124,8 +125,8 @@ end
 
 * phase generator, bit drivers and the 63 units' gate drive, over two whole cycles
 let stop = start + 2*period
-let phasegen_power = -v(pgvdd)*i(vpg)
-let driver_power = -v(bdvdd)*i(vbd)
+let phasegen_power = v(pgvdd)*i(vpg)
+let driver_power = v(bdvdd)*i(vbd)
 let gate_power = -v(gdsupply)*i(vgd)
 meas tran phasegen_avg avg phasegen_power from=$&start to=$&stop
 meas tran driver_avg avg driver_power from=$&start to=$&stop

@@ -4,6 +4,11 @@
     Ps(n)   = P_pfets(n) + P_phasegen + P_drivers(63) x n / 63
     eff(n)  = Pout(n) / Ps(n)
 
+The supply reaches the amplifier through the fixture's resistance Rs, as in the
+whole-amplifier benches, so the plates switch to VDD (1 - Rs Ps(n) / VDD^2) less the
+droop of the code's mean current: U1 scales with it and Ps with its square (0.15 %
+at code 63, tt, where the network is linear to first order in it).
+
 U1 is the fundamental at RFOUT and P_pfets the power that the selected pfets draw
 from VDD, both from the periodic steady state with each selected bit's units as a
 group on that bit's switch timing at the code. The bit drivers' power is taken as
@@ -29,17 +34,20 @@ def code_figures(values, codes=CODES, harmonics=(1,)):
     result = {}
     for n in codes:
         state = steady_state(net, bit_timings(values, n), n, harmonics=tuple(sorted(set(harmonics) | {1})))
-        u1 = state.phasor("u")
+        blocks = 1e-3 * (values["phasegen_mw"] + values["driver_mw"] * n / full)
+        droop = 1 - values["supply_ohm"] * (state.supply_w + blocks) / net.vdd ** 2
+        u1 = state.phasor("u") * droop
         pout = abs(u1) ** 2 / (2 * net.rl)
-        supply = state.supply_w + 1e-3 * (values["phasegen_mw"] + values["driver_mw"] * n / full)
+        array = state.supply_w * droop ** 2
+        supply = array + blocks
         result[n] = {
             "u1": u1,
             "pout_w": pout,
             "supply_w": supply,
-            "array_w": state.supply_w,
+            "array_w": array,
             "eff_pct": 100.0 * pout / supply if pout > 0 else 0.0,
-            "harmonics": {k: state.phasor("u", k) for k in harmonics},
-            "current": {k: state.phasor("I", k) for k in harmonics},
+            "harmonics": {k: state.phasor("u", k) * droop for k in harmonics},
+            "current": {k: state.phasor("I", k) * droop for k in harmonics},
         }
     return result
 

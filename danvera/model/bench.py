@@ -93,6 +93,14 @@ def wiring(netlist, net):
     return total
 
 
+def fixture_supply(path):
+    """The whole-amplifier fixture's supply resistance in ohm, its element RSUP."""
+    found = [line.split() for line in Path(path).read_text().splitlines() if line.split()[:1] == ["RSUP"]]
+    if len(found) != 1 or len(found[0]) != 4:
+        raise BenchError(f"{path}: no single plain supply resistor RSUP")
+    return spice_number(found[0][3])
+
+
 def inline(path, seen=()):
     """A deck's text with the project's includes written out in place, since the
     decks run in the bench's folder and name project files from the root."""
@@ -450,7 +458,9 @@ def main():
         outnet = deck("outnet", "benches/outnet_ac.sp", ("cm_pf",))
         values["cm_pf"] = outnet["cm_pf"]
         pg, ng = ("xb5_0_pg", "xb5_0_ng") if extracted else ("", "")
+        values["supply_ohm"] = fixture_supply(ROOT / "benches/amplifier.inc")
         timing_params = (
+            f".param supply_ohm={values['supply_ohm']:.6g}",
             f".param n_gate20={switch['n_gate20_v']:.6g} n_gate80={switch['n_gate80_v']:.6g}",
             f".param p_gate20={switch['p_gate20_v']:.6g} p_gate80={switch['p_gate80_v']:.6g}",
             f".param cpg_wire={wiring(netlist, pg) if pg else 0:.6g} cng_wire={wiring(netlist, ng) if ng else 0:.6g}",

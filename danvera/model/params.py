@@ -18,6 +18,7 @@ PS = 1e-12
 # key: (lowest, highest, meaning); ranges are wide physical bounds, not design limits
 KEYS = {
     "vdd_v": (0.5, 5.0, "supply"),
+    "supply_ohm": (0.0, 10.0, "the whole-amplifier fixture's supply resistance"),
     "f0_hz": (1e6, 1e11, "carrier frequency"),
     "units": (1, 4096, "unit capacitors in the array"),
     "cu_ff": (1.0, 1e4, "unit capacitance at the corner"),
