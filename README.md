@@ -34,24 +34,32 @@ B[5:0] -------------------^                                              Cm
 
 danvera/model is the amplifier's switched linear network in Python (numpy, scipy),
 one module a set of equations: `network` (Kirchhoff's equations of the series-tuned
-array: selected plates, unselected plates, TOP, the one coil current, RFOUT), `steady`
-(the switch schedule over a carrier period, with dead times and gate ramps, and the
-periodic steady state by matrix exponential), `amplifier` (output and supply power,
-efficiency, INL and AM-PM at any code), `matching` (the Q = 10 formulas for Cm and L2),
-`params` (the parameter file), `bench` (the `model` command bench), `design` (r_opt and
-the unit capacitance) and `deadtime` (AM-PM and INL against the dead time).
+array: a group of plates for each selected bit, the unselected plates, TOP, the one
+coil current, RFOUT, with switches that saturate at their current limit and gates that
+couple charge into their plates), `steady` (each bit's switch schedule over a carrier
+period, with dead times and gate edges, and the periodic steady state by matrix
+exponential), `amplifier` (output and supply power, efficiency, INL and AM-PM at any
+code), `matching` (the Q = 10 formulas for Cm and L2), `params` (the parameter file),
+`bench` (the `model` command bench), `design` (r_opt and the unit capacitance),
+`switchwidth` (the switch width with r_opt and Cu, drive power against the switches'
+loss) and `deadtime` (AM-PM and INL against the dead time).
 
-The `model` bench runs short decks at the corner (benches/model/: a unit's switches,
-the extracted array and the output network at f0, the blocks' switch timing and power
-at code 63), writes params.txt, reads L1, L2 and their resistors from the netlist as
-built, evaluates all 64 codes, then runs the whole amplifier at code 32 on transistors
-with the `codes` bench's settling and window, and prints both. In the sign-off run quoted
-below the model's 64 codes took 3.1 to 3.9 % of the one transistor transient at code 32
-in the same run (model_share_pct). Its output power agrees with the transistors within
-0.03 dB at code 32 at every corner (row model_pout32). Its INL and AM-PM do not follow the
-transistors' (INL 0.12 against 0.23 LSB and AM-PM 3.47 against 4.18 deg at ss_cold, INL
-0.13 against 0.05 LSB at ss_hot), because it has one selected group timed from bit 5 and
-linear switches (design notes, State-space model).
+The `model` bench runs short decks at the corner (benches/model/: a unit's switches
+over their gates' travel, the extracted array and the output network at f0, the
+blocks' switch timing of every bit and power at code 63, and bit 2's timing at code 4),
+writes params.txt, reads L1, L2 and their resistors from the netlist as built and the
+fixture's supply resistance from benches/amplifier.inc, evaluates all 64 codes, then
+runs the whole amplifier at codes 8, 32 and 63 on transistors with the `codes` bench's
+settling and window, and prints both. Against the transistors it reads (`signoff sim
+signoff/danvera.toml model`, extracted array): INL at code 32 0.005 against 0.068 LSB
+and AM-PM at code 8 -1.25 against -1.28 deg at tt; 0.129 against 0.231 LSB and -5.11
+against -4.19 deg at ss_cold, a run made before the model took the fixture's supply
+resistance (rows model_inl32_err and model_ampm8_err, design notes, State-space model).
+Its INL at code 32 reads 0.06 to 0.10 LSB low. ss_hot and ff_cold have not been run with
+this model, and the results below are the sign-off run of the previous model (one group
+timed from bit 5, linear switches), whose output power agreed with the transistors
+within 0.03 dB at code 32 at every corner (row model_pout32). The bench takes 152.5 s of
+CPU at tt against 54.1 s for the previous model.
 
 ## Results
 
@@ -168,7 +176,8 @@ benches/tables/, `make layout-plot` the layout picture, and `make plots` the
 datasheet's curves in doc/plots/ (the `model` and `codes` benches at the four
 corners, danvera.plots, which also prints the datasheet's harmonic tables). `make
 design` runs the model bench at tt and ss_hot and writes doc/design.md: the sweep of
-r_opt and the unit capacitance and the sweep of AM-PM and INL against the dead time.
+r_opt and the unit capacitance, the sweep of the switch width with both, and the sweep
+of AM-PM and INL against the dead time.
 Both are outside CI. `make crossings` runs each
 block's shortest bench, `codes` and `stress` at the crossings of the corner ranges,
 outside CI, and writes doc/crossings.md.

@@ -112,10 +112,13 @@ code 32 on transistors with the `codes` bench's settling and window):
 | AM-PM over codes 8 to 63 | 1.64 deg | 2.53 deg | 3.29 deg | 1.20 deg | model | |
 
 The model's output power agrees with the transistors within 0.08 dB and its efficiency
-within 1.2 points at every corner. Its INL and AM-PM do not follow the transistors'
-(it has one selected group with bit 5's timing, so no bit skew, and its switches are
-linear conductances; design notes, State-space model): read the transistor figures
-above for linearity, and take the stretch row's INL over 64 codes as the model's alone.
+within 1.2 points at every corner. This table is the previous model's (one selected
+group with bit 5's timing and linear switches), whose INL and AM-PM do not follow the
+transistors': read the transistor figures above for linearity, and take the stretch
+row's INL over 64 codes as the model's alone. The present model, a group a bit with
+switches that slew, reads INL at code 32 within 0.06 LSB and AM-PM at code 8 within
+0.03 deg of the transistors at tt, and within 0.10 LSB and 0.91 deg at ss_cold (design
+notes, State-space model); it has not been run at the other corners.
 
 ## Curves
 

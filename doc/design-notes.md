@@ -482,6 +482,90 @@ where named) with the extracted array, while the bench was being built.
   made the model about 13 times slower in wall time; the bench's command and the
   Makefile set OPENBLAS_NUM_THREADS=1.
 
+### Bit groups and slewing switches
+
+The model now has one group of units a selected bit, each on its own bit's gate timing,
+and switches that slew: a conductance that saturates at the switch's current limit,
+both set by the gate's progress over its edge from tables of the switch deck (the
+conducting share from a gate sweep at 10 mV, the limit from a drain sweep at each of
+twelve gate drives, fitted so that the conductance moves a plate from VDD to 10 % of
+VDD in the sweep's own time), with the charge that the gate couples into the plate
+(from the gate-drain capacitance, the drain at either rail). The `model` bench
+compares the model's INL at code 32 and AM-PM at code 8 with the transistors' at the
+same corner (rows model_inl32_err and model_ampm8_err). Each step below is one
+`signoff sim signoff/danvera.toml model --corner tt` (extracted array) at the commit
+named; transistors: INL 0.068 LSB at code 32 and AM-PM -1.28 deg at code 8 (for
+9f108b7, whose bench ran code 32 alone, from the `codes` bench at tt, which the new
+bench's runs of codes 8, 32 and 63 read within 2e-5 LSB and 1e-5 deg).
+
+| model | INL at 32, model | AM-PM at 8, model | INL error | AM-PM error |
+|---|---|---|---|---|
+| one group timed from bit 5, linear switches (9f108b7) | -0.010 LSB | -1.65 deg | 0.078 LSB | 0.37 deg |
+| a group a bit, switches saturating at limits set at 20, 80 and 100 % conductance (de83aba) | -0.026 LSB | -3.71 deg | 0.094 LSB | 2.43 deg |
+| as above, with the switch tables and the gate coupling (the tree before 1f1f234, one timing run) | -0.027 LSB | -3.38 deg | 0.096 LSB | 2.10 deg |
+| as above, each bit's edges moving with the selected units (6b23307) | -0.020 LSB | -1.43 deg | 0.088 LSB | 0.15 deg |
+| as above, with the fixture's supply resistance (e815252) | +0.005 LSB | -1.25 deg | 0.063 LSB | 0.03 deg |
+
+At ss_cold (`--corner ss_cold`, 6b23307, before the supply resistance, the one run at
+that corner) the model reads INL 0.129 against 0.231 LSB at code 32 (error 0.102 LSB)
+and AM-PM -5.11 against -4.19 deg at code 8 (error 0.91 deg): both rows hold there, the
+AM-PM one with 0.09 deg to spare. The bench's last state was not run at ss_cold,
+ss_hot or ff_cold.
+
+- **Slewing alone overstated the low codes' lag.** With the switches slewing, code 8
+  lagged code 63 by 3.71 deg in the model against 1.28 deg on transistors. The model's
+  plates at code 8 and 63 crossed mid-swing within 1 to 5 ps of the transistors'
+  (the `stress` bench's records at tt), which ruled out the switch law. Cause: the
+  gates switch 5 to 11 ps earlier at low codes than at code 63, whose timing the model
+  applied to every code. The timing deck at code 8 (a scratch copy, tt) put bit 3's
+  crossings 5.0 to 11.4 ps earlier than at code 63; at code 32, UP's fall came 6.8 ps
+  and DNB's fall 7.3 ps earlier, so the phase generator's load from the drivers' NAND
+  inputs carries most of it, while a replica of the unit's gate drive with its plate
+  held still moved as the array's gates did (its plate's own Miller coupling is 0 to
+  4 ps). With bit 3's timing as measured at code 8 the model read -0.82 deg. Fix: the
+  timing deck runs code 4 after code 63, and every bit's timing fields move linearly
+  with the selected units between the two (bit 2's change). That line puts bit 3's
+  crossings at code 8 within 1.2 to 2.6 ps of the direct run and bit 5's at code 32
+  within 3.6 ps; code 15's come up to 5 ps earlier than it says, and code 42's bit 1
+  is 2.6 ps later than at code 63 on one edge, so the code's pattern, not only its
+  weight, moves the edges.
+- **The plates' overshoot.** At code 63 the transistors' plate rises 0.25 V above VDD
+  before it falls (2.046 V at tt, `stress`), and the model without coupling stayed at
+  1.82 V, falling 5 ps early. The gate-drain capacitance of the turning-off pfet (15 fF
+  with the drain at VDD, as the channel empties, 1.7 fF off) puts 17.7 fC into the plate
+  at tt. With the coupled charge the model reads 2.042 V there and falls within 1.7 ps
+  of the transistors.
+- **A saturated switch through zero.** A saturated switch whose voltage passed
+  through zero inside one interval stayed a current source: with intervals of 20 ps
+  the model read INL -0.67 LSB at code 48. Its excess is now taken in its current's
+  direction, so the sign change ends saturation. Intervals of 5 ps on the edges and
+  10 ps elsewhere read the 1.25 and 2.5 ps ones within 0.0007 LSB and 0.007 deg (tt
+  parameters), at 2.2 times less time than 2.5 and 5 ps.
+- **Equal groups crossing together.** Six groups with one timing read code 63 5e-4 off
+  one group of 63 units, because each switch's change of mode split the interval in
+  turn and ran out of splits. Switches that cross within 1e-9 of an interval now
+  change together; the two agree within 3e-13.
+- **Held nfets.** Letting the unselected nfets saturate too moved AM-PM by 0.02 deg at
+  most at tt; they stay linear, which also keeps a path for the coil current in the
+  network without parasitics.
+- **The fixture's supply.** The timing deck fed the phase generator, the drivers and
+  the array through 0.1 ohm each, while the whole-amplifier fixture feeds all three
+  through one 0.1 ohm, and the model's supply was ideal. The timing deck now has the
+  fixture's one resistor (read from benches/amplifier.inc), and the model's plates
+  switch to VDD less the code's mean droop. At tt the INL error fell from 0.088 to
+  0.063 LSB and the AM-PM error from 0.15 to 0.03 deg.
+- **INL still low; open.** The model reads the bow at code 32 0.06 LSB low at tt
+  (after the supply resistance) and 0.10 LSB low at ss_cold (before it), within the
+  row's 0.15 LSB. The supply droop accounts for about 0.02 LSB of it; the rest is not
+  isolated. Bit 5's units carry the array's mean BOT-to-TOP wiring (1.757 fF a unit
+  against 1.758 fF, the extraction), so the bits' weights are not it.
+- **Cost.** The bench took 54.1 s of CPU at tt before (9f108b7, `/usr/bin/time signoff
+  sim ... model --corner tt`) and 152.5 s after (e815252; 129.0 s at 6b23307, and
+  115.7 s at ss_cold, on the shared machine whose load moves a run by 10 to 20 %): the
+  transistor runs of codes 8, 32 and 63 take 53 s, the timing deck's two transients
+  61 s, the model's 64 codes 13 s. The timing deck runs on KLU, which gives Sparse
+  1.3's 61 figures to six digits in 60.8 s against 75.0 s (scratch copy, tt).
+
 ## Cost of the whole-amplifier transient
 
 One `codes` run (8 codes, one transient each) cost 900 s of CPU at tt and 857 s at
