@@ -513,3 +513,33 @@ def test_the_fixtures_supply_resistance_lowers_the_output_by_its_droop():
         expected = 1 - 0.5 * supply / values["vdd_v"] ** 2
         assert b[n]["u1"] / a[n]["u1"] == pytest.approx(expected, rel=1e-9)
     assert b[63]["u1"] / a[63]["u1"] < b[32]["u1"] / a[32]["u1"] < 1
+
+
+@pytest.mark.parametrize("t, expected", [
+    (100e-12, (-0.5, True)),    # held at the off rail
+    (200e-12, (0.0, True)),     # threshold on the rising edge
+    (230e-12, (0.75, True)),    # 30 ps into a 40 ps ramp
+    (260e-12, (1.25, True)),    # held at the on rail
+    (700e-12, (1.25, False)),
+    (750e-12, (0.5, False)),    # 10 ps before the threshold on a 20 ps falling ramp
+    (760e-12, (0.0, False)),
+    (790e-12, (-0.5, False)),
+])
+def test_gate_progress_known_answers(t, expected):
+    from danvera.model.steady import progress
+    u, rising = progress(t, 200e-12, 760e-12, 40e-12, 20e-12, (-0.5, 1.25), 1 / F0)
+    assert u == pytest.approx(expected[0], abs=1e-9)
+    if expected[0] not in (-0.5, 1.25):
+        assert rising == expected[1]
+
+
+def test_gate_progress_wraps_over_the_period():
+    """Conduction from 10 ps before the period's end to 500 ps into the next one."""
+    from danvera.model.steady import progress
+    period = 1 / F0
+    on, off = period - 10e-12, period + 500e-12
+    late, _ = progress(period - 5e-12, on, off, 20e-12, 20e-12, (0.0, 1.0), period)
+    early, _ = progress(5e-12, on, off, 20e-12, 20e-12, (0.0, 1.0), period)
+    falling, rising = progress(495e-12, on, off, 20e-12, 20e-12, (0.0, 1.0), period)
+    assert late == pytest.approx(0.25) and early == pytest.approx(0.75)
+    assert falling == pytest.approx(0.25) and not rising

@@ -2,7 +2,8 @@ Danvera model: switch gate timing and block power at code 63, and bit 2's timing
 
 * The phase generator, the bit drivers and the array with its output network, as in
 * the amplifier. The bench sets the gate voltages at which each switch reaches 20 %
-* and 80 % of its full conductance, from the switch deck.
+* and 80 % of its full conductance, from the switch deck, and the fixture's supply
+* resistance.
 .include ip/danvera.spice
 .param f0=915meg
 .param edge=50p
@@ -73,8 +74,8 @@ btng4 tng4 0 v=v(xarr.xb4_0.ng)
 btpg5 tpg5 0 v=v(xarr.xb5_0.pg)
 btng5 tng5 0 v=v(xarr.xb5_0.ng)
 
-* KLU gives Sparse 1.3's figures here to six digits in about 20 % less time (tt,
-* extracted array; design notes, State-space model).
+* On KLU the deck, then with a supply for each block, gave Sparse 1.3's 61 figures to
+* six digits in 19 % less time (tt, extracted array; design notes, State-space model).
 .options klu
 .save v(pgvdd) v(bdvdd) i(vpg) i(vbd) i(vgd) v(gdsupply)
 .save v(tpg0) v(tpg1) v(tpg2) v(tpg3) v(tpg4) v(tpg5) v(tng0) v(tng1) v(tng2) v(tng3) v(tng4) v(tng5)

@@ -12,7 +12,7 @@ before it and its project includes written out in place:
     outnet_ac   the output network at f0: Cm at the corner (the outnet_ac bench's deck)
     timing.sp   the blocks at code 63: each bit's switch gate timing, driver and
                 phase-generator power, and a replica of a unit's gate drive loaded by
-                its extracted wiring
+                its extracted wiring; then bit 2's gate timing at code 4
     transistors.sp  the amplifier at codes 8, 32 and 63, with the codes bench's settling
                 and window
 

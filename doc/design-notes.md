@@ -559,6 +559,13 @@ ss_hot or ff_cold.
   row's 0.15 LSB. The supply droop accounts for about 0.02 LSB of it; the rest is not
   isolated. Bit 5's units carry the array's mean BOT-to-TOP wiring (1.757 fF a unit
   against 1.758 fF, the extraction), so the bits' weights are not it.
+- **Switch width (the design review's R19).** `make design` now sweeps the switch
+  width with r_opt and Cu (danvera.model.switchwidth). On the tt run's parameters
+  (e815252, standing in for both corners; `make design` itself, which runs the bench
+  at tt and ss_hot and then about 240 s of sweeps, was not run) the as-built point
+  (25 ohm, 60 fF) draws 20.2 mW of gate drive against 5.2 mW lost in the switches at
+  code 63; half as wide, 10.1 against 6.1 mW, with code 8 5.0 deg behind code 63; 1.5
+  times as wide, 30.3 against 4.8 mW and 56.5 mW of supply.
 - **Cost.** The bench took 54.1 s of CPU at tt before (9f108b7, `/usr/bin/time signoff
   sim ... model --corner tt`) and 152.5 s after (e815252; 129.0 s at 6b23307, and
   115.7 s at ss_cold, on the shared machine whose load moves a run by 10 to 20 %): the
