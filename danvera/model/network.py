@@ -26,9 +26,9 @@ from it,
 
 where gp, gn are a unit's on-conductances, ap, an in [0, 1] the share of them that
 conducts and Ip, In the current limits, all three set by the gate's progress over its
-edge (a Switch table from the switch's own sweeps). j_k is the charge that the
-group's moving gates couple into its plates through the switches' gate-drain
-capacitance (overlap and channel), a current set by the gates' progress too. The
+edge (a Switch table from the switch's own sweeps). j_k is the current by which the
+group's moving gates couple charge into each of its plates through the switches'
+gate-drain capacitance (overlap and channel), set by the gates' progress too. The
 unselected nfets are fully on and stay linear: they carry only TOP's swing through
 their plates (letting them saturate too moved AM-PM by 0.02 deg at most, at tt), and
 they keep a path for the coil current without parasitics. On each interval a switch

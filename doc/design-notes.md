@@ -558,7 +558,11 @@ ss_hot or ff_cold.
   (after the supply resistance) and 0.10 LSB low at ss_cold (before it), within the
   row's 0.15 LSB. The supply droop accounts for about 0.02 LSB of it; the rest is not
   isolated. Bit 5's units carry the array's mean BOT-to-TOP wiring (1.757 fF a unit
-  against 1.758 fF, the extraction), so the bits' weights are not it.
+  against 1.758 fF, the extraction), so the bits' weights are not it. A candidate not
+  yet tried: the switch's conductance falls 5.5 % from 10 to 80 mV across it (the switch
+  deck's drain sweep at full drive, tt), which the model's straight line up to the
+  limit leaves out; at code 63 each switch carries twice code 32's coil current, and by
+  estimate that compression at code 63 is about 0.04 LSB at code 32.
 - **Switch width (the design review's R19).** `make design` now sweeps the switch
   width with r_opt and Cu (danvera.model.switchwidth). On the tt run's parameters
   (e815252, standing in for both corners; `make design` itself, which runs the bench
