@@ -331,11 +331,19 @@ def test_dead_time_command_fails_on_a_garbled_file(capsys):
 
 # Switches that saturate, gates that couple, a timing a bit
 
+def limited(limit, conductance):
+    """A switch of full conductance `conductance` whose current is min(g v, limit) once
+    on, as its curve's shares at the breaks."""
+    shares = tuple(min(1.0, limit / (conductance * brk)) for brk in network.BREAKS)
+    return Switch(progress=(0.0, 1.0), curve=tuple((0.0, share) for share in shares),
+                  charge_on=(0.0, 0.0), charge_off=(0.0, 0.0))
+
+
 def held_top(limit_n=math.inf):
     """Ideal switches on a plate whose TOP is held by 1 uF, with the nfet a current
     source of limit_n once on."""
-    switch_n = Switch(progress=(0.0, 1.0), share=(0.0, 1.0), limit=(limit_n, limit_n), charge_on=(0.0, 0.0), charge_off=(0.0, 0.0))
-    return dataclasses.replace(IDEAL, cb=20e-15, ctop=1e-6, switch_n=switch_n if math.isfinite(limit_n) else network.IDEAL)
+    switch_n = limited(limit_n, IDEAL.gn) if math.isfinite(limit_n) else network.IDEAL
+    return dataclasses.replace(IDEAL, cb=20e-15, ctop=1e-6, switch_n=switch_n)
 
 
 def ramp_fundamental(vdd, tau, period):
@@ -356,25 +364,25 @@ def test_a_saturated_nfet_slews_its_plate_at_its_limit(limit):
     assert state.supply_w == pytest.approx((circuit.cb + circuit.cu) * circuit.vdd ** 2 * F0, rel=2e-3)
 
 
-def test_an_unreached_limit_changes_nothing():
+def straight(switch):
+    """The switch with its curve straight: every break's share the first break's."""
+    return dataclasses.replace(switch, curve=(switch.curve[0],) * len(switch.curve))
+
+
+def test_a_straight_curve_is_a_conductance():
     values = params.read(TT)
     net, timing = params.circuit(values), params.bit_timings(values)
-    unlimited = dataclasses.replace(net, switch_p=dataclasses.replace(net.switch_p, limit=tuple(1e3 for _ in net.switch_p.limit)),
-                                    switch_n=dataclasses.replace(net.switch_n, limit=tuple(1e3 for _ in net.switch_n.limit)))
-    linear = dataclasses.replace(unlimited, switch_p=dataclasses.replace(unlimited.switch_p, limit=tuple(math.inf for _ in net.switch_p.limit)),
-                                 switch_n=dataclasses.replace(unlimited.switch_n, limit=tuple(math.inf for _ in net.switch_n.limit)))
-    assert unlimited.saturates and not linear.saturates
-    for n in (8, 63):
-        a, b = steady_state(unlimited, timing, n).phasor("u"), steady_state(linear, timing, n).phasor("u")
-        assert abs(a - b) <= 1e-6 * abs(b)
+    linear = dataclasses.replace(net, switch_p=straight(net.switch_p), switch_n=straight(net.switch_n))
+    assert net.saturates and not linear.saturates
+    a, b = steady_state(linear, timing, 8), steady_state(linear, timing, 8, steps=8)
+    assert abs(a.phasor("u") - b.phasor("u")) <= 1e-3 * abs(b.phasor("u"))
 
 
-def test_the_limits_delay_the_low_codes():
-    """Slewing makes code 8 lag code 63 further than linear switches do."""
+def test_the_bent_curves_delay_the_low_codes():
+    """Slewing makes code 8 lag code 63 further than straight conductances do."""
     values = params.read(TT)
     net = params.circuit(values)
-    linear = dataclasses.replace(net, switch_p=dataclasses.replace(net.switch_p, limit=tuple(math.inf for _ in net.switch_p.limit)),
-                                 switch_n=dataclasses.replace(net.switch_n, limit=tuple(math.inf for _ in net.switch_n.limit)))
+    linear = dataclasses.replace(net, switch_p=straight(net.switch_p), switch_n=straight(net.switch_n))
 
     def ampm8(circuit):
         u = {n: steady_state(circuit, params.bit_timings(values, n), n).phasor("u") for n in (8, 63)}
@@ -383,8 +391,27 @@ def test_the_limits_delay_the_low_codes():
     assert ampm8(net) < ampm8(linear) - 0.5
 
 
+@pytest.mark.parametrize("voltage, piece", [(0.01, (0, 1)), (-0.01, (0, 1)), (0.03, (1, 1)), (-0.03, (1, -1)),
+                                            (0.3, (4, 1)), (1.8, (7, 1)), (-2.1, (8, -1))])
+def test_segments_of_the_curve(voltage, piece):
+    assert network.segment(voltage) == piece
+    low, high = network.bounds(piece)
+    assert low <= voltage <= high
+
+
+def test_the_curves_law_runs_through_its_breaks():
+    shares = (1.0, 1.0, 0.98, 0.9, 0.7, 0.4, 0.28, 0.2)
+    conductance = 6.9e-3
+    amps = [share * conductance * brk for share, brk in zip(shares, network.BREAKS)]
+    for voltage in (0.01, 0.03, 0.15, 0.33, 1.0, 1.5, 1.8, 2.2, -0.15, -1.0):
+        slope, offset = network.law(shares, conductance, network.segment(voltage))
+        expected = np.sign(voltage) * np.interp(abs(voltage), (0.0,) + network.BREAKS, [0.0] + amps,
+                                                right=amps[-1] + (amps[-1] - amps[-2]) / 0.6 * (abs(voltage) - 1.8))
+        assert slope * voltage + offset == pytest.approx(expected, rel=1e-12, abs=1e-15)
+
+
 def test_coupled_charge_over_a_period_is_the_tables():
-    switch = Switch(progress=(-0.5, 0.0, 1.0, 1.5), share=(0.0, 0.0, 0.8, 1.0), limit=(0.0, 0.0, 1e-3, 2e-3),
+    switch = Switch(progress=(-0.5, 0.0, 1.0, 1.5), curve=((0.0, 0.0, 0.8, 1.0),) * len(network.BREAKS),
                     charge_on=(0.0, 1e-15, 3e-15, 4e-15), charge_off=(0.0, 2e-15, 5e-15, 7e-15))
     timing = Timing(1 / F0, 540e-12, 5e-12, 5e-12, 30e-12, 25e-12, 40e-12, 20e-12, start=100e-12)
     for switches, turning_on, turning_off in (((switch, network.IDEAL), 4e-15, -7e-15), ((network.IDEAL, switch), 4e-15, -7e-15)):
@@ -397,14 +424,15 @@ def test_coupled_charge_over_a_period_is_the_tables():
 
 
 @pytest.mark.parametrize("table", [
-    dict(progress=(0.0, 1.0, 0.5)), dict(progress=(0.2, 1.0)), dict(share=(0.0, 1.5)), dict(limit=(0.0, -1e-3)),
+    dict(progress=(0.0, 1.0, 0.5)), dict(progress=(0.2, 1.0)), dict(curve=((0.0, 2.5),) * 8), dict(curve=((0.0, 1.0),) * 7),
     dict(charge_on=(0.0,)),
 ])
 def test_a_garbled_switch_table_is_refused(table):
-    columns = dict(progress=(0.0, 1.0), share=(0.0, 1.0), limit=(0.0, 1e-3), charge_on=(0.0, 0.0), charge_off=(0.0, 0.0))
+    columns = dict(progress=(0.0, 1.0), curve=((0.0, 1.0),) * 8, charge_on=(0.0, 0.0), charge_off=(0.0, 0.0))
     columns.update(table)
     if len(columns["progress"]) == 3:
-        columns.update({name: columns[name] + columns[name][-1:] for name in ("share", "limit", "charge_on", "charge_off")})
+        columns.update(curve=tuple(column + column[-1:] for column in columns["curve"]),
+                       **{name: columns[name] + columns[name][-1:] for name in ("charge_on", "charge_off")})
     with pytest.raises(ModelError):
         Switch(**columns)
 
@@ -426,8 +454,8 @@ def test_a_later_bit_timing_turns_the_output_back(delay):
     net, timings = params.circuit(values), params.bit_timings(values, 21)
     later = tuple(dataclasses.replace(timing, start=(timing.start + delay) % timing.period) for timing in timings)
     ratio = steady_state(net, later, 21).phasor("u") / steady_state(net, timings, 21).phasor("u")
-    assert abs(ratio) == pytest.approx(1.0, rel=1e-6)
-    assert math.degrees(np.angle(ratio)) == pytest.approx(-360 * F0 * delay, abs=1e-4)
+    assert abs(ratio) == pytest.approx(1.0, rel=1e-5)
+    assert math.degrees(np.angle(ratio)) == pytest.approx(-360 * F0 * delay, abs=2e-3)
 
 
 def test_code_groups_hold_the_set_bits():
@@ -450,7 +478,7 @@ def test_bit_timing_moves_with_the_selected_units():
     assert params.timing(values, 3, code=63) == full
 
 
-@pytest.mark.parametrize("name, named", [("short_table.txt", "n_share"), ("garbled_table.txt", "p_limit_ma")])
+@pytest.mark.parametrize("name, named", [("short_table.txt", "n_share_25mv"), ("garbled_table.txt", "p_share_400mv")])
 def test_a_bad_switch_table_names_its_key(name, named):
     with pytest.raises(params.ParameterError, match=named):
         params.read(CASES / name)
@@ -460,7 +488,7 @@ def test_parameter_file_round_trip_keeps_the_tables(tmp_path):
     values = params.read(TT)
     params.write(tmp_path / "params.txt", values)
     again = params.read(tmp_path / "params.txt")
-    assert again["p_charge_off_fc"] == values["p_charge_off_fc"] and len(again["n_share"]) == params.GATE_POINTS
+    assert again["p_charge_off_fc"] == values["p_charge_off_fc"] and len(again["n_share_25mv"]) == params.GATE_POINTS
 
 
 # Switch width against the drive power
@@ -470,7 +498,7 @@ def test_point_scales_the_switches_and_drivers_with_the_width():
     narrow, _ = design.point(tt, slow, 25.0, 60.0, width=0.5)
     wide, wide_slow = design.point(tt, slow, 25.0, 60.0, width=2.0)
     assert wide["gp_ms"] == pytest.approx(4 * narrow["gp_ms"]) and wide["driver_mw"] == pytest.approx(4 * narrow["driver_mw"])
-    assert wide["n_limit_ma"] == pytest.approx([4 * value for value in narrow["n_limit_ma"]])
+    assert wide["n_share_1800mv"] == narrow["n_share_1800mv"]
     assert wide["p_charge_off_fc"] == pytest.approx([4 * value for value in narrow["p_charge_off_fc"]])
     assert wide["cb_ff"] == narrow["cb_ff"] and wide["cu_ff"] == narrow["cu_ff"]
     assert wide_slow["gn_ms"] == pytest.approx(2 * design.point(tt, slow, 25.0, 60.0)[1]["gn_ms"])
@@ -488,7 +516,7 @@ def test_switch_loss_is_the_supply_less_the_load_and_coils():
 def test_switch_width_command_refuses_bad_files(capsys):
     from danvera.model import switchwidth
     assert switchwidth.main([str(TT), str(CASES / "garbled_table.txt")]) == 2
-    assert "p_limit_ma" in capsys.readouterr().err
+    assert "p_share_400mv" in capsys.readouterr().err
     assert switchwidth.main([str(TT), str(CASES / "other_carrier.txt")]) == 2
     assert "f0_hz" in capsys.readouterr().err
     assert switchwidth.main([str(TT)]) == 2

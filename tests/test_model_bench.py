@@ -8,6 +8,7 @@ import numpy as np
 import pytest
 
 from danvera.model import bench
+from danvera.model.network import BREAKS
 
 F0 = 915e6
 W0 = 2 * math.pi * F0
@@ -135,37 +136,23 @@ def saturating(conductance, limit, points=181):
 
 
 @pytest.mark.parametrize("limit", [2.3e-3, 4.6e-3])
-def test_slew_limit_recovers_a_hard_limit(limit):
+def test_curve_shares_of_a_hard_limit(limit):
     vds, current = saturating(6.9e-3, limit)
-    assert bench.slew_limit(vds, current, 6.9e-3, VDD) == pytest.approx(limit, rel=1e-4)
+    breaks = (0.025, 0.1, 0.4, 1.8)
+    expected = [min(1.0, limit / (6.9e-3 * brk)) for brk in breaks]
+    assert bench.curve_shares(vds, current, 6.9e-3, breaks) == pytest.approx(expected, rel=1e-9)
 
 
-def test_slew_limit_reads_a_falling_sweep_as_a_rising_one():
+def test_curve_shares_read_a_falling_sweep_as_a_rising_one():
     vds, current = saturating(6.6e-3, 3.2e-3)
-    assert bench.slew_limit(vds[::-1], current[::-1], 6.6e-3, VDD) == pytest.approx(3.2e-3, rel=1e-4)
+    breaks = (0.05, 0.8)
+    assert bench.curve_shares(vds[::-1], current[::-1], 6.6e-3, breaks) == pytest.approx(bench.curve_shares(vds, current, 6.6e-3, breaks))
 
 
-def test_slew_limit_of_a_soft_knee_matches_its_swing_time():
-    """i = g v / (1 + g v / I0): integral of dv / i = ln(10) / g + 0.9 VDD / I0."""
-    g, soft = 6.9e-3, 2.0e-3
-    vds = np.linspace(0.0, VDD, 3601)
-    current = g * vds / (1 + g * vds / soft)
-    limit = bench.slew_limit(vds, current, g, VDD)
-    assert bench.swing_time(g, limit, VDD) == pytest.approx(math.log(10) / g + 0.9 * VDD / soft, rel=1e-4)
-    assert limit < soft
-
-
-def test_a_switch_that_never_saturates_gets_its_top_current():
-    vds, current = saturating(6.9e-3, 1.0)
-    assert bench.slew_limit(vds, current, 6.9e-3, VDD) == pytest.approx(6.9e-3 * VDD)
-
-
-def test_swing_time_known_answers():
-    g = 5e-3
-    assert bench.swing_time(g, math.inf, VDD) == pytest.approx(math.log(10) / g)
-    assert bench.swing_time(g, 1e-4, VDD) == pytest.approx(0.9 * VDD / 1e-4)
-    knee = 2e-3 / g
-    assert bench.swing_time(g, 2e-3, VDD) == pytest.approx(math.log(knee / 0.18) / g + (VDD - knee) / 2e-3)
+def test_curve_shares_are_of_the_conductance_given():
+    vds, current = saturating(6.9e-3, 2.3e-3)
+    one = bench.curve_shares(vds, current, 6.9e-3, (0.1,))[0]
+    assert bench.curve_shares(vds, current, 2 * 6.9e-3, (0.1,))[0] == pytest.approx(one / 2)
 
 
 @pytest.mark.parametrize("change, named", [
@@ -174,17 +161,12 @@ def test_swing_time_known_answers():
     (lambda v, i: (v, np.where(v > 1.0, np.nan, i)), "finite"),
     (lambda v, i: (np.concatenate([v, v[-1:]]), np.concatenate([i, i[-1:]])), "repeats"),
     (lambda v, i: (v[:2], i[:2]), "3 points"),
+    (lambda v, i: (v, 3 * i), "times the conductance"),
 ])
-def test_slew_limit_refuses_a_garbled_sweep(change, named):
+def test_curve_shares_refuse_a_garbled_sweep(change, named):
     vds, current = change(*saturating(6.9e-3, 2.3e-3))
     with pytest.raises(bench.BenchError, match=named):
-        bench.slew_limit(vds, current, 6.9e-3, VDD)
-
-
-def test_slew_limit_refuses_a_conductance_below_the_sweep():
-    vds, current = saturating(6.9e-3, 2.3e-3)
-    with pytest.raises(bench.BenchError, match="faster than its conductance"):
-        bench.slew_limit(vds, current, 6.9e-3 / 10, VDD)
+        bench.curve_shares(vds, current, 6.9e-3, (0.025, 0.1, 1.8))
 
 
 @pytest.mark.parametrize("sign, capacitance", [(1, 3e-15), (-1, 3e-15), (1, 6e-15)])
@@ -218,9 +200,10 @@ def test_switch_tables_from_known_records():
     capacitances (nfet 4 fF drain low, 3 fF high; pfet 9 fF low, 15 fF high)."""
     tables = bench.switch_tables(SWITCH, SWITCH_FIGURES, VDD)
     drives = [VDD * k / 12 for k in range(13)]
-    assert tables["n_share"] == pytest.approx([(d / VDD) ** 2 for d in drives], abs=1e-4)
-    assert tables["n_limit_ma"] == pytest.approx([0.0] + [2.4 * (k / 12) ** 1.5 for k in range(1, 13)], rel=2e-2)
-    assert tables["p_limit_ma"] == pytest.approx([0.0] + [3.2 * (k / 12) ** 1.5 for k in range(1, 13)], rel=2e-2)
+    for name, full, limit in (("n", 6.9e-3, 2.4e-3), ("p", 6.6e-3, 3.2e-3)):
+        for brk in BREAKS:
+            expected = [0.0] + [min((d / VDD) ** 2, limit * (k / 12) ** 1.5 / (full * brk)) for k, d in enumerate(drives) if k]
+            assert tables[f"{name}_share_{round(1e3 * brk)}mv"] == pytest.approx(expected, rel=1e-6, abs=1e-9), (name, brk)
     assert tables["n_charge_on_fc"] == pytest.approx([3.0 * d for d in drives])
     assert tables["n_charge_off_fc"] == pytest.approx([4.0 * d for d in drives])
     assert tables["p_charge_on_fc"] == pytest.approx([-9.0 * d for d in drives])

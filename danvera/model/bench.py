@@ -32,11 +32,10 @@ import time
 from pathlib import Path
 
 import numpy as np
-from scipy.optimize import brentq
 
 from .. import measure, post
 from . import amplifier, params
-from .network import ModelError
+from .network import BREAKS, ModelError
 
 ROOT = Path(__file__).resolve().parents[2]
 F0 = 915e6
@@ -185,58 +184,30 @@ def array_parameters(figures, f0=F0, units=UNITS):
     }
 
 
-SLEW_FLOOR = 0.1
-
-
-def swing_time(conductance, limit, vdd, floor=SLEW_FLOOR):
-    """Time in s a F to move a capacitor from VDD to floor x VDD through a conductance
-    that saturates at the limit, integral of dv / min(g v, I)."""
-    low = floor * vdd
-    knee = limit / conductance
-    if knee <= low:
-        return (vdd - low) / limit
-    if knee >= vdd:
-        return math.log(vdd / low) / conductance
-    return math.log(knee / low) / conductance + (vdd - knee) / limit
-
-
-def slew_limit(vds, current, conductance, vdd, floor=SLEW_FLOOR):
-    """The current limit I at which a conductance g, min(g v, I), moves a capacitor from
-    VDD to floor x VDD in the time that the switch's swept current i(v) does:
-
-        integral from floor VDD to VDD of dv / min(g v, I) = integral of dv / i(v).
-
-    A switch that saturates nowhere in the swing gives g VDD, the limit at its top;
-    one whose current lies above its own conductance's line is refused."""
+def curve_shares(vds, current, conductance, breaks):
+    """A switch's current at each voltage of breaks, as a share of conductance x
+    voltage, from a drain sweep (any order) that spans them."""
     vds = np.asarray(vds, dtype=float)
     current = np.asarray(current, dtype=float)
     if vds.ndim != 1 or vds.shape != current.shape or len(vds) < 3:
         raise BenchError(f"switch sweep: {len(vds)} voltages and {len(current)} currents, not one curve of 3 points or more")
     if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(current))):
         raise BenchError("switch sweep: holds a value that is not finite")
-    if not conductance > 0 or not vdd > 0:
-        raise BenchError(f"switch sweep: conductance {conductance:g} S and supply {vdd:g} V must be positive")
+    if not conductance > 0:
+        raise BenchError(f"switch sweep: conductance {conductance:g} S is not positive")
     order = np.argsort(vds)
     vds, current = vds[order], current[order]
     if np.any(np.diff(vds) <= 0):
         raise BenchError("switch sweep: a drain voltage repeats")
-    low = floor * vdd
-    if vds[0] > low or vds[-1] < vdd * (1 - 1e-6):
-        raise BenchError(f"switch sweep: {vds[0]:g} to {vds[-1]:g} V does not span {low:g} to {vdd:g} V")
-    # integral of v / i(v) over ln v, which a conductance's 1 / (g v) makes flat
-    grid = np.geomspace(low, vdd, 2001)
-    along = np.interp(grid, vds, current)
-    if np.any(along <= 0):
-        raise BenchError("switch sweep: the current is not positive over the swing; the sweep's sign is swapped")
-    measured = float(np.trapezoid(grid / along, np.log(grid)))
-    unlimited = swing_time(conductance, math.inf, vdd, floor)
-    if measured < 0.98 * unlimited:
-        raise BenchError(f"switch sweep: the current moves the swing in {measured:.4g} s/F, faster than its conductance "
-                         f"alone ({unlimited:.4g} s/F): the conductance or the sweep is wrong")
-    if measured <= unlimited:
-        return conductance * vdd
-    return brentq(lambda limit: swing_time(conductance, limit, vdd, floor) - measured, 1e-9 * conductance * vdd, conductance * vdd,
-                  xtol=1e-15, rtol=1e-12)
+    if vds[0] > 0 or vds[-1] < breaks[-1] * (1 - 1e-6):
+        raise BenchError(f"switch sweep: {vds[0]:g} to {vds[-1]:g} V does not span 0 to {breaks[-1]:g} V")
+    along = np.interp(breaks, vds, current)
+    if np.any(along < 0) or np.any(np.diff(along) < -1e-6 * along.max()):
+        raise BenchError("switch sweep: the current falls or turns negative over the supply; the sweep's sign is swapped")
+    shares = along / (conductance * np.asarray(breaks))
+    if np.any(shares > 2):
+        raise BenchError(f"switch sweep: the current reaches {shares.max():.3g} times the conductance's: the conductance or the sweep is wrong")
+    return tuple(float(share) for share in shares)
 
 
 def coupled_charge(drive, capacitance, grid, sign):
@@ -261,10 +232,10 @@ def coupled_charge(drive, capacitance, grid, sign):
 
 def switch_tables(folder, figures, vdd):
     """Both switches' tables over their gates' travel for the parameter file, from the
-    switch deck's records: the conducting share from the gate sweep, the current limit
-    by slew_limit from the drain sweep at each gate drive (none at the off rail), and
-    the coupled charge, turning on with the drain at the far rail and turning off with
-    it at the near rail."""
+    switch deck's records: the curve's shares at each break from the drain sweep at
+    each gate drive (at the off rail, the gate sweep's share at every break), and the
+    coupled charge, turning on with the drain at the far rail and turning off with it
+    at the near rail."""
     grid = params.drives({"vdd_v": vdd})
     coupling = read_columns(Path(folder) / "switch_coupling.dat", ("drive", "cn_low", "cp_low", "cn_high", "cp_high"))
     values = {
@@ -277,17 +248,19 @@ def switch_tables(folder, figures, vdd):
     ):
         gate = read_columns(Path(folder) / f"switch_{name}_gate.dat", ("drive", "share"))
         order = np.argsort(gate["drive"])
-        share = np.clip(np.interp(grid, gate["drive"][order], gate["share"][order]), 0.0, 1.0)
-        limits = [0.0]
+        off = float(np.clip(np.interp(0.0, gate["drive"][order], gate["share"][order]), 0.0, 1.0))
+        columns = [[off] for _ in BREAKS]
         for step in range(1, len(grid)):
             path = Path(folder) / f"switch_{name}_{step}.dat"
             sweep = read_columns(path, ("vds", "current"))
             try:
-                limits.append(slew_limit(sweep["vds"], sweep["current"], share[step] * full, vdd))
+                shares = curve_shares(sweep["vds"], sweep["current"], full, BREAKS)
             except BenchError as error:
                 raise BenchError(f"{path}: {error}") from None
-        values[f"{name}_share"] = tuple(float(value) for value in share)
-        values[f"{name}_limit_ma"] = tuple(limit * 1e3 for limit in limits)
+            for column, share in zip(columns, shares):
+                column.append(share)
+        for brk, column in zip(BREAKS, columns):
+            values[f"{name}_share_{round(1e3 * brk)}mv"] = tuple(column)
         for edge, column in (("on", turning_on), ("off", turning_off)):
             charge = coupled_charge(coupling["drive"], coupling[column], grid, sign)
             values[f"{name}_charge_{edge}_fc"] = tuple(value * 1e15 for value in charge)

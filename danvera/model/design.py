@@ -6,8 +6,9 @@ The two files are the model bench's parameters at the typical corner and at the 
 corner (ss, 1.7 V, 85 C). Each point (r_opt, Cu) is scaled from the as-built point of
 each file, with s = Cu / Cu_tt:
 
-    gp, gn, Cb, P_drivers, the switches' current limits and coupled charges
-                            times s (switches and drivers sized for their unit: a constant time constant)
+    gp, gn, Cb, P_drivers, the switches' coupled charges
+                            times s (switches and drivers sized for their unit: a constant time
+                            constant; the switches' curves are shares of gp and gn)
     Ctop, P_phasegen        kept
     L1                      w0 L1 - 1 / (w0 (N Cu + Ctop)) kept at the as-built offset (tt), R1 = w0 L1 / Q
     Cm, L2                  matching formulas for r_opt with Q = 10, R2 = w0 L2 / Q
@@ -30,7 +31,7 @@ Q = 10.0
 R_OPTS = tuple(10.0 + 2.5 * k for k in range(17))
 CUS_FF = tuple(range(30, 121, 10))
 EFF32_GOAL_PCT = 15.0
-SWITCH_TABLES = tuple(f"{switch}_{name}" for switch in ("p", "n") for name in ("limit_ma", "charge_on_fc", "charge_off_fc"))
+SWITCH_TABLES = tuple(f"{switch}_{name}" for switch in ("p", "n") for name in ("charge_on_fc", "charge_off_fc"))
 
 # name: (figure, lowest, highest, meaning)
 BOUNDS = {
@@ -44,8 +45,9 @@ BOUNDS = {
 def point(tt, slow, r_opt, cu_ff, width=1.0):
     """The two corners' parameters at (r_opt, Cu), scaled from the files' as-built point,
     with the switches, their final inverters and the bit drivers `width` times as wide
-    as sized for their unit (gp, gn, the switches' limits and coupled charges, and the
-    drive power; Cb follows Cu, since the tile's wiring is most of it)."""
+    as sized for their unit (gp, gn, with them the currents of the switches' curves,
+    the coupled charges, and the drive power; Cb follows Cu, since the tile's wiring is
+    most of it)."""
     f0, units, rl = tt["f0_hz"], tt["units"], tt["rl_ohm"]
     w0 = omega(f0)
     offset = tuning_offset(tt["l1_nh"] * 1e-9, (units * tt["cu_ff"] + tt["ctop_ff"]) * 1e-15, f0)

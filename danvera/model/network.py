@@ -17,23 +17,22 @@ unselected plates, TOP, coil current, RFOUT), between two switch events:
     coils:   (L1 + L2) dI/dt = V - (R1 + R2) I - u
     output:  Cm du/dt = I - u / RL
 
-n_k is group k's units and n their sum. A switch is a conductance that saturates at
-its current limit: the pfet of group k delivers into its plate, and the nfet takes
-from it,
+n_k is group k's units and n their sum. A switch's current follows its static curve,
+straight pieces between the voltages of BREAKS that bend from its conductance into
+saturation: the pfet of group k delivers into its plate, and the nfet takes from it,
 
-    ip_k = clip(ap gp (VDD - V_k), -Ip, Ip)
-    in_k = clip(an gn V_k, -In, In)
+    ip_k = gp' (VDD - V_k) + cp,    in_k = gn' V_k + cn
 
-where gp, gn are a unit's on-conductances, ap, an in [0, 1] the share of them that
-conducts and Ip, In the current limits, all three set by the gate's progress over its
-edge (a Switch table from the switch's own sweeps). j_k is the current by which the
+on the piece of the curve that holds the voltage across it (gp', gn' its slope, cp,
+cn its offset; the first piece is the conductance, share a of a unit's full gp or
+gn), the curve set by the gate's progress over its edge (a Switch table from the
+switch's own sweeps). j_k is the current by which the
 group's moving gates couple charge into each of its plates through the switches'
 gate-drain capacitance (overlap and channel), set by the gates' progress too. The
 unselected nfets are fully on and stay linear: they carry only TOP's swing through
 their plates (letting them saturate too moved AM-PM by 0.02 deg at most, at tt), and
 they keep a path for the coil current without parasitics. On each interval a switch
-is either linear (its conductance) or saturated (a current source of its limit, with
-the sign of its voltage), so the network is linear there, written as
+is on one piece of its curve, so the network is linear there, written as
 M dx/dt = A x + b. This is the paper's network with L1 moved from shunt to series:
 its L1 from TOP to ground and its separate L2 current become the one series current I.
 
@@ -47,7 +46,8 @@ from dataclasses import dataclass
 
 import numpy as np
 
-LINEAR = 0
+BREAKS = (0.025, 0.05, 0.1, 0.2, 0.4, 0.8, 1.2, 1.8)
+FIRST = (0, 1)
 
 
 class ModelError(ValueError):
@@ -59,42 +59,46 @@ class Switch:
     """A switch over its gate's travel, as a table against the gate's progress u: 0 at
     the threshold and 1 at full conductance of the linear conductance that the timing
     ramps (extrapolated from 20 % and 80 %), from the gate's off rail (first point,
-    u <= 0) to its on rail (last point, u >= 1). At each point: the conducting share of
-    the full conductance at the on rail, the current limit in A, and the charge in C
-    coupled into the plate since the off rail, as the gate turns the switch on (drain
-    at the far rail) and as it turns it off (drain at the near rail). Between the
-    points each is interpolated linearly."""
+    u <= 0) to its on rail (last point). At each point: the switch's static curve,
+    the current at each drain-source voltage of BREAKS as a share of the full
+    conductance's there (curve[b][i] at BREAKS[b] and progress[i]), and the charge in
+    C coupled into the plate as the gate moves from its off rail to the point, with the
+    drain at the far rail (charge_on, for the turn-on edge) and at the near rail
+    (charge_off, for the turn-off edge, which runs it backwards). Between the points
+    each is interpolated linearly; the curve runs straight between its breaks, from 0
+    at 0 V, and on past the last break with its last piece's slope. The IDEAL switch is
+    a conductance linear in u over the ramp."""
 
     progress: tuple = (0.0, 1.0)
-    share: tuple = (0.0, 1.0)
-    limit: tuple = (np.inf, np.inf)
+    curve: tuple = ((0.0, 1.0),) * len(BREAKS)
     charge_on: tuple = (0.0, 0.0)
     charge_off: tuple = (0.0, 0.0)
 
     def __post_init__(self):
-        columns = (self.progress, self.share, self.limit, self.charge_on, self.charge_off)
+        columns = (self.progress, *self.curve, self.charge_on, self.charge_off)
+        if len(self.curve) != len(BREAKS):
+            raise ModelError(f"a switch table's curve has {len(self.curve)} breaks, not {len(BREAKS)}")
         if len({len(column) for column in columns}) != 1 or len(self.progress) < 2:
             raise ModelError("a switch table needs columns of one length, 2 points or more")
         if any(b <= a for a, b in zip(self.progress, self.progress[1:])):
             raise ModelError(f"a switch table's progress {self.progress} does not rise")
         if self.progress[0] > 0 or self.progress[-1] <= 0:
             raise ModelError(f"a switch table's progress runs from {self.progress[0]:g} to {self.progress[-1]:g}, not across the threshold")
-        if any(not 0 <= share <= 1 for share in self.share) or any(not limit >= 0 for limit in self.limit):
-            raise ModelError("a switch table holds a share outside 0 to 1 or a negative current limit")
+        if any(not 0 <= share <= 2 for column in self.curve for share in column):
+            raise ModelError("a switch table's curve holds a share outside 0 to 2")
 
     @property
     def travel(self):
         return self.progress[0], self.progress[-1]
 
     @property
-    def saturates(self):
-        return bool(np.all(np.isfinite(self.limit)))
+    def linear(self):
+        """True when the curve is one straight line at every point: no saturation."""
+        return all(column == self.curve[0] for column in self.curve)
 
     def at(self, u):
-        """(share, limit) at progress u."""
-        share = float(np.interp(u, self.progress, self.share))
-        limit = float(np.interp(u, self.progress, self.limit)) if self.saturates else np.inf
-        return share, limit
+        """The curve's shares at each break at progress u."""
+        return tuple(float(np.interp(u, self.progress, column)) for column in self.curve)
 
     def charge(self, u, turning_on):
         """Charge coupled into the plate since the off rail at progress u."""
@@ -108,7 +112,7 @@ IDEAL = Switch()
 class Circuit:
     """Element values in SI units; conductances and capacitances of one unit, and each
     switch's table over its gate's edge (IDEAL: a conductance linear over the ramp,
-    with no limit and no coupling)."""
+    with no saturation and no coupling)."""
 
     vdd: float
     cu: float
@@ -128,40 +132,52 @@ class Circuit:
 
     @property
     def saturates(self):
-        return self.switch_p.saturates or self.switch_n.saturates
+        return not (self.switch_p.linear and self.switch_n.linear)
+
+
+def segment(voltage):
+    """The piece of a switch's curve that holds a voltage across it: (index, sign), 0
+    up to the first break (where the sign does not matter, given as 1), then one a
+    break, the last beyond the last break."""
+    size = abs(voltage)
+    index = int(np.searchsorted(BREAKS, size, side="left")) if size > BREAKS[0] else 0
+    return (index, 1) if index == 0 else (index, 1 if voltage > 0 else -1)
+
+
+def bounds(piece):
+    """The signed voltages between which a piece of the curve holds."""
+    index, sign = piece
+    if index == 0:
+        return -BREAKS[0], BREAKS[0]
+    low, high = BREAKS[index - 1], BREAKS[index] if index < len(BREAKS) else np.inf
+    return (low, high) if sign > 0 else (-high, -low)
+
+
+def law(shares, conductance, piece):
+    """(g, c) of one piece of the curve, its current g v + c across voltage v, for the
+    shares at the breaks of a switch of full conductance `conductance`: the line
+    through the piece's two breaks (the last one's beyond the last break)."""
+    index, sign = piece
+    volts = (0.0,) + BREAKS
+    amps = (0.0,) + tuple(share * conductance * brk for share, brk in zip(shares, BREAKS))
+    first = min(index, len(BREAKS) - 1)
+    slope = (amps[first + 1] - amps[first]) / (volts[first + 1] - volts[first])
+    return slope, sign * (amps[first] - slope * volts[first])
 
 
 @dataclass(frozen=True)
 class Group:
-    """Selected units switching together on one interval: their count, the conducting
-    shares of their pfets and nfets, the current that their gates couple into each
-    plate, each switch's current limit and mode (LINEAR, or +1 or -1 for a current
-    source of the limit with that sign)."""
+    """Selected units switching together on one interval: their count, each switch's
+    piece of its curve as a conductance and an offset current (the pfet's current into
+    the plate gp (VDD - V) + cp, the nfet's out of it gn V + cn), and the current that
+    their gates couple into each plate."""
 
     units: int
-    ap: float
-    an: float
+    gp: float
+    cp: float
+    gn: float
+    cn: float
     injection: float = 0.0
-    limit_p: float = np.inf
-    limit_n: float = np.inf
-    mode_p: int = LINEAR
-    mode_n: int = LINEAR
-
-
-def mode(share, conductance, limit, voltage):
-    """LINEAR while the conductance's current stays within the limit, else the sign of
-    the voltage across the switch (saturated)."""
-    if share <= 0 or abs(share * conductance * voltage) <= limit:
-        return LINEAR
-    return 1 if voltage > 0 else -1
-
-
-def excess(share, conductance, limit, voltage):
-    """How far the conductance's current lies beyond the limit, in amperes (negative
-    inside it); its sign change marks the edge between the two modes."""
-    if share <= 0 or not np.isfinite(limit):
-        return -np.inf
-    return abs(share * conductance * voltage) - limit
 
 
 def state_names(groups, circuit):
@@ -195,16 +211,8 @@ def equations(circuit, groups):
     for k, group in enumerate(groups):
         M[k, k] = c.cb + c.cu
         M[k, v] = -c.cu
-        b[k] += group.injection
-        if group.mode_p == LINEAR:
-            A[k, k] -= group.ap * c.gp
-            b[k] += group.ap * c.gp * c.vdd
-        else:
-            b[k] += group.mode_p * group.limit_p
-        if group.mode_n == LINEAR:
-            A[k, k] -= group.an * c.gn
-        else:
-            b[k] -= group.mode_n * group.limit_n
+        A[k, k] = -(group.gp + group.gn)
+        b[k] = group.gp * c.vdd + group.cp - group.cn + group.injection
         M[v, k] = -group.units * c.cu
     # unselected plates, per unit, held by their nfets
     if n < N:

@@ -3,14 +3,15 @@ the key names, with comment lines after '#'. The model bench writes one at each
 corner; every key must be there once, be a number, and lie in its range, or
 reading fails with a message that names the key. Each bit's switch timing has its
 own keys (start_b0_ps to ramp_n_off_b5_ps), as timed at code 63, and every bit's
-timing moves with the selected units by the same per-unit keys. A switch's table over its gate's edge
-holds GATE_POINTS numbers a key, space-separated, at gate drives from 0 to VDD in
-equal steps (from the gate's off rail towards its on rail).
+timing moves with the selected units by the same per-unit keys. A switch's table over
+its gate's edge holds GATE_POINTS numbers a key, space-separated, at gate drives from 0
+to VDD in equal steps (from the gate's off rail towards its on rail): its curve as the
+current at each voltage of the network's BREAKS, and the coupled charge.
 """
 
 import math
 
-from .network import Circuit, Switch
+from .network import BREAKS, Circuit, Switch
 from .steady import Timing
 
 PS = 1e-12
@@ -59,12 +60,12 @@ KEYS.update({f"{name}_per_unit_ps": (-1e3, 1e3, f"change of every bit's {name} f
 
 # each switch's table over its gate's edge, GATE_POINTS numbers a key
 GATE_POINTS = 13
-TABLE = {
-    "share": (0.0, 1.0, "conducting share of the conductance at full drive"),
-    "limit_ma": (0.0, 1e6, "current limit of a unit's switch"),
+TABLE = {f"share_{round(1e3 * brk)}mv": (0.0, 2.0, f"current at {1e3 * brk:g} mV across, as a share of the full-drive conductance's")
+         for brk in BREAKS}
+TABLE.update({
     "charge_on_fc": (-1e6, 1e6, "charge coupled into the plate since the off rail, turning on"),
     "charge_off_fc": (-1e6, 1e6, "charge coupled into the plate since the off rail, turning off"),
-}
+})
 TABLES = {f"{switch}_{name}": (low, high, f"{kind}: {meaning}")
           for switch, kind in (("p", "pfet"), ("n", "nfet")) for name, (low, high, meaning) in TABLE.items()}
 KEYS.update(TABLES)
@@ -160,8 +161,7 @@ def switch(values, name):
     threshold = low - 0.2 * span
     return Switch(
         progress=tuple((drive - threshold) / span for drive in drives(values)),
-        share=values[f"{name}_share"],
-        limit=tuple(value * 1e-3 for value in values[f"{name}_limit_ma"]),
+        curve=tuple(values[f"{name}_share_{round(1e3 * brk)}mv"] for brk in BREAKS),
         charge_on=tuple(value * 1e-15 for value in values[f"{name}_charge_on_fc"]),
         charge_off=tuple(value * 1e-15 for value in values[f"{name}_charge_off_fc"]),
     )

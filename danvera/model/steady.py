@@ -7,34 +7,35 @@ conduct. Each gate moves linearly over its edge, and its progress u is 0 at the
 switch's threshold and 1 at full conductance of the linear ramp (the ramp is the time
 between them), running on from its off rail to its on rail as the switch's table
 says (an IDEAL switch travels from 0 to 1, a conductance linear over the ramp). The
-table gives the conducting share, the current limit and the coupled charge at each
-progress. The period is cut at every edge's steps into intervals on which each group
-has one share and limit per switch, taken at the interval's middle, and one coupled
-current, the charge coupled over the interval by its length; where the switches can
-saturate no interval is longer than SATURATING_STEP.
+table gives the switch's static curve and the coupled charge at each progress. The
+period is cut at every edge's steps into intervals on which each group has one curve
+per switch, taken at the interval's middle, and one coupled current, the charge
+coupled over the interval by its length; where the curves bend no interval is longer
+than SATURATING_STEP. Steps of EDGE_STEP and SATURATING_STEP read the model's INL and
+AM-PM within 0.0007 LSB and 0.007 deg of steps a quarter as long (tt parameters).
 
-On each interval the network is linear in each switch's mode, dz/dt = F z + g, and
+On each interval the network is linear on each switch's piece, dz/dt = F z + g, and
 with y = [z; 1]
 
     y(t0 + s) = expm(Ab s) y(t0),    Ab = [[F, g], [0, 0]].
 
-A switch's mode is set by the state at the interval's start. Where the state crosses
-the edge between the modes (a switch's excess current, |a g v| - I, changes sign) the
-interval is cut at the crossing, found by linear interpolation of the excess between
-the interval's ends, and the switch changes mode there. With the pieces of a trace
+Each switch's piece of its curve is set by its voltage at the interval's start. Where
+the voltage leaves that piece (passes a break of the curve) the interval is cut at the
+crossing, found by linear interpolation of the voltage between the interval's ends,
+and the switch goes on with the next piece there. With the pieces of a trace
 fixed, one period maps z0 to Phi z0 + gamma, and
 
     z0 = (I - Phi)^-1 gamma
 
-is the periodic steady state of that piecewise-linear network. A saturating network
-is traced again from each z0 until z0 holds still (the pieces move with it); linear
-switches need one trace. The harmonic k of any state over the period is
+is the periodic steady state of that piecewise-linear network. A network whose
+curves bend is traced again from each z0 until z0 holds still (the pieces move with
+it); straight curves need one trace. The harmonic k of any state over the period is
 
     X_k = 2/T sum over pieces of exp(-j k w t0) [integral from 0 to s of expm((Ab - j k w) r) dr] y(t0),
 
 with the integral as the upper right block of expm([[Ab - j k w, I], [0, 0]] s)
 (Van Loan). The supply charge is the same integral at k = 0 of the pfets' current,
-n ap gp (VDD - V_k) while linear and the limit while saturated.
+n (gp' (VDD - V_k) + cp) on each piece of their curve.
 """
 
 import math
@@ -43,7 +44,7 @@ from dataclasses import dataclass, field
 import numpy as np
 from scipy.linalg import expm
 
-from .network import IDEAL, LINEAR, ModelError, Group, equations, excess, explicit, mode
+from .network import FIRST, IDEAL, ModelError, Group, bounds, equations, explicit, law, segment
 
 RAMP_STEPS = 4
 EDGE_STEP = 5e-12
@@ -137,8 +138,9 @@ def edge_times(timing, switches, steps):
 
 def schedule(timings, steps=RAMP_STEPS, longest=None, switches=(IDEAL, IDEAL)):
     """Intervals (start, length, groups) over one period, in order from t = 0, each
-    timing's group as (ap, an, injection, limit_p, limit_n) for the switches (pfet,
-    nfet); no interval longer than longest if given."""
+    timing's group as (shares_p, shares_n, injection): the switches' curves (pfet,
+    nfet) and the current that the gates couple into a plate; no interval longer than
+    longest if given."""
     if isinstance(timings, Timing):
         timings = [timings]
     if not timings:
@@ -180,8 +182,7 @@ def schedule(timings, steps=RAMP_STEPS, longest=None, switches=(IDEAL, IDEAL)):
                     first, _ = progress(t0, on, off, ramp_on, ramp_off, switch.travel, T)
                     last, _ = progress(t1, on, off, ramp_on, ramp_off, switch.travel, T)
                     injection += (switch.charge(last, turning_on) - switch.charge(first, turning_on)) / (t1 - t0)
-            (ap, limit_p), (an, limit_n) = group
-            groups.append((ap, an, injection, limit_p, limit_n))
+            groups.append((group[0], group[1], injection))
         result.append((t0, t1 - t0, tuple(groups)))
     return result
 
@@ -218,8 +219,8 @@ class Operating:
 
 class Network:
     """One code's network: its groups, the linear system of each interval's groups and
-    modes, and the trace of a period from a start state. A key holds a group's
-    (ap, an, injection, limit_p, limit_n, mode_p, mode_n) for every group."""
+    pieces of the switches' curves, and the trace of a period from a start state. A key
+    holds a group's (shares_p, shares_n, injection, piece_p, piece_n) for every group."""
 
     def __init__(self, circuit, units, intervals):
         self.circuit = circuit
@@ -227,11 +228,17 @@ class Network:
         self.intervals = intervals
         self.systems = {}
         self.maps = {}
+        self.bending = (not circuit.switch_p.linear, not circuit.switch_n.linear)
+
+    def laws(self, group):
+        """(gp, cp, gn, cn) of one group's key."""
+        shares_p, shares_n, _, piece_p, piece_n = group
+        return (*law(shares_p, self.circuit.gp, piece_p), *law(shares_n, self.circuit.gn, piece_n))
 
     def system(self, key):
         """(Ab, out, names) for a key, out giving the physical state x = out y."""
         if key not in self.systems:
-            groups = [Group(units, *group) for units, group in zip(self.units, key)]
+            groups = [Group(units, *self.laws(group), group[2]) for units, group in zip(self.units, key)]
             M, A, b, names = equations(self.circuit, groups)
             F, g, C, d = explicit(M, A, b)
             self.systems[key] = (augmented(F, g), np.column_stack([C, d]), names)
@@ -242,58 +249,53 @@ class Network:
             self.maps[key, length] = expm(self.system(key)[0] * length)
         return self.maps[key, length]
 
-    def decide(self, groups, x):
-        """The key of the interval's groups with each switch's mode at the state x."""
-        c = self.circuit
-        return tuple((ap, an, current, limit_p, limit_n,
-                      mode(ap, c.gp, limit_p, c.vdd - x[k]), mode(an, c.gn, limit_n, x[k]))
-                     for k, (ap, an, current, limit_p, limit_n) in enumerate(groups))
+    def voltages(self, x, k):
+        """The voltages across group k's pfet and nfet at the physical state x."""
+        return self.circuit.vdd - x[k], x[k]
 
-    def switches(self, key, x):
-        """(excess, mode) of every switch at x, pfet and nfet of each group in turn; a
-        saturated switch's excess is taken in its current's direction, so that it turns
-        negative where its voltage falls through the knee or changes sign."""
-        c = self.circuit
-        result = []
-        for k, (ap, an, _, limit_p, limit_n, mode_p, mode_n) in enumerate(key):
-            for share, conductance, limit, voltage, current in ((ap, c.gp, limit_p, c.vdd - x[k], mode_p), (an, c.gn, limit_n, x[k], mode_n)):
-                if current == LINEAR:
-                    result.append((excess(share, conductance, limit, voltage), current))
-                else:
-                    result.append((current * share * conductance * voltage - limit, current))
-        return result
+    def decide(self, groups, x):
+        """The key of the interval's groups with each switch on the piece of its curve
+        that holds its voltage at x (a straight curve keeps its first piece)."""
+        key = []
+        for k, (shares_p, shares_n, current) in enumerate(groups):
+            pieces = [segment(voltage) if bends else FIRST for voltage, bends in zip(self.voltages(x, k), self.bending)]
+            key.append((shares_p, shares_n, current, *pieces))
+        return tuple(key)
 
     def crossing(self, key, x0, x1):
-        """The earliest fraction of an interval at which a switch leaves its mode, with
-        the indices of the switches that leave it there (within 1e-9 of it), or None."""
+        """The earliest fraction of an interval at which a switch's voltage leaves its
+        piece of the curve, with the indices of the switches that leave there (within
+        1e-9 of it) and the voltage each leaves through, or None."""
         found = []
-        for index, ((e0, current), (e1, _)) in enumerate(zip(self.switches(key, x0), self.switches(key, x1))):
-            leaves = (e1 > 0) if current == LINEAR else (e1 < 0)
-            if not leaves:
-                continue
-            theta = e0 / (e0 - e1) if e0 != e1 and math.isfinite(e0) else 0.0
-            found.append((min(max(theta, 0.0), 1.0), index))
+        for k, group in enumerate(key):
+            for which, (v0, v1) in enumerate(zip(self.voltages(x0, k), self.voltages(x1, k))):
+                if not self.bending[which]:
+                    continue
+                low, high = bounds(group[3 + which])
+                edge = high if v1 > high else low if v1 < low else None
+                if edge is None:
+                    continue
+                theta = (edge - v0) / (v1 - v0) if v1 != v0 else 0.0
+                found.append((min(max(theta, 0.0), 1.0), 2 * k + which, edge + (1e-9 if v1 > high else -1e-9)))
         if not found:
             return None
-        first = min(theta for theta, _ in found)
-        return first, [index for theta, index in found if theta <= first + 1e-9]
+        first = min(theta for theta, _, _ in found)
+        return first, [(index, beyond) for theta, index, beyond in found if theta <= first + 1e-9]
 
-    def flip(self, key, indices, x):
-        """key with the switches of `indices` in their other modes at x."""
+    def flip(self, key, leaving):
+        """key with each leaving switch on the piece beyond the voltage it left through."""
         groups = [list(group) for group in key]
-        for index in indices:
+        for index, beyond in leaving:
             k, which = divmod(index, 2)
-            voltage = self.circuit.vdd - x[k] if which == 0 else x[k]
-            slot = 5 + which
-            groups[k][slot] = LINEAR if groups[k][slot] != LINEAR else (1 if voltage > 0 else -1)
+            groups[k][3 + which] = segment(beyond)
         return tuple(tuple(group) for group in groups)
 
     def trace(self, y, saturating=True):
         """Pieces (start, length, key, map) of one period from y = [z0; 1]."""
         pieces = []
         for t0, length, groups in self.intervals:
-            linear = tuple((*group, LINEAR, LINEAR) for group in groups)
-            key = self.decide(groups, self.system(linear)[1] @ y) if saturating else linear
+            first = tuple((*group, FIRST, FIRST) for group in groups)
+            key = self.decide(groups, self.system(first)[1] @ y) if saturating else first
             t, remaining, splits = t0, length, 0
             while True:
                 step = self.step(key, length) if remaining == length else expm(self.system(key)[0] * remaining)
@@ -306,14 +308,14 @@ class Network:
                     pieces.append((t, remaining, key, step))
                     y = end
                     break
-                theta, indices = found
+                theta, leaving = found
                 part = remaining * theta
                 if part > 1e-6 * length:
                     step = expm(self.system(key)[0] * part)
                     pieces.append((t, part, key, step))
                     y = step @ y
                     t, remaining = t + part, remaining - part
-                key = self.flip(key, indices, self.system(key)[1] @ y)
+                key = self.flip(key, leaving)
                 splits += 1
         return pieces
 
@@ -341,7 +343,7 @@ def steady_state(circuit, timing, n, harmonics=(1,), steps=RAMP_STEPS):
     if not groups:
         intervals = [(t0, length, ()) for t0, length, _ in intervals]
     network = Network(circuit, [units for units, _ in groups], intervals)
-    Ab, out, names = network.system(tuple((*group, LINEAR, LINEAR) for group in intervals[0][2]))
+    Ab, out, names = network.system(tuple((*group, FIRST, FIRST) for group in intervals[0][2]))
     size = Ab.shape[0]
     scale = np.array([circuit.vdd / circuit.rl if name == "I" else circuit.vdd for name in names])
 
@@ -387,15 +389,12 @@ def steady_state(circuit, timing, n, harmonics=(1,), steps=RAMP_STEPS):
         charge = 0.0
         for (t0, length, key, _), y0 in zip(pieces, starts):
             mean = None
-            for index, (ap, an, _, limit_p, _, mode_p, _) in enumerate(key):
-                if not ap:
+            for index, group in enumerate(key):
+                gp, cp, _, _ = network.laws(group)
+                if gp == 0 and cp == 0:
                     continue
-                units = network.units[index]
-                if mode_p == LINEAR:
-                    if mean is None:
-                        mean = (network.system(key)[1] @ moment(key, length, 0) @ y0).real
-                    charge += units * ap * circuit.gp * (circuit.vdd * length - mean[index])
-                else:
-                    charge += units * mode_p * limit_p * length
+                if mean is None:
+                    mean = (network.system(key)[1] @ moment(key, length, 0) @ y0).real
+                charge += network.units[index] * (gp * (circuit.vdd * length - mean[index]) + cp * length)
         result.supply_w = circuit.vdd * charge / T
     return result
