@@ -35,8 +35,8 @@ B[5:0] -------------------^                                              Cm
 danvera/model is the amplifier's switched linear network in Python (numpy, scipy),
 one module a set of equations: `network` (Kirchhoff's equations of the series-tuned
 array: a group of plates for each selected bit, the unselected plates, TOP, the one
-coil current, RFOUT, with switches that saturate at their current limit and gates that
-couple charge into their plates), `steady` (each bit's switch schedule over a carrier
+coil current, RFOUT, with switches on their static curves and gates that couple
+charge into their plates), `steady` (each bit's switch schedule over a carrier
 period, with dead times and gate edges, and the periodic steady state by matrix
 exponential), `amplifier` (output and supply power, efficiency, INL and AM-PM at any
 code), `matching` (the Q = 10 formulas for Cm and L2), `params` (the parameter file),
@@ -51,15 +51,15 @@ writes params.txt, reads L1, L2 and their resistors from the netlist as built an
 fixture's supply resistance from benches/amplifier.inc, evaluates all 64 codes, then
 runs the whole amplifier at codes 8, 32 and 63 on transistors with the `codes` bench's
 settling and window, and prints both. Against the transistors it reads (`signoff sim
-signoff/danvera.toml model`, extracted array): INL at code 32 0.005 against 0.068 LSB
-and AM-PM at code 8 -1.25 against -1.28 deg at tt; 0.129 against 0.231 LSB and -5.11
-against -4.19 deg at ss_cold, a run made before the model took the fixture's supply
-resistance (rows model_inl32_err and model_ampm8_err, design notes, State-space model).
-Its INL at code 32 reads 0.06 to 0.10 LSB low. ss_hot and ff_cold have not been run with
-this model, and the results below are the sign-off run of the previous model (one group
-timed from bit 5, linear switches), whose output power agreed with the transistors
-within 0.03 dB at code 32 at every corner (row model_pout32). The bench takes 152.5 s of
-CPU at tt against 54.1 s for the previous model.
+signoff/danvera.toml model`, extracted array): INL at code 32 0.080 against 0.068 LSB
+and AM-PM at code 8 -0.98 against -1.28 deg at tt (rows model_inl32_err and
+model_ampm8_err); at ss_cold, in a run made before the model took the fixture's supply
+resistance and the switches' curves, 0.129 against 0.231 LSB and -5.11 against -4.19
+deg (design notes, State-space model). The present model has run at tt only, and the
+results below are the sign-off run of the previous model (one group timed from bit 5,
+linear switches), whose output power agreed with the transistors within 0.03 dB at
+code 32 at every corner (row model_pout32). The bench takes 143.3 s of CPU at tt
+against 54.1 s for the previous model.
 
 ## Results
 

@@ -116,9 +116,9 @@ within 1.2 points at every corner. This table is the previous model's (one selec
 group with bit 5's timing and linear switches), whose INL and AM-PM do not follow the
 transistors': read the transistor figures above for linearity, and take the stretch
 row's INL over 64 codes as the model's alone. The present model, a group a bit with
-switches that slew, reads INL at code 32 within 0.06 LSB and AM-PM at code 8 within
-0.03 deg of the transistors at tt, and within 0.10 LSB and 0.91 deg at ss_cold (design
-notes, State-space model); it has not been run at the other corners.
+switches that slew, reads INL at code 32 within 0.012 LSB and AM-PM at code 8 within
+0.30 deg of the transistors at tt (design notes, State-space model); an earlier state of
+it read 0.10 LSB and 0.91 deg at ss_cold, and it has not been run at the other corners.
 
 ## Curves
 

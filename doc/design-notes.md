@@ -485,12 +485,12 @@ where named) with the extracted array, while the bench was being built.
 ### Bit groups and slewing switches
 
 The model now has one group of units a selected bit, each on its own bit's gate timing,
-and switches that slew: a conductance that saturates at the switch's current limit,
-both set by the gate's progress over its edge from tables of the switch deck (the
-conducting share from a gate sweep at 10 mV, the limit from a drain sweep at each of
-twelve gate drives, fitted so that the conductance moves a plate from VDD to 10 % of
-VDD in the sweep's own time), with the charge that the gate couples into the plate
-(from the gate-drain capacitance, the drain at either rail). The `model` bench
+and switches that slew: each switch follows its static curve, straight pieces between
+eight drain voltages (25 mV to 1.8 V) that bend from its conductance into saturation,
+set by the gate's progress over its edge from tables of the switch deck (a gate sweep
+at 10 mV and a drain sweep at each of twelve gate drives), with the charge that the
+gate couples into the plate (from the gate-drain capacitance, the drain at either
+rail). The `model` bench
 compares the model's INL at code 32 and AM-PM at code 8 with the transistors' at the
 same corner (rows model_inl32_err and model_ampm8_err). Each step below is one
 `signoff sim signoff/danvera.toml model --corner tt` (extracted array) at the commit
@@ -505,12 +505,13 @@ bench's runs of codes 8, 32 and 63 read within 2e-5 LSB and 1e-5 deg).
 | as above, with the switch tables and the gate coupling (the tree before 1f1f234, one timing run) | -0.027 LSB | -3.38 deg | 0.096 LSB | 2.10 deg |
 | as above, each bit's edges moving with the selected units (6b23307) | -0.020 LSB | -1.43 deg | 0.088 LSB | 0.15 deg |
 | as above, with the fixture's supply resistance (e815252) | +0.005 LSB | -1.25 deg | 0.063 LSB | 0.03 deg |
+| as above, each switch on its static curve in eight straight pieces (3a07a75) | +0.080 LSB | -0.98 deg | 0.012 LSB | 0.30 deg |
 
-At ss_cold (`--corner ss_cold`, 6b23307, before the supply resistance, the one run at
-that corner) the model reads INL 0.129 against 0.231 LSB at code 32 (error 0.102 LSB)
-and AM-PM -5.11 against -4.19 deg at code 8 (error 0.91 deg): both rows hold there, the
-AM-PM one with 0.09 deg to spare. The bench's last state was not run at ss_cold,
-ss_hot or ff_cold.
+At ss_cold (`--corner ss_cold`, 6b23307, the one run at that corner, before the supply
+resistance and the curves) the model read INL 0.129 against 0.231 LSB at code 32
+(error 0.102 LSB) and AM-PM -5.11 against -4.19 deg at code 8 (error 0.91 deg): both
+rows held there, the AM-PM one with 0.09 deg to spare. The model as it stands has run
+at tt only; ss_cold, ss_hot and ff_cold are still to be run.
 
 - **Slewing alone overstated the low codes' lag.** With the switches slewing, code 8
   lagged code 63 by 3.71 deg in the model against 1.28 deg on transistors. The model's
@@ -554,15 +555,18 @@ ss_hot or ff_cold.
   fixture's one resistor (read from benches/amplifier.inc), and the model's plates
   switch to VDD less the code's mean droop. At tt the INL error fell from 0.088 to
   0.063 LSB and the AM-PM error from 0.15 to 0.03 deg.
-- **INL still low; open.** The model reads the bow at code 32 0.06 LSB low at tt
-  (after the supply resistance) and 0.10 LSB low at ss_cold (before it), within the
-  row's 0.15 LSB. The supply droop accounts for about 0.02 LSB of it; the rest is not
-  isolated. Bit 5's units carry the array's mean BOT-to-TOP wiring (1.757 fF a unit
-  against 1.758 fF, the extraction), so the bits' weights are not it. A candidate not
-  yet tried: the switch's conductance falls 5.5 % from 10 to 80 mV across it (the switch
-  deck's drain sweep at full drive, tt), which the model's straight line up to the
-  limit leaves out; at code 63 each switch carries twice code 32's coil current, and by
-  estimate that compression at code 63 is about 0.04 LSB at code 32.
+- **INL low by 0.06 LSB.** With the supply resistance the model still read the bow at
+  code 32 0.063 LSB low at tt (and 0.10 LSB low at ss_cold before it). Bit 5's units
+  carry the array's mean BOT-to-TOP wiring (1.757 fF a unit against 1.758 fF, the
+  extraction), so the bits' weights were not it. Cause: the switch's conductance falls
+  5.5 % from 10 to 80 mV across it (the switch deck's drain sweep at full drive, tt),
+  which a straight conductance up to one limit left out, and at code 63 each switch
+  carries twice code 32's coil current, so code 63 is compressed more. The model with
+  its conductances 2.8 % lower at code 32 and 5.5 % lower at code 63 read 0.071 LSB in
+  place of 0.005 (a study on the same parameters). Fix: each switch follows its drain
+  sweeps as straight pieces between 25 mV and 1.8 V, a piece a mode; at tt the INL
+  error fell to 0.012 LSB, the AM-PM error rose to 0.30 deg, and the model's 64 codes
+  took 25.5 s in place of 12.7 s.
 - **Switch width (the design review's R19).** `make design` now sweeps the switch
   width with r_opt and Cu (danvera.model.switchwidth). On the tt run's parameters
   (e815252, standing in for both corners; `make design` itself, which runs the bench
@@ -571,10 +575,10 @@ ss_hot or ff_cold.
   code 63; half as wide, 10.1 against 6.1 mW, with code 8 5.0 deg behind code 63; 1.5
   times as wide, 30.3 against 4.8 mW and 56.5 mW of supply.
 - **Cost.** The bench took 54.1 s of CPU at tt before (9f108b7, `/usr/bin/time signoff
-  sim ... model --corner tt`) and 152.5 s after (e815252; 129.0 s at 6b23307, and
-  115.7 s at ss_cold, on the shared machine whose load moves a run by 10 to 20 %): the
-  transistor runs of codes 8, 32 and 63 take 53 s, the timing deck's two transients
-  61 s, the model's 64 codes 13 s. The timing deck runs on KLU, which gives Sparse
+  sim ... model --corner tt`) and 143.3 s after (3a07a75; 152.5 s at e815252, 129.0 s at
+  6b23307 and 115.7 s at ss_cold there, on a shared machine whose load moves a run by
+  10 to 20 %): the transistor runs of codes 8, 32 and 63 take 44 to 53 s, the timing
+  deck's two transients about 61 s, the model's 64 codes 26 s. The timing deck runs on KLU, which gives Sparse
   1.3's 61 figures to six digits in 60.8 s against 75.0 s (scratch copy, tt).
 
 ## Cost of the whole-amplifier transient
