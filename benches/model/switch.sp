@@ -3,11 +3,10 @@ Danvera model: a unit's switches over their gates' travel
 * Copies of a unit's switches, as in the array's unit cell. The model's switch is a
 * table over its gate's edge (danvera.model.bench reads the records): the gate drives
 * at which a switch reaches 20 % and 80 % of its full conductance (10 mV across it)
-* mark its ramp on the gate's edge in the timing deck; the conductance over the gate's
-* travel gives the conducting share; a drain sweep over the supply at each of twelve
-* gate drives gives the current limit; and the gate-drain capacitance over the
-* travel, with the drain at either rail, gives the charge that the gate couples into
-* the plate.
+* mark its ramp on the gate's edge in the timing deck; the conductance at the off rail
+* comes from the gate sweep; a drain sweep over the supply at each of twelve gate
+* drives gives the switch's curve; and the gate-drain capacitance over the travel,
+* with the drain at either rail, gives the charge that the gate couples into the plate.
 VDN ndrain 0 10m
 VGN ngate 0 dc {vdd} ac 0
 xn ndrain ngate 0 0 sky130_fd_pr__nfet_01v8 w=5.25 l=0.15 nf=1 ad=1.5225 as=1.5225 pd=11.08 ps=11.08 $ the unit's nfet switch

@@ -7,7 +7,8 @@ Each deck under benches/model/ runs in $SIGNOFF_DIR with the header and the netl
 before it and its project includes written out in place:
 
     switch.sp   a unit's switches: gate voltages at 20 % and 80 % of full conductance,
-                and drain sweeps at those gates and at full drive for the current limits
+                drain sweeps at twelve gate drives for their curves, and the
+                gate-drain capacitance for the charge that the gates couple
     array.sp    the array with its wiring at f0: Cu, TOP parasitic, on-conductances, Cb
     outnet_ac   the output network at f0: Cm at the corner (the outnet_ac bench's deck)
     timing.sp   the blocks at code 63: each bit's switch gate timing, driver and

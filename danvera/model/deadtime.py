@@ -3,13 +3,13 @@
     python3 -m danvera.model.deadtime PARAMS
 
 While both switches of a selected unit are open its bottom plate floats, and how far
-the tank current slews it depends on the code. With the corner's parameters, the
-gate ramps set to zero, the switches ideal (a linear conductance, no current limit and no gate coupling) and the pfet and nfet
-given the same conductance (their mean), the only source of AM-PM and INL left is
-the dead time: at 0 ps the selected and
-unselected plates see the same source impedance, the network is one linear circuit
-driven by n / N of a square wave, and both are zero. Each row gives the same dead
-time on both edges, with the pull-up and pull-down shortened equally.
+the tank current slews it depends on the code. With the corner's parameters, the gate
+ramps set to zero, the switches ideal (a linear conductance with no saturation and no
+gate coupling) and the pfet and nfet given the same conductance (their mean), the only
+source of AM-PM and INL left is the dead time: at 0 ps the selected and unselected
+plates see the same source impedance, the network is one linear circuit driven by
+n / N of a square wave, and both are zero. Each row gives the same dead time on both
+edges, with the pull-up and pull-down shortened equally.
 """
 
 import dataclasses
