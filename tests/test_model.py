@@ -9,9 +9,11 @@ from pathlib import Path
 import pytest
 
 from danvera import measure
-from danvera.model import amplifier, design, matching, params
-from danvera.model.network import Circuit, ModelError
-from danvera.model.steady import Timing, steady_state
+import numpy as np
+
+from danvera.model import amplifier, design, matching, network, params
+from danvera.model.network import Circuit, ModelError, Switch
+from danvera.model.steady import Timing, code_groups, schedule, steady_state
 
 CASES = Path(__file__).parent / "cases" / "model"
 TT = CASES / "tt_params.txt"
@@ -325,3 +327,247 @@ def test_dead_time_command_fails_on_a_garbled_file(capsys):
     from danvera.model import deadtime
     assert deadtime.main([str(CASES / "garbled_value.txt")]) == 2
     assert "deadtime:" in capsys.readouterr().err
+
+
+# Switches that saturate, gates that couple, a timing a bit
+
+def limited(limit, conductance):
+    """A switch of full conductance `conductance` whose current is min(g v, limit) once
+    on, as its curve's shares at the breaks."""
+    shares = tuple(min(1.0, limit / (conductance * brk)) for brk in network.BREAKS)
+    return Switch(progress=(0.0, 1.0), curve=tuple((0.0, share) for share in shares),
+                  charge_on=(0.0, 0.0), charge_off=(0.0, 0.0))
+
+
+def held_top(limit_n=math.inf):
+    """Ideal switches on a plate whose TOP is held by 1 uF, with the nfet a current
+    source of limit_n once on."""
+    switch_n = limited(limit_n, IDEAL.gn) if math.isfinite(limit_n) else network.IDEAL
+    return dataclasses.replace(IDEAL, cb=20e-15, ctop=1e-6, switch_n=switch_n)
+
+
+def ramp_fundamental(vdd, tau, period):
+    """Fundamental of a plate high for the first half period, then falling linearly to
+    zero over tau: 2/T times the integral of x(t) exp(-j w t)."""
+    t = np.linspace(0.0, period, 400001)
+    x = np.where(t < period / 2, vdd, np.clip(vdd * (1 - (t - period / 2) / tau), 0.0, vdd))
+    return 2 / period * np.trapezoid(x * np.exp(-2j * math.pi * t / period), t)
+
+
+@pytest.mark.parametrize("limit", [0.5e-3, 1e-3])
+def test_a_saturated_nfet_slews_its_plate_at_its_limit(limit):
+    circuit = held_top(limit)
+    state = steady_state(circuit, Timing.ideal(1 / F0), 1)
+    tau = circuit.vdd * (circuit.cb + circuit.cu) / limit
+    expected = ramp_fundamental(circuit.vdd, tau, 1 / F0)
+    assert abs(state.phasor("V1") - expected) <= 2e-3 * abs(expected)
+    assert state.supply_w == pytest.approx((circuit.cb + circuit.cu) * circuit.vdd ** 2 * F0, rel=2e-3)
+
+
+def straight(switch):
+    """The switch with its curve straight: every break's share the first break's."""
+    return dataclasses.replace(switch, curve=(switch.curve[0],) * len(switch.curve))
+
+
+def test_a_straight_curve_is_a_conductance():
+    values = params.read(TT)
+    net, timing = params.circuit(values), params.bit_timings(values)
+    linear = dataclasses.replace(net, switch_p=straight(net.switch_p), switch_n=straight(net.switch_n))
+    assert net.saturates and not linear.saturates
+    a, b = steady_state(linear, timing, 8), steady_state(linear, timing, 8, steps=8)
+    assert abs(a.phasor("u") - b.phasor("u")) <= 1e-3 * abs(b.phasor("u"))
+
+
+def test_the_bent_curves_delay_the_low_codes():
+    """Slewing makes code 8 lag code 63 further than straight conductances do."""
+    values = params.read(TT)
+    net = params.circuit(values)
+    linear = dataclasses.replace(net, switch_p=straight(net.switch_p), switch_n=straight(net.switch_n))
+
+    def ampm8(circuit):
+        u = {n: steady_state(circuit, params.bit_timings(values, n), n).phasor("u") for n in (8, 63)}
+        return math.degrees(np.angle(u[8] / u[63]))
+
+    assert ampm8(net) < ampm8(linear) - 0.5
+
+
+@pytest.mark.parametrize("voltage, piece", [(0.01, (0, 1)), (-0.01, (0, 1)), (0.03, (1, 1)), (-0.03, (1, -1)),
+                                            (0.3, (4, 1)), (1.8, (7, 1)), (-2.1, (8, -1))])
+def test_segments_of_the_curve(voltage, piece):
+    assert network.segment(voltage) == piece
+    low, high = network.bounds(piece)
+    assert low <= voltage <= high
+
+
+def test_the_curves_law_runs_through_its_breaks():
+    shares = (1.0, 1.0, 0.98, 0.9, 0.7, 0.4, 0.28, 0.2)
+    conductance = 6.9e-3
+    amps = [share * conductance * brk for share, brk in zip(shares, network.BREAKS)]
+    for voltage in (0.01, 0.03, 0.15, 0.33, 1.0, 1.5, 1.8, 2.2, -0.15, -1.0):
+        slope, offset = network.law(shares, conductance, network.segment(voltage))
+        expected = np.sign(voltage) * np.interp(abs(voltage), (0.0,) + network.BREAKS, [0.0] + amps,
+                                                right=amps[-1] + (amps[-1] - amps[-2]) / 0.6 * (abs(voltage) - 1.8))
+        assert slope * voltage + offset == pytest.approx(expected, rel=1e-12, abs=1e-15)
+
+
+def test_coupled_charge_over_a_period_is_the_tables():
+    switch = Switch(progress=(-0.5, 0.0, 1.0, 1.5), curve=((0.0, 0.0, 0.8, 1.0),) * len(network.BREAKS),
+                    charge_on=(0.0, 1e-15, 3e-15, 4e-15), charge_off=(0.0, 2e-15, 5e-15, 7e-15))
+    timing = Timing(1 / F0, 540e-12, 5e-12, 5e-12, 30e-12, 25e-12, 40e-12, 20e-12, start=100e-12)
+    for switches, turning_on, turning_off in (((switch, network.IDEAL), 4e-15, -7e-15), ((network.IDEAL, switch), 4e-15, -7e-15)):
+        total = sum(length * groups[0][2] for _, length, groups in schedule(timing, switches=switches))
+        assert total == pytest.approx(turning_on + turning_off, abs=1e-21)
+        on_only = dataclasses.replace(switch, charge_off=(0.0, 0.0, 0.0, 0.0))
+        switches = tuple(on_only if part is switch else part for part in switches)
+        total = sum(length * groups[0][2] for _, length, groups in schedule(timing, switches=switches))
+        assert total == pytest.approx(turning_on, abs=1e-21)
+
+
+@pytest.mark.parametrize("table", [
+    dict(progress=(0.0, 1.0, 0.5)), dict(progress=(0.2, 1.0)), dict(curve=((0.0, 2.5),) * 8), dict(curve=((0.0, 1.0),) * 7),
+    dict(charge_on=(0.0,)),
+])
+def test_a_garbled_switch_table_is_refused(table):
+    columns = dict(progress=(0.0, 1.0), curve=((0.0, 1.0),) * 8, charge_on=(0.0, 0.0), charge_off=(0.0, 0.0))
+    columns.update(table)
+    if len(columns["progress"]) == 3:
+        columns.update(curve=tuple(column + column[-1:] for column in columns["curve"]),
+                       **{name: columns[name] + columns[name][-1:] for name in ("charge_on", "charge_off")})
+    with pytest.raises(ModelError):
+        Switch(**columns)
+
+
+def test_one_timing_a_bit_equals_one_group_when_the_bits_agree():
+    values = params.read(TT)
+    net, timing = params.circuit(values), params.timing(values, 5)
+    for n in (5, 37, 63):
+        grouped = steady_state(net, (timing,) * 6, n)
+        single = steady_state(net, timing, n)
+        assert abs(grouped.phasor("u") - single.phasor("u")) <= 1e-6 * abs(single.phasor("u"))
+        assert grouped.supply_w == pytest.approx(single.supply_w, rel=1e-6)
+
+
+@pytest.mark.parametrize("delay", [20e-12, -35e-12])
+def test_a_later_bit_timing_turns_the_output_back(delay):
+    """Every edge later by d turns the fundamental by -w d."""
+    values = params.read(TT)
+    net, timings = params.circuit(values), params.bit_timings(values, 21)
+    later = tuple(dataclasses.replace(timing, start=(timing.start + delay) % timing.period) for timing in timings)
+    ratio = steady_state(net, later, 21).phasor("u") / steady_state(net, timings, 21).phasor("u")
+    assert abs(ratio) == pytest.approx(1.0, rel=1e-5)
+    assert math.degrees(np.angle(ratio)) == pytest.approx(-360 * F0 * delay, abs=2e-3)
+
+
+def test_code_groups_hold_the_set_bits():
+    timings = params.bit_timings(params.read(TT))
+    groups = code_groups(timings, 37, N)
+    assert [units for units, _ in groups] == [1, 4, 32]
+    assert [timing for _, timing in groups] == [timings[0], timings[2], timings[5]]
+    with pytest.raises(ModelError, match="5 bit timings"):
+        code_groups(timings[:5], 37, N)
+    with pytest.raises(ModelError, match="outside"):
+        code_groups(timings, 64, N)
+
+
+def test_bit_timing_moves_with_the_selected_units():
+    values = params.read(TT)
+    full, low = params.timing(values, 3), params.timing(values, 3, code=8)
+    assert full.start == pytest.approx(values["start_b3_ps"] * 1e-12)
+    assert low.start == pytest.approx((values["start_b3_ps"] + values["start_per_unit_ps"] * (8 - 63)) * 1e-12)
+    assert low.up == pytest.approx((values["up_b3_ps"] + values["up_per_unit_ps"] * (8 - 63)) * 1e-12)
+    assert params.timing(values, 3, code=63) == full
+
+
+@pytest.mark.parametrize("name, named", [("short_table.txt", "n_share_25mv"), ("garbled_table.txt", "p_share_400mv")])
+def test_a_bad_switch_table_names_its_key(name, named):
+    with pytest.raises(params.ParameterError, match=named):
+        params.read(CASES / name)
+
+
+def test_parameter_file_round_trip_keeps_the_tables(tmp_path):
+    values = params.read(TT)
+    params.write(tmp_path / "params.txt", values)
+    again = params.read(tmp_path / "params.txt")
+    assert again["p_charge_off_fc"] == values["p_charge_off_fc"] and len(again["n_share_25mv"]) == params.GATE_POINTS
+
+
+# Switch width against the drive power
+
+def test_point_scales_the_switches_and_drivers_with_the_width():
+    tt, slow = params.read(TT), params.read(SLOW)
+    narrow, _ = design.point(tt, slow, 25.0, 60.0, width=0.5)
+    wide, wide_slow = design.point(tt, slow, 25.0, 60.0, width=2.0)
+    assert wide["gp_ms"] == pytest.approx(4 * narrow["gp_ms"]) and wide["driver_mw"] == pytest.approx(4 * narrow["driver_mw"])
+    assert wide["n_share_1800mv"] == narrow["n_share_1800mv"]
+    assert wide["p_charge_off_fc"] == pytest.approx([4 * value for value in narrow["p_charge_off_fc"]])
+    assert wide["cb_ff"] == narrow["cb_ff"] and wide["cu_ff"] == narrow["cu_ff"]
+    assert wide_slow["gn_ms"] == pytest.approx(2 * design.point(tt, slow, 25.0, 60.0)[1]["gn_ms"])
+
+
+def test_switch_loss_is_the_supply_less_the_load_and_coils():
+    from danvera.model import switchwidth
+    values = {"rl_ohm": 50.0, "r1_ohm": 4.0, "r2_ohm": 2.5}
+    figures = {"array_w": 0.030, "harmonics": {1: 1.0 + 0.5j, 3: 0.1j}, "current": {1: 0.02, 3: 0.002j}}
+    load = (abs(1.0 + 0.5j) ** 2 + 0.01) / 100
+    coils = 6.5 * (0.02 ** 2 + 0.002 ** 2) / 2
+    assert switchwidth.switch_loss_w(figures, values) == pytest.approx(0.030 - load - coils)
+
+
+def test_switch_width_command_refuses_bad_files(capsys):
+    from danvera.model import switchwidth
+    assert switchwidth.main([str(TT), str(CASES / "garbled_table.txt")]) == 2
+    assert "p_share_400mv" in capsys.readouterr().err
+    assert switchwidth.main([str(TT), str(CASES / "other_carrier.txt")]) == 2
+    assert "f0_hz" in capsys.readouterr().err
+    assert switchwidth.main([str(TT)]) == 2
+
+
+def test_narrow_switches_lag_and_wide_ones_cost_drive():
+    from danvera.model import switchwidth
+    tt, slow = params.read(TT), params.read(SLOW)
+    narrow, wide = (switchwidth.row(tt, slow, 25.0, 60.0, width) for width in (0.5, 1.5))
+    assert narrow["ampm8_slow_deg"] < wide["ampm8_slow_deg"]
+    assert wide["drive_tt_mw"] == pytest.approx(3 * narrow["drive_tt_mw"])
+    assert wide["switch_loss_tt_mw"] < narrow["switch_loss_tt_mw"]
+
+
+def test_the_fixtures_supply_resistance_lowers_the_output_by_its_droop():
+    values = params.read(TT)
+    ideal = dict(values, supply_ohm=0.0)
+    droopy = dict(values, supply_ohm=0.5)
+    a, b = (amplifier.code_figures(v, (32, 63)) for v in (ideal, droopy))
+    for n in (32, 63):
+        supply = a[n]["supply_w"]
+        expected = 1 - 0.5 * supply / values["vdd_v"] ** 2
+        assert b[n]["u1"] / a[n]["u1"] == pytest.approx(expected, rel=1e-9)
+    assert b[63]["u1"] / a[63]["u1"] < b[32]["u1"] / a[32]["u1"] < 1
+
+
+@pytest.mark.parametrize("t, expected", [
+    (100e-12, (-0.5, True)),    # held at the off rail
+    (200e-12, (0.0, True)),     # threshold on the rising edge
+    (230e-12, (0.75, True)),    # 30 ps into a 40 ps ramp
+    (260e-12, (1.25, True)),    # held at the on rail
+    (700e-12, (1.25, False)),
+    (750e-12, (0.5, False)),    # 10 ps before the threshold on a 20 ps falling ramp
+    (760e-12, (0.0, False)),
+    (790e-12, (-0.5, False)),
+])
+def test_gate_progress_known_answers(t, expected):
+    from danvera.model.steady import progress
+    u, rising = progress(t, 200e-12, 760e-12, 40e-12, 20e-12, (-0.5, 1.25), 1 / F0)
+    assert u == pytest.approx(expected[0], abs=1e-9)
+    if expected[0] not in (-0.5, 1.25):
+        assert rising == expected[1]
+
+
+def test_gate_progress_wraps_over_the_period():
+    """Conduction from 10 ps before the period's end to 500 ps into the next one."""
+    from danvera.model.steady import progress
+    period = 1 / F0
+    on, off = period - 10e-12, period + 500e-12
+    late, _ = progress(period - 5e-12, on, off, 20e-12, 20e-12, (0.0, 1.0), period)
+    early, _ = progress(5e-12, on, off, 20e-12, 20e-12, (0.0, 1.0), period)
+    falling, rising = progress(495e-12, on, off, 20e-12, 20e-12, (0.0, 1.0), period)
+    assert late == pytest.approx(0.25) and early == pytest.approx(0.75)
+    assert falling == pytest.approx(0.25) and not rising

@@ -1,20 +1,26 @@
 """The command bench `model`: block runs at the corner, the model at all 64 codes, and
-the whole amplifier at code 32 on transistors for comparison.
+the whole amplifier at codes 8, 32 and 63 on transistors for comparison.
 
 Signoff starts it in the project's root with $SIGNOFF_HEADER (the corner's models),
 $SIGNOFF_NETLIST (the blocks, the array extracted where it is drawn) and $SIGNOFF_DIR.
 Each deck under benches/model/ runs in $SIGNOFF_DIR with the header and the netlist
 before it and its project includes written out in place:
 
-    switch.sp   a unit's switches: gate voltages at 20 % and 80 % of full conductance
+    switch.sp   a unit's switches: gate voltages at 20 % and 80 % of full conductance,
+                drain sweeps at twelve gate drives for their curves, and the
+                gate-drain capacitance for the charge that the gates couple
     array.sp    the array with its wiring at f0: Cu, TOP parasitic, on-conductances, Cb
     outnet_ac   the output network at f0: Cm at the corner (the outnet_ac bench's deck)
-    timing.sp   the blocks at code 63: the switch gates' timing, driver and phase-generator
-                power, and a replica of a unit's gate drive loaded by its extracted wiring
-    code32.sp   the amplifier at code 32, with the codes bench's settling and window
+    timing.sp   the blocks at code 63: each bit's switch gate timing, driver and
+                phase-generator power, and a replica of a unit's gate drive loaded by
+                its extracted wiring; then bit 2's gate timing at code 4
+    transistors.sp  the amplifier at codes 8, 32 and 63, with the codes bench's settling
+                and window
 
 L1, L2 and their resistors are read from the netlist as built. The parameters go to
-params.txt, which the model reads back. Any failed run or missing figure exits 1.
+params.txt, which the model reads back. The model's output power at code 32, INL at
+code 32 and AM-PM at code 8 are compared with the transistors'. Any failed run or
+missing figure exits 1.
 """
 
 import cmath
@@ -26,14 +32,17 @@ import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 from .. import measure, post
 from . import amplifier, params
-from .network import ModelError
+from .network import BREAKS, ModelError
 
 ROOT = Path(__file__).resolve().parents[2]
 F0 = 915e6
 LOAD_OHM = 50.0
 UNITS = 63
+TRANSISTOR_CODES = (8, 32, 63)
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -82,6 +91,14 @@ def wiring(netlist, net):
         if words[0][0].lower() == "c" and len(words) >= 4 and net in (words[1], words[2]):
             total += spice_number(words[3])
     return total
+
+
+def fixture_supply(path):
+    """The whole-amplifier fixture's supply resistance in ohm, its element RSUP."""
+    found = [line.split() for line in Path(path).read_text().splitlines() if line.split()[:1] == ["RSUP"]]
+    if len(found) != 1 or len(found[0]) != 4:
+        raise BenchError(f"{path}: no single plain supply resistor RSUP")
+    return spice_number(found[0][3])
 
 
 def inline(path, seen=()):
@@ -168,6 +185,214 @@ def array_parameters(figures, f0=F0, units=UNITS):
     }
 
 
+def curve_shares(vds, current, conductance, breaks):
+    """A switch's current at each voltage of breaks, as a share of conductance x
+    voltage, from a drain sweep (any order) that spans them."""
+    vds = np.asarray(vds, dtype=float)
+    current = np.asarray(current, dtype=float)
+    if vds.ndim != 1 or vds.shape != current.shape or len(vds) < 3:
+        raise BenchError(f"switch sweep: {len(vds)} voltages and {len(current)} currents, not one curve of 3 points or more")
+    if not (np.all(np.isfinite(vds)) and np.all(np.isfinite(current))):
+        raise BenchError("switch sweep: holds a value that is not finite")
+    if not conductance > 0:
+        raise BenchError(f"switch sweep: conductance {conductance:g} S is not positive")
+    order = np.argsort(vds)
+    vds, current = vds[order], current[order]
+    if np.any(np.diff(vds) <= 0):
+        raise BenchError("switch sweep: a drain voltage repeats")
+    if vds[0] > 0 or vds[-1] < breaks[-1] * (1 - 1e-6):
+        raise BenchError(f"switch sweep: {vds[0]:g} to {vds[-1]:g} V does not span 0 to {breaks[-1]:g} V")
+    along = np.interp(breaks, vds, current)
+    if np.any(along < 0) or np.any(np.diff(along) < -1e-6 * along.max()):
+        raise BenchError("switch sweep: the current falls or turns negative over the supply; the sweep's sign is swapped")
+    shares = along / (conductance * np.asarray(breaks))
+    if np.any(shares > 2):
+        raise BenchError(f"switch sweep: the current reaches {shares.max():.3g} times the conductance's: the conductance or the sweep is wrong")
+    return tuple(float(share) for share in shares)
+
+
+def coupled_charge(drive, capacitance, grid, sign):
+    """Charge in C that a gate couples into the drain as it moves from its off rail to
+    each gate drive of the grid, sign x integral from 0 of C(drive) d(drive): +1 for the
+    nfet, whose gate rises with its drive, and -1 for the pfet, whose gate falls."""
+    drive = np.asarray(drive, dtype=float)
+    capacitance = np.asarray(capacitance, dtype=float)
+    if drive.ndim != 1 or drive.shape != capacitance.shape or len(drive) < 2:
+        raise BenchError("coupling: no curve of two points or more")
+    if not (np.all(np.isfinite(drive)) and np.all(np.isfinite(capacitance))):
+        raise BenchError("coupling: holds a value that is not finite")
+    if np.any(np.diff(drive) <= 0):
+        raise BenchError("coupling: the gate drives do not rise")
+    if drive[0] > 0 or drive[-1] < grid[-1] * (1 - 1e-6):
+        raise BenchError(f"coupling: {drive[0]:g} to {drive[-1]:g} V does not span the gate's travel to {grid[-1]:g} V")
+    if np.any(capacitance < 0):
+        raise BenchError("coupling: a negative gate-drain capacitance; the current's sign is swapped")
+    cumulative = np.concatenate(([0.0], np.cumsum(0.5 * (capacitance[1:] + capacitance[:-1]) * np.diff(drive))))
+    return tuple(sign * float(np.interp(point, drive, cumulative)) + 0.0 for point in grid)
+
+
+def switch_tables(folder, figures, vdd):
+    """Both switches' tables over their gates' travel for the parameter file, from the
+    switch deck's records: the curve's shares at each break from the drain sweep at
+    each gate drive (at the off rail, the gate sweep's share at every break), and the
+    coupled charge, turning on with the drain at the far rail and turning off with it
+    at the near rail."""
+    grid = params.drives({"vdd_v": vdd})
+    coupling = read_columns(Path(folder) / "switch_coupling.dat", ("drive", "cn_low", "cp_low", "cn_high", "cp_high"))
+    values = {
+        "n_drive20_v": figures["n_gate20_v"], "n_drive80_v": figures["n_gate80_v"],
+        "p_drive20_v": vdd - figures["p_gate20_v"], "p_drive80_v": vdd - figures["p_gate80_v"],
+    }
+    for name, full, sign, turning_on, turning_off in (
+        ("n", figures["gn_switch_ms"] * 1e-3, 1, "cn_high", "cn_low"),
+        ("p", figures["gp_switch_ms"] * 1e-3, -1, "cp_low", "cp_high"),
+    ):
+        gate = read_columns(Path(folder) / f"switch_{name}_gate.dat", ("drive", "share"))
+        order = np.argsort(gate["drive"])
+        off = float(np.clip(np.interp(0.0, gate["drive"][order], gate["share"][order]), 0.0, 1.0))
+        columns = [[off] for _ in BREAKS]
+        for step in range(1, len(grid)):
+            path = Path(folder) / f"switch_{name}_{step}.dat"
+            sweep = read_columns(path, ("vds", "current"))
+            try:
+                shares = curve_shares(sweep["vds"], sweep["current"], full, BREAKS)
+            except BenchError as error:
+                raise BenchError(f"{path}: {error}") from None
+            for column, share in zip(columns, shares):
+                column.append(share)
+        for brk, column in zip(BREAKS, columns):
+            values[f"{name}_share_{round(1e3 * brk)}mv"] = tuple(column)
+        for edge, column in (("on", turning_on), ("off", turning_off)):
+            charge = coupled_charge(coupling["drive"], coupling[column], grid, sign)
+            values[f"{name}_charge_{edge}_fc"] = tuple(value * 1e15 for value in charge)
+    return values
+
+
+def read_columns(path, columns):
+    """Named columns of a record that the switch deck wrote."""
+    try:
+        return measure.read_record(path, columns)
+    except measure.MeasurementError as error:
+        raise BenchError(str(error)) from None
+
+
+CROSSINGS = ("p_on20", "p_on80", "p_off80", "p_off20", "n_on20", "n_on80", "n_off80", "n_off20")
+LOW_CODE = 4
+LOW_BIT = 2
+
+
+def edge_timing(figures, name, period, cycle_start):
+    """A unit's switch timing in s by the model's Timing fields, from its gates'
+    crossings of the levels of 20 % and 80 % conductance (figures CROSSING_NAME_s, in
+    s, one cycle from the pfets' turn-on after cycle_start). Each edge's linear ramp
+    is extrapolated from its two crossings to 0 and 100 %:
+
+        ramp = |t80 - t20| / 0.6,   threshold at t20 -+ 0.2 ramp (turning on, off)
+        up = p_off - p_on,   dead_ud = n_on - p_off,   dead_du = p_on + T - n_off
+        start = (p_on - cycle_start) mod T
+
+    A crossing that is missing, not a number, before cycle_start (a failed measure) or
+    out of order on its edge fails."""
+    times = {}
+    for crossing in CROSSINGS:
+        key = f"{crossing}_{name}_s"
+        value = figures.get(key)
+        if value is None or not math.isfinite(value):
+            raise BenchError(f"timing: {name}: no crossing {key}")
+        if value < cycle_start:
+            raise BenchError(f"timing: {name}: {key} = {value:.6g} s lies before the cycle that starts at {cycle_start:.6g} s: its measure failed")
+        times[crossing] = value
+    ramps = {
+        "ramp_p_on": (times["p_on80"] - times["p_on20"]) / 0.6,
+        "ramp_p_off": (times["p_off20"] - times["p_off80"]) / 0.6,
+        "ramp_n_on": (times["n_on80"] - times["n_on20"]) / 0.6,
+        "ramp_n_off": (times["n_off20"] - times["n_off80"]) / 0.6,
+    }
+    for field, ramp in ramps.items():
+        if ramp <= 0:
+            raise BenchError(f"timing: {name}: the 20 % and 80 % crossings of {field[5:]} are out of order")
+    p_on = times["p_on20"] - 0.2 * ramps["ramp_p_on"]
+    p_off = times["p_off20"] + 0.2 * ramps["ramp_p_off"]
+    n_on = times["n_on20"] - 0.2 * ramps["ramp_n_on"]
+    n_off = times["n_off20"] + 0.2 * ramps["ramp_n_off"]
+    spans = {"up": p_off - p_on, "dead_ud": n_on - p_off, "dead_du": p_on + period - n_off}
+    if spans["up"] <= 0 or n_off <= n_on:
+        raise BenchError(f"timing: {name}: no pull-up or no pull-down between the crossings")
+    for field in ("dead_ud", "dead_du"):
+        if abs(spans[field]) >= period / 4:
+            raise BenchError(f"timing: {name}: {field} of {spans[field] * 1e12:.1f} ps is not an edge's dead time; the crossings are from different cycles")
+    return {"start": (p_on - cycle_start) % period, **spans, **ramps}
+
+
+def bit_timing(figures, bit, period, cycle_start):
+    """One bit's switch timing in ps, as the parameter file's keys (edge_timing of the
+    crossings CROSSING_bBIT_s)."""
+    return {f"{field}_b{bit}_ps": value * 1e12 for field, value in edge_timing(figures, f"b{bit}", period, cycle_start).items()}
+
+
+def timing_per_unit(figures, period, cycle_start, full=UNITS):
+    """How each timing field moves for each unit selected, in ps, from bit LOW_BIT's
+    timing at code 63 and at LOW_CODE (crossings CROSSING_low_s):
+
+        per unit = (field(LOW_CODE) - field(63)) / (LOW_CODE - 63)
+
+    with the start's difference wrapped to within half a period."""
+    high = edge_timing(figures, f"b{LOW_BIT}", period, cycle_start)
+    low = edge_timing(figures, "low", period, cycle_start)
+    result = {}
+    for field in high:
+        change = low[field] - high[field]
+        if field == "start":
+            change = (change + period / 2) % period - period / 2
+        result[f"{field}_per_unit_ps"] = change * 1e12 / (LOW_CODE - full)
+    return result
+
+
+def inl_from_origin(amplitudes, code, full=63):
+    """INL of one code in LSB against the line through zero and the full code:
+    (A(n) - n A(full) / full) / (A(full) / full)."""
+    for needed in (code, full):
+        if needed not in amplitudes or not math.isfinite(amplitudes[needed]):
+            raise BenchError(f"INL: no amplitude at code {needed}")
+    lsb = amplitudes[full] / full
+    if lsb <= 0:
+        raise BenchError(f"INL: code {full} has no output")
+    return (amplitudes[code] - code * lsb) / lsb
+
+
+def ampm_against(phases, code, reference=63):
+    """Phase of one code against the reference code in deg, wrapped to (-180, 180]."""
+    for needed in (code, reference):
+        if needed not in phases or not math.isfinite(phases[needed]):
+            raise BenchError(f"AM-PM: no phase at code {needed}")
+    return measure.wrap_degrees(phases[code] - phases[reference])
+
+
+def comparison(model, circuit, inl_code=32, ampm_code=8):
+    """The model's INL and AM-PM against the transistors', each side given as
+    {code: (amplitude, phase in deg)}: signed figures of both and the differences,
+
+        inl_err = |INL_model - INL_circuit|,   ampm_err = |wrap(AMPM_model - AMPM_circuit)|.
+
+    Code 0 is not needed: the model's is zero, and the transistors' lies 126 dB below
+    code 63 (the codes bench's leakage), which moves INL at code 32 by 2e-5 LSB."""
+    figures = {}
+    for side, runs in (("model", model), ("circuit", circuit)):
+        amplitudes = {code: run[0] for code, run in runs.items()}
+        phases = {code: run[1] for code, run in runs.items()}
+        figures[f"inl{inl_code}_{side}_lsb"] = inl_from_origin(amplitudes, inl_code)
+        figures[f"ampm{ampm_code}_{side}_deg"] = ampm_against(phases, ampm_code)
+    inl_signed = figures[f"inl{inl_code}_model_lsb"] - figures[f"inl{inl_code}_circuit_lsb"]
+    ampm_signed = measure.wrap_degrees(figures[f"ampm{ampm_code}_model_deg"] - figures[f"ampm{ampm_code}_circuit_deg"])
+    figures.update({
+        f"inl{inl_code}_err_lsb": abs(inl_signed),
+        f"inl{inl_code}_err_signed_lsb": inl_signed,
+        f"ampm{ampm_code}_err_deg": abs(ampm_signed),
+        f"ampm{ampm_code}_err_signed_deg": ampm_signed,
+    })
+    return figures
+
+
 def write_codes(path, per_code):
     """The model at every code, for the datasheet's curves."""
     with open(path, "w") as out:
@@ -200,20 +425,26 @@ def main():
         def deck(name, path, wanted, preamble=()):
             return run(name, compose(path, header, netlist_path, extracted, preamble), folder, wanted)
 
-        switch = deck("switch", "benches/model/switch.sp", ("n_gate20_v", "n_gate80_v", "p_gate20_v", "p_gate80_v"))
+        switch = deck("switch", "benches/model/switch.sp", ("gn_switch_ms", "gp_switch_ms", "n_gate20_v", "n_gate80_v", "p_gate20_v", "p_gate80_v"))
+        values.update(switch_tables(folder, switch, vdd))
         array = deck("array", "benches/model/array.sp", ("ztop_n_re", "ztop_n_im", "ztop_p_re", "ztop_p_im", "divider", "follow"))
         values.update(array_parameters(array))
         outnet = deck("outnet", "benches/outnet_ac.sp", ("cm_pf",))
         values["cm_pf"] = outnet["cm_pf"]
-        timing_keys = ("up_ps", "dead_ud_ps", "dead_du_ps", "ramp_p_on_ps", "ramp_p_off_ps", "ramp_n_on_ps", "ramp_n_off_ps", "phasegen_mw", "driver_mw")
         pg, ng = ("xb5_0_pg", "xb5_0_ng") if extracted else ("", "")
+        values["supply_ohm"] = fixture_supply(ROOT / "benches/amplifier.inc")
         timing_params = (
+            f".param supply_ohm={values['supply_ohm']:.6g}",
             f".param n_gate20={switch['n_gate20_v']:.6g} n_gate80={switch['n_gate80_v']:.6g}",
             f".param p_gate20={switch['p_gate20_v']:.6g} p_gate80={switch['p_gate80_v']:.6g}",
             f".param cpg_wire={wiring(netlist, pg) if pg else 0:.6g} cng_wire={wiring(netlist, ng) if ng else 0:.6g}",
         )
-        timing = deck("timing", "benches/model/timing.sp", timing_keys + ("bitdrv_mw", "gate_mw"), timing_params)
-        values.update({key: timing[key] for key in timing_keys})
+        crossings = tuple(f"{name}_{run}_s" for run in (*(f"b{bit}" for bit in range(params.BITS)), "low") for name in CROSSINGS)
+        timing = deck("timing", "benches/model/timing.sp", crossings + ("cycle_start_s", "phasegen_mw", "driver_mw", "bitdrv_mw", "gate_mw"), timing_params)
+        for bit in range(params.BITS):
+            values.update(bit_timing(timing, bit, 1 / F0, timing["cycle_start_s"]))
+        values.update(timing_per_unit(timing, 1 / F0, timing["cycle_start_s"]))
+        values.update(phasegen_mw=timing["phasegen_mw"], driver_mw=timing["driver_mw"])
         parameter_file = Path(folder) / "params.txt"
         params.write(parameter_file, values, (
             f"Danvera model parameters at {corner}, written by the model bench (danvera.model.bench)",
@@ -227,16 +458,20 @@ def main():
         model_s = time.perf_counter() - started
 
         started = time.perf_counter()
-        deck("code32", "benches/model/code32.sp", ())
+        deck("transistors", "benches/model/transistors.sp", ())
         transistor_s = time.perf_counter() - started
-        code32 = post.code_figures(Path(folder) / "code_32.dat")
+        circuit = {code: post.code_figures(Path(folder) / f"code_{code}.dat") for code in TRANSISTOR_CODES}
         write_codes(Path(folder) / "model_codes.csv", per_code)
+        against = comparison(
+            {code: (abs(per_code[code]["u1"]), math.degrees(cmath.phase(per_code[code]["u1"]))) for code in TRANSISTOR_CODES},
+            {code: (run["amplitude"], run["phase"]) for code, run in circuit.items()},
+        )
     except (BenchError, ModelError, params.ParameterError, measure.MeasurementError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
 
     pout32_model = measure.dbm(per_code[32]["pout_w"])
-    pout32_circuit = measure.dbm(measure.output_power(code32["amplitude"], LOAD_OHM))
+    pout32_circuit = measure.dbm(measure.output_power(circuit[32]["amplitude"], LOAD_OHM))
     figures = {
         "err32_db": abs(pout32_model - pout32_circuit),
         "err32_signed_db": pout32_model - pout32_circuit,
@@ -250,16 +485,18 @@ def main():
         "inl64_code": over_codes["inl64_code"],
         "ampm64_deg": over_codes["ampm64_deg"],
         "ampm64_code": over_codes["ampm64_code"],
+        **against,
         "bitdrv_mw": timing["bitdrv_mw"],
         "gate_mw": timing["gate_mw"],
         "model_64_codes_s": model_s,
-        "transistor_code32_s": transistor_s,
-        "model_share_pct": 100 * model_s / transistor_s,
+        "transistor_codes_s": transistor_s,
+        "model_share_pct": 100 * model_s / (transistor_s / len(TRANSISTOR_CODES)),
     }
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     for key in params.KEYS:
-        print(f"{key} = {values[key]:.6g}")
+        if key not in params.TABLES:
+            print(f"{key} = {values[key]:.6g}")
     return 0
 
 
