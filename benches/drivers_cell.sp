@@ -31,8 +31,8 @@ xdut bdvdd 0 b0 b1 b2 b3 b4 b5 up dnb pgi0 pgi1 pgi2 pgi3 pgi4 pgi5 ngi0 ngi1 ng
 
 * Each bit's array line with its units' inputs and 5 fF of route to the array's edge:
 * 2^k x 21.9 fF + line + 5 fF on PGI, 2^k x 10.56 fF + line + 5 fF on NGI. These are
-* the loads outside the cell that the drivers are sized for; the cell's own wiring
-* and junctions come with its extraction.
+* the loads that the drivers are sized for, less the 8 fF of their own parasitics,
+* which the drivers' junctions and wiring bring here.
 CPGI0 pgi0 0 42.2f
 CPGI1 pgi1 0 80.3f
 CPGI2 pgi2 0 133.0f

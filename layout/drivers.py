@@ -7,18 +7,16 @@ import gdstk
 from devices import *  # noqa: F401,F403 (the kit's rules, layers and device drawing)
 
 # device sizes of the drivers schematic, um: code stage and its pad (nfet, pfet), then
-# each path's NAND nfet, NAND pfet on UP or DNB, inverter nfet and inverter pfet; the
-# NAND's pfet on the static code input is HOLD in every bit
+# each path's NAND nfet, NAND pfet, inverter nfet and inverter pfet
 SIZES = {
-    5: dict(code=(2.94, 7.35), pad=(0.42, 1.05), up=(25.38, 41.875, 39.1, 102.9), down=(13.03, 21.495, 17.12, 51.94)),
-    4: dict(code=(1.665, 4.155), pad=(1.695, 4.24), up=(13.215, 21.81, 20.16, 50.4), down=(7.595, 12.535, 9.8, 27.84)),
-    3: dict(code=(1.05, 2.625), pad=(2.31, 5.775), up=(7.895, 13.025, 11.165, 27.915), down=(4.47, 7.38, 4.835, 16.25)),
-    2: dict(code=(0.7, 1.75), pad=(2.66, 6.65), up=(4.595, 7.585, 6.255, 15.64), down=(2.945, 4.855, 3.22, 10.07)),
-    1: dict(code=(0.54, 1.35), pad=(2.82, 7.05), up=(3.035, 5.01, 3.95, 9.88), down=(2.295, 3.785, 2.45, 7.655)),
-    0: dict(code=(0.425, 1.065), pad=(2.935, 7.34), up=(2.025, 3.345, 2.455, 6.135), down=(1.735, 2.86, 1.68, 5.59)),
+    5: dict(code=(8.435, 21.09), pad=(0.42, 1.05), up=(28.36, 46.77, 56.72, 141.8), down=(15.49, 25.56, 30.98, 77.44)),
+    4: dict(code=(4.365, 10.91), pad=(2.485, 6.215), up=(14.63, 24.15, 29.26, 73.15), down=(8.045, 13.275, 16.09, 40.225)),
+    3: dict(code=(2.495, 6.235), pad=(4.355, 10.89), up=(8.14, 13.43, 16.28, 40.7), down=(4.82, 7.95, 9.635, 24.09)),
+    2: dict(code=(1.47, 3.67), pad=(5.38, 13.455), up=(4.64, 7.66, 9.28, 23.205), down=(2.99, 4.935, 5.98, 14.95)),
+    1: dict(code=(0.95, 2.38), pad=(5.9, 14.75), up=(2.905, 4.795, 5.815, 14.53), down=(2.04, 3.37, 4.085, 10.205)),
+    0: dict(code=(0.54, 1.355), pad=(6.31, 15.77), up=(1.65, 2.725, 3.305, 8.26), down=(1.165, 1.92, 2.33, 5.82)),
 }
 CODE1, LOAD1, CODE4, CODE5 = (0.42, 1.05), (2.1, 5.25), (0.42, 1.05), (1.61, 4.025)
-HOLD = 1.05            # the NAND2s' static pfet, which only holds a deselected bit's output high
 BIN = 7.0              # the kit's widest model bin starts here, nfet and pfet alike
 
 
@@ -37,10 +35,10 @@ def columns(size):
         ("pad", *size["pad"], "code5", "VSS", "VSS", "VDD"),
         ("code", *size["code"], "code5", "VSS", "code", "code"),
         ("up_a", size["up"][0], size["up"][1], "UP", "up_stack", "up_nand", "up_nand"),
-        ("up_b", size["up"][0], HOLD, "code", "VSS", "up_stack", "up_nand"),
+        ("up_b", size["up"][0], size["up"][1], "code", "VSS", "up_stack", "up_nand"),
         ("pgi", *size["up"][2:], "up_nand", "VSS", "PGI", "PGI"),
         ("down_a", size["down"][0], size["down"][1], "DNB", "down_stack", "down_nand", "down_nand"),
-        ("down_b", size["down"][0], HOLD, "code", "VSS", "down_stack", "down_nand"),
+        ("down_b", size["down"][0], size["down"][1], "code", "VSS", "down_stack", "down_nand"),
         ("ngi", *size["down"][2:], "down_nand", "VSS", "NGI", "NGI"),
     ]
 

@@ -24,7 +24,7 @@ B[5:0] -------------------^                                              Cm
 
 | block | file | what it holds |
 |---|---|---|
-| `phasegen` | ip/phasegen.spice, layout/phasegen.py | splitter into CT and CB, cross-coupled NAND latch, a three-inverter UP leg and a four-inverter DNB leg; drawn and signed off alone (signoff/phasegen.toml), and extracted in the amplifier's rows |
+| `phasegen` | ip/phasegen.spice, layout/phasegen.py | splitter into CT and CB, cross-coupled NAND latch, a three-inverter UP leg and a four-inverter DNB leg; drawn and signed off alone (signoff/phasegen.toml), while the amplifier's rows still take its schematic |
 | `drivers` | ip/drivers.spice, layout/drivers.py | six bit drivers, each the code pin's buffer chain, then PGI = B.UP and NGI = B.DNB, a NAND2 and an inverter each, scaled per bit |
 | `array` | ip/array.spice, layout/array.py | 63 `unit` cells (MIM capacitor, pfet and nfet switch, final inverters), 37 dummies; drawn, C-only extraction |
 | `outnet` | ip/outnet.spice | L1 and L2 as lumped coils of Q = 10, Cm as three MIM capacitors |
@@ -71,9 +71,7 @@ Python environment and its `model` bench found no scipy; CI runs it inside), at 
 corner is shown. "Extracted" means that the array is its C-only extraction from
 layout/array.py, while the phase generator, bit drivers and output network are
 schematics with estimated wire loads (signoff's table says "on the schematic" for such
-a mix). signoff/danvera.toml now extracts the phase generator and the bit drivers as
-well; this table is from the sign-off run before that, and the `bitdrv` and `phasegen`
-figures with all three blocks extracted are in the design notes (Bit driver layout). The switches and final inverters are 0.875 times the first drawn width, and the
+a mix). The switches and final inverters are 0.875 times the first drawn width, and the
 phase generator is the specification's cross-coupled NAND latch.
 
 | figure | limit | result | where | bench | source | status |
@@ -144,10 +142,10 @@ deck and in Magic's full rules, LVS matched, and its TOP parasitic row (SIGNOFF 
 `signoff run signoff/drivers.toml` checks the drawn bit drivers alone (layout/drivers.py):
 DRC clean in both decks and LVS matched, with its one row open (SIGNOFF OPEN): into fixed
 loads for each bit's line and units (`drivers_cell`, extracted), the bit-to-bit skew is
-12.7 to 17.5 ps over the corners against 5 ps, because the drivers are sized for their
-extracted loads and trimmed on the amplifier's `bitdrv` bench, whose array loads the
-small bits more than these fixed loads (design notes, Bit driver layout). The
-amplifier's rows simulate the extracted array, drivers and phase generator.
+16.6 ps at tt and 29.8 ps at ss_hot against 5 ps, because the wiring that every bit
+shares weighs most on the small ones and the drivers keep their schematic sizes until
+they are resized beside the array (design notes, Bit driver layout). The amplifier's
+rows still simulate the drivers' schematic.
 `signoff run signoff/phasegen.toml` does the same for the drawn phase generator, with
 its non-overlap row into fixed loads at the four corners (0.78 ps at ff_cold at least)
 and a planted layout fault, a drain via left off UP's last inverter, caught by LVS

@@ -177,30 +177,32 @@ metal 2 trunk below the grid, where the ports are.
 
 ![Array layout](plots/array_layout.png)
 
-The six bit drivers are one cell, `drivers`, of 95.0 x 30.3 um (signoff's
-drivers.area_um2, 2880 um^2), drawn by layout/drivers.py and signed off alone by
+The six bit drivers are one cell, `drivers`, of 109.5 x 27.2 um (signoff's
+drivers.area_um2, 2976 um^2), drawn by layout/drivers.py and signed off alone by
 signoff/drivers.toml. The bits stand side by side in one row, bit 5 on the left, each
 drawn alike: the nfets under the pfets, gate bars on both sides of a channel of five
 metal 2 tracks, and devices under 14 um in one finger and wider ones in fingers of at
 least 7 um. UP and DNB run straight along the whole cell on metal 3. The ports, with x
-measured from the cell's left edge (VSS rail centre at y = 0, VDD at y = 29.69 um):
+measured from the cell's left edge (VSS rail centre at y = 0, VDD at y = 26.54 um):
 
 | port | layer | edge | x (um) |
 |---|---|---|---|
-| PGI5, NGI5, PGI4, NGI4, PGI3, NGI3 | metal 2 | top | 11.83, 21.43, 34.68, 40.31, 50.93, 54.80 |
-| PGI2, NGI2, PGI1, NGI1, PGI0, NGI0 | metal 2 | top | 64.97, 68.42, 78.14, 81.14, 90.88, 93.88 |
-| B5, B4, B3, B2, B1, B0 | metal 2 | bottom | 0.74, 25.36, 42.48, 56.54, 69.70, 82.44 |
-| UP, DNB | metal 3 | left, along the cell | y = 14.02 and 15.40 um |
+| PGI5, NGI5, PGI4, NGI4, PGI3, NGI3 | metal 2 | top | 14.47, 27.59, 43.48, 50.44, 61.93, 66.69 |
+| PGI2, NGI2, PGI1, NGI1, PGI0, NGI0 | metal 2 | top | 77.30, 81.18, 91.79, 95.23, 105.40, 108.40 |
+| B5, B4, B3, B2, B1, B0 | metal 2 | bottom | 0.75, 33.28, 53.49, 68.86, 82.91, 96.52 |
+| UP, DNB | metal 3 | left, along the cell | y = 10.44 and 11.82 um |
 | VSS, VDD | metal 1 | bottom and top rails | along the cell |
 
 The outputs leave in the order of the array's metal 2 trunk, PGI5 to NGI0, so that each
 bit line can run straight to its trunk line. Inside the cell the wiring (C-only
-extraction, every capacitance counted in full) is 25.7 fF on UP and 22.5 fF on DNB, on
-top of the NAND2 gates they drive (149 and 85 um of gate); each line carries 5.0 (PGI0)
-to 29.4 fF (PGI5) and 3.9 (NGI0) to 15.5 fF (NGI5). The drivers are sized for these
-loads and their junctions, and trimmed on the amplifier's `bitdrv` bench; into the
-fixed loads of `drivers_cell`, which have no unit stages, the extracted cell's
-bit-to-bit skew is 12.7 to 17.5 ps over the corners (design notes, Bit driver layout).
+extraction, every capacitance counted in full) is 28.8 fF on UP and 25.2 fF on DNB, 5.95
+fF of it between the two, on top of the NAND2 gates they drive; each line carries 5.8
+(PGI0) to 40.7 fF (PGI5) and 4.2 (NGI0) to 22.8 fF (NGI5). That wiring is about the
+same in every bit, so it slows the small bits most: into fixed loads that stand for
+each bit's line and units (`drivers_cell`), the extracted cell's bit-to-bit skew is 16.6
+ps at tt and 29.8 ps at ss_hot, against 2.7 and 5.3 ps for its schematic, with bit 0 the
+latest. The drivers keep their schematic sizes until they are resized for their own
+extraction beside the array (design notes, Bit driver layout).
 
 ![Bit driver layout](plots/drivers_layout.png)
 
@@ -314,26 +316,23 @@ for the first sizes' inputs (17.9 fF on PGI and 6.56 fF on NGI, ip/drivers.spice
 an eighth above the present ones.
 
 **Bit drivers.** Each path is a NAND2 at a fanout of 4 and an inverter at a fanout of
-5.4 into its real load, the same in every bit and both paths: 2^k unit inputs with 4
-fF of coupling each, the bit's line in the drawn array (15 to 151 fF), 5 fF of route
-to the array's edge, and the wiring and junctions that the drivers' own extraction
-puts on each node. The NAND2's pfet on the code input is 1.05 um in every bit. Every
-NGI nfet is 0.8 of the rule's, and five bits carry trims found on `bitdrv` at ss_hot
-(ip/drivers.spice). The inverters' widths, nfet/pfet, as built:
+3.5 into its load, the same in every bit and both paths. The load is 2^k unit inputs
+with 4 fF of coupling each, the bit's line in the drawn array (15 to 151 fF), 5 fF of
+route to the array's edge and 8 fF of the driver's own fixed parasitics. The
+inverters' nfet widths (pfets 2.5 times), as built in ip/drivers.spice:
 
 | bit | PGI inverter | NGI inverter |
 |---|---|---|
-| 0 | 2.455 / 6.135 um | 1.68 / 5.59 um |
-| 1 | 3.95 / 9.88 um | 2.45 / 7.655 um |
-| 2 | 6.255 / 15.64 um | 3.22 / 10.07 um |
-| 3 | 11.165 / 27.915 um | 4.835 / 16.25 um |
-| 4 | 20.16 / 50.4 um | 9.8 / 27.84 um |
-| 5 | 39.1 / 102.9 um | 17.12 / 51.94 um |
+| 0 | 3.305 um | 2.33 um |
+| 1 | 5.815 um | 4.085 um |
+| 2 | 9.28 um | 5.98 um |
+| 3 | 16.28 um | 9.635 um |
+| 4 | 29.26 um | 16.09 um |
+| 5 | 56.72 um | 30.98 um |
 
-The bit-to-bit skew is 6.5 ps at tt, 4.1 ps at ss_hot, 5.4 ps at ss_cold and 11.4 ps
-at ff_cold, against the architecture's 5 ps, and the pfet and nfet paths inside a bit
-differ by at most 8.2 ps (ff_cold) against 10 ps (`bitdrv`, array, drivers and phase
-generator extracted). The six drivers draw 9.74 mW at tt into the array (11.32 mW at the schematic sizes, drawn).
+The bit-to-bit skew is 9.4 ps at tt and 11.5 ps at ss_hot, over the architecture's
+5 ps, and the pfet and nfet paths inside a bit differ by up to 12.9 ps (ss_cold)
+against 10 ps (`bitdrv`, extracted array). The six drivers draw 10.7 mW at tt.
 
 **Duty.** The first phase generator, a latch whose CLK-to-UP rise was slower than its
 fall, let the pull-up conduct for only 36 to 45 % of the period; that short pull-up

@@ -1103,52 +1103,12 @@ ff_cold, where the amplifier's sample rows read 0.89 ps on the schematic, and ad
 to 66 ps from CLK to UP, which the `step` rows will judge once the amplifier takes
 the extraction.
 
-**Resized for the extracted loads.** Every node's load now counts its own wiring and
-the junctions of the drains on it, read from the extracted cell (`signoff extract
-signoff/drivers.toml drivers`), in place of the 8 fF estimate, and each size was
-redrawn and re-extracted until the loads held (three passes). Figures are from
-`signoff sim signoff/danvera.toml bitdrv` with the array, the drivers and the phase
-generator extracted (skew, with path spread in brackets), and `phasegen` at tt:
-
-| design point | bitdrv skew | UP / DNB gate | phasegen tt |
-|---|---|---|---|
-| schematic sizes, drawn | 28.5 ps (13.3) tt | 159.9 / 91.6 um | 2.39 mW, non-overlap 4.44 ps |
-| NAND2 at 4 and inverter at 3.5 into real loads, code pfet 1.05 um | 14.0 ps (10.2) tt, 23.7 ps (17.9) ss_hot | 224.3 / 132.6 um | 2.80 mW, non-overlap -0.78 ps, duty 10.8 ps |
-| inverter at 5.4, NAND2 at 4 | 29.1 ps (17.7) ss_hot | 146.3 / 87.8 um | 2.31 mW |
-| as above, bit 0's NGI inverter 1.5 times | 9.8 ps (17.8) ss_hot | | |
-| as above, every NGI nfet 0.7 of the rule's | 40.1 ps (32.5) ss_hot | | |
-| NGI nfets 0.8, bit trims | 19.0 ps (15.8) ss_hot | | |
-| second bit trims | 8.9 ps (9.1) ss_hot | | |
-| third bit trims (built) | 6.5 (6.7) tt, 4.1 (6.0) ss_hot, 5.4 (3.0) ss_cold, 11.4 (8.2) ff_cold | 148.8 / 85.0 um | 2.30 mW, non-overlap 5.26 ps, duty 5.29 ps |
-
-The rule's fanouts into real loads grew every NAND2 by 40 to 60 %, because the NAND
-output's wiring and junctions add a third to its inverter's input in bit 5 and two
-thirds in bit 0; the phase generator then lost its non-overlap. The NAND2s' pfet on the
-code input, which only holds a deselected bit's output high, is now 1.05 um in every
-bit, which takes a third of the junctions off the NAND output, and the inverters run at
-a fanout of 5.4 so that UP and DNB carry less gate than before. That alone left bit 0
-late and every NG rise 10 ps ahead of its PG rise at ss_hot: into the real array the
-small bits' NGI lines and the units' NG stages are slower than the fixed loads of the
-sizing say. Widening one stage at a time at ss_hot found it: bit 0's NGI inverter 1.5
-times took 20 ps off its NG edges, and weaker NGI nfets delay the NG rise alone. Every
-NGI nfet is now 0.8 of the rule's, with trims on bits 0, 1, 3, 4 and 5 (ip/drivers.spice).
-Path spread meets its row at the four corners. The skew meets it at ss_hot only; at
-ff_cold the bits' order moves by up to 8 ps from bit to bit with no trend in the bit's
-size, the model bins' spread at the fast corner (Bit drivers, Skew at ff_cold).
-Into the fixed loads of `drivers_cell` the same trims read 12.7 to 17.5 ps
-(ss_cold; 14.3 ps at tt, 15.8 ps at ss_hot, 12.7 ps at ff_cold), since that bench has
-no unit stages and under-loads the small bits' NGI, where the rule's sizes without
-trims read 5.8 ps at tt. Both step margins hold (215.6 and 118.3 ps at ss_hot, 99.3 and
-298.4 ps at ff_cold, crowbar 0.05 and 0.47 %). The cell is 95.0 x 30.3 um (2880 um^2).
-
 ## Open rows and their attempts
 
-Four project rows stay open on the 0.875x design point with equal phases, each listed in
+Five project rows stay open on the 0.875x design point with equal phases, each listed in
 signoff/pending with its best figure. Their attempts, gathered from the sections above,
-are on the design points named in each row (worst corner). The rows marked everything
-extracted are `bitdrv` and `phasegen` runs with the array, the drivers and the phase
-generator extracted (Bit driver layout, Resized for the extracted loads); the path
-spread row now holds at the four corners and has left signoff/pending.
+are on the design points named in each row; the sign-off run of 2026-12-22 on the
+present design gives the last row of each table (worst corner, extracted array).
 
 Bit-to-bit skew, at most 5 ps (`bitdrv`):
 
@@ -1160,11 +1120,7 @@ Bit-to-bit skew, at most 5 ps (`bitdrv`):
 | drivers sized for the extracted lines | extracted array | 16.9 ps (ss_cold) |
 | as above, with 4 fF of tile coupling a unit (built) | extracted array | 11.9 ps (ss_cold) |
 | as above, with 8 fF a unit | extracted array | 6.5 ps at tt, phase generator 1.96 mW |
-| 0.875x switches, equal phases | extracted array | 11.0 ps (ss_hot) |
-| drawn drivers at the schematic's sizes | everything extracted | 28.5 ps at tt |
-| NAND2 at 4 and inverter at 3.5 into the extracted loads | everything extracted | 23.7 ps (ss_hot), phase generator 2.80 mW |
-| inverter at 5.4 into the extracted loads | everything extracted | 29.1 ps (ss_hot) |
-| as above with NGI nfets at 0.8 and trims on bits 0, 1, 3, 4 and 5 (present design) | everything extracted | 11.4 ps (ff_cold), 4.1 ps at ss_hot |
+| 0.875x switches, equal phases (present design) | extracted array | 11.0 ps (ss_hot) |
 
 Pfet and nfet paths inside a bit, at most 10 ps (`bitdrv`):
 
@@ -1175,10 +1131,7 @@ Pfet and nfet paths inside a bit, at most 10 ps (`bitdrv`):
 | drivers sized for the extracted lines | extracted array | 13.9 ps (ss_hot) |
 | as above, with 4 fF a unit (built) | extracted array | 12.7 ps (ss_hot) |
 | as above, with 8 fF a unit | extracted array | 10.3 ps (tt) |
-| 0.875x switches, equal phases | extracted array | 11.8 ps (ss_hot) |
-| NAND2 at 4 and inverter at 3.5 into the extracted loads | everything extracted | 17.9 ps (ss_hot) |
-| inverter at 5.4 into the extracted loads | everything extracted | 17.7 ps (ss_hot) |
-| as above with NGI nfets at 0.8 and trims (present design) | everything extracted | 8.2 ps (ff_cold), met at four corners |
+| 0.875x switches, equal phases (present design) | extracted array | 11.8 ps (ss_hot) |
 
 Phase generator power at tt, at most 1.5 mW (`phasegen`):
 
@@ -1190,16 +1143,12 @@ Phase generator power at tt, at most 1.5 mW (`phasegen`):
 | NAND and NOR of one clock pair, delay line kept | gate version | 1.80 mW |
 | the same without the delay line, front end at two thirds | gate version | 1.69 mW |
 | latch for equal phases | latch | 2.13 mW |
-| 0.875x switches, equal phases | gate version | 1.72 mW |
-| drawn drivers at the schematic's sizes, everything extracted | latch | 2.39 mW |
-| drivers at 4 and 3.5 into their extracted loads (224 and 133 um of gate on UP and DNB) | latch | 2.80 mW |
-| drivers at 4 and 5.4 with trims (149 and 85 um; present design) | latch | 2.30 mW |
+| 0.875x switches, equal phases (present design) | gate version | 1.72 mW |
 
 The phase generator's power follows the drivers' NAND2 inputs on UP and DNB (about 164
 and 76 fF), which grew with the drivers for the extracted lines, while the skew and the
-spread follow the drawn bit lines and each unit's input stub. The drivers resized for
-their own extraction put 149 um of gate on UP and 85 um on DNB, against 160 and 92 um,
-and the phase generator draws 2.30 mW; the rest is its own (Phase generator latch).
+spread follow the drawn bit lines and each unit's input stub. Both are taken up again
+when the drivers are drawn and sized for their own extraction.
 
 The switch stress rows (switch_vds and bot_above_vdd) have their attempts in the
 sections Switch stress (design points 1 to 3) and Design point with equal phases
