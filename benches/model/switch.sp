@@ -51,18 +51,21 @@ let drive = $top - v(pgate)
 let share = g/$gp_full
 wrdata switch_p_gate.dat drive share
 
-* drains over the supply at gate drives of 1 to 12 twelfths of VDD: the nfet's drain
-* from VSS up, the pfet's from VDD down
+* drains over 1.9 V at gate drives of 1 to 12 twelfths of VDD: the nfet's drain from
+* VSS up, the pfet's from VDD down. 1.9 V spans the model's last break (1.8 V) at the
+* 1.7 V corners too, as an off switch sees more than VDD across it
+set span = 1.9
 foreach step 1 2 3 4 5 6 7 8 9 10 11 12
   let drive = $top*$step/12
   let pfet_gate = $top - drive
   alter vgn dc = $&drive
   alter vgp dc = $&pfet_gate
-  dc vdn 0 $top 5m
+  dc vdn 0 $span 5m
   let vds = v(ndrain)
   let current = -i(vdn)
   wrdata switch_n_{$step}.dat vds current
-  dc vdp $top 0 -5m
+  let pfet_end = $top - $span
+  dc vdp $top $&pfet_end -5m
   let vds = v(psource) - v(pdrain)
   let current = i(vdp)
   wrdata switch_p_{$step}.dat vds current
