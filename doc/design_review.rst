@@ -141,9 +141,13 @@ datasheet.
    * - R20
      - The model's INL, the stretch row's only evidence, reads 3.5 times low.
      - medium
-     - Not yet built: each bit's own timing and slewing switches in the model. The
-       datasheet states that the stretch row rests on the model alone.
-     - ``model`` prints its INL beside ``codes``; signoff/pending.
+     - Fixed: a group of units a selected bit with its own switch timing, and
+       switches on their static curves; the model's INL at code 32 is within 0.055
+       LSB of the transistors' and its AM-PM at code 8 within 0.30 deg at every
+       corner (0.274 against 0.231 LSB at ss_cold).
+     - ``model`` rows model_inl32_err and model_ampm8_err (``signoff sim
+       signoff/danvera.toml model`` at the four corners; design notes, State-space
+       model).
    * - R21
      - Mismatch at every corner makes 36 ``codes`` runs, about 300 core-minutes.
      - budget

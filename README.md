@@ -51,27 +51,31 @@ writes params.txt, reads L1, L2 and their resistors from the netlist as built an
 fixture's supply resistance from benches/amplifier.inc, evaluates all 64 codes, then
 runs the whole amplifier at codes 8, 32 and 63 on transistors with the `codes` bench's
 settling and window, and prints both. Against the transistors it reads (`signoff sim
-signoff/danvera.toml model`, extracted array): INL at code 32 0.080 against 0.068 LSB
-and AM-PM at code 8 -0.98 against -1.28 deg at tt (rows model_inl32_err and
-model_ampm8_err); at ss_cold, in a run made before the model took the fixture's supply
-resistance and the switches' curves, 0.129 against 0.231 LSB and -5.11 against -4.19
-deg (design notes, State-space model). The present model has run at tt only, and the
-results below are the sign-off run of the previous model (one group timed from bit 5,
-linear switches), whose output power agreed with the transistors within 0.03 dB at
-code 32 at every corner (row model_pout32). The bench takes 143.3 s of CPU at tt
-against 54.1 s for the previous model.
+signoff/danvera.toml model --corner tt,ss_hot,ss_cold,ff_cold`, extracted array, the
+phase generator and drivers as schematics): INL at code 32 within 0.055 LSB (ss_hot;
+0.27 against 0.23 LSB at ss_cold) and AM-PM at code 8 within 0.30 deg (tt; -4.22
+against -4.19 deg at ss_cold) at every corner (rows model_inl32_err and
+model_ampm8_err, at most 0.15 LSB and 1 deg), and output power at code 32 within 0.032
+dB (row model_pout32). The stretch row inl64_model, 0.27 LSB at ss_cold, now rests on a
+model that follows the transistors' INL and AM-PM (design notes, State-space model).
+The bench takes 143 s of CPU at tt against 54 s for the previous model, and the model's
+64 codes take 1.4 to 2.7 times the one transistor transient at code 32
+(model_share_pct).
 
 ## Results
 
 From `signoff run signoff/danvera.toml` on 2026-12-23 on the build with the latch and
-its duty trim (the `model` rows from `signoff sim signoff/danvera.toml model` at the four
-corners on the same build, since that sign-off run was started outside the project's
-Python environment and its `model` bench found no scipy; CI runs it inside), at the four locked corners (tt 1.8 V 27 C; ss 1.7 V
-85 C and -40 C; ff 1.9 V -40 C) and 8 mismatch samples at each corner. The worst
-corner is shown. "Extracted" means that the array is its C-only extraction from
-layout/array.py, while the phase generator, bit drivers and output network are
-schematics with estimated wire loads (signoff's table says "on the schematic" for such
-a mix). The switches and final inverters are 0.875 times the first drawn width, and the
+its duty trim, at the four locked corners (tt 1.8 V 27 C; ss 1.7 V
+85 C and -40 C; ff 1.9 V -40 C) and 8 mismatch samples at each corner; the `model` rows
+from `signoff sim signoff/danvera.toml model` at the four corners with the present
+model. The drivers were then six instances of one bit with its widths as parameters;
+they are now one cell with the same widths on the 5 nm grid, which moves `bitdrv` and
+`phasegen` at tt by rounding only. The worst corner is shown. "Extracted" means that
+the array is its C-only extraction from layout/array.py, while the phase generator,
+bit drivers and output network are schematics with estimated wire loads (signoff's
+table says "on the schematic" for such a mix): the phase generator and the drivers are
+drawn and signed off alone, but not yet simulated in these rows (design notes, Drawn
+blocks in the amplifier's rows). The switches and final inverters are 0.875 times the first drawn width, and the
 phase generator is the specification's cross-coupled NAND latch.
 
 | figure | limit | result | where | bench | source | status |
@@ -84,9 +88,9 @@ phase generator is the specification's cross-coupled NAND latch.
 | AM-PM, codes 8 to 63 | at most 5 deg | 4.19 deg (1.42 at tt) | ss_cold | `codes` | extracted | met |
 | carrier leakage at code 0 | at least 45 dB | 126.3 dB | ss_hot | `codes` | extracted | met |
 | supply power at code 63 | at most 50 mW | 47.52 mW | tt | `codes` | extracted | met |
-| model against transistors at code 32 | at most 0.5 dB | 0.03 dB | ss_cold | `model` | model and extracted | met |
+| model against transistors at code 32 | at most 0.5 dB | 0.03 dB | ss_hot | `model` | model and extracted | met |
 | stretch: efficiency at code 32 | at least 15 % | 15.1 % (15.9 at tt) | ff_cold | `codes` | extracted | met (stretch) |
-| stretch: INL over 64 codes, model | at most 0.5 LSB | 0.13 LSB (0.01 at tt) | ss_hot | `model` | model | met (stretch); it rests on the model alone |
+| stretch: INL over 64 codes, model | at most 0.5 LSB | 0.27 LSB (0.08 at tt) | ss_cold | `model` | model | met (stretch) |
 
 The design targets that the architecture sets at the worst locked corner, beside the
 limits (same run):
@@ -149,9 +153,14 @@ rows still simulate the drivers' schematic.
 `signoff run signoff/phasegen.toml` does the same for the drawn phase generator, with
 its non-overlap row into fixed loads at the four corners (0.78 ps at ff_cold at least)
 and a planted layout fault, a drain via left off UP's last inverter, caught by LVS
-(SIGNOFF PASS; design notes, Phase generator layout).
-Four planted faults are caught in the same CI run: a spare dummy joined to TOP in the
-layout script (LVS of the array), NAND A's feedback nfet typed 60 um for 6 um in the
+(SIGNOFF PASS; design notes, Phase generator layout). layout/core.py places the three
+drawn blocks as the core would be assembled (doc/plots/core_placement.png, 184.0 x
+139.2 um, 25,600 um^2 as a bounding box) and prints the routes between them, which the
+estimated wiring in ip/danvera.spice is to use once the drawn blocks stand in the
+amplifier's rows.
+Five planted faults are caught in the same CI run: a spare dummy joined to TOP in the
+layout script (LVS of the array), a drain via left off UP's last inverter in the phase
+generator's layout script (its LVS), NAND A's feedback nfet typed 60 um for 6 um in the
 latch (row phasegen_nonoverlap_nominal, -31.0 ps at ss_cold), the splitter's CB inverter
 nfet typed 1.045 um for 3.045 um (row phase_duty_nominal, 129.6 ps at ss_hot), and one of Cm's three squares
 mistyped 22.15 um for 25.15 um, which moves the model's Pout32 at tt from 5.44 to 5.27

@@ -55,8 +55,8 @@ project's Python environment and found no scipy).
 | pin | direction | description |
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.7 to 1.9 V), one domain for every block |
-| CLK | input | carrier, a 0 to VDD square wave at 915 MHz, 50 % duty; the splitter's inverter of 1.5/3.75 um and its pass gate into an inverter of 3.05/10 um, about 30 fF (estimated from the gate widths, not simulated) |
-| B0 to B5 | input | amplitude code, B5 the MSB, CMOS levels; 1.85 fF each at tt (`step`); edges of at most 250 ps, 10 to 90 %; change only inside the code window |
+| CLK | input | carrier, a 0 to VDD square wave at 915 MHz, 50 % duty; the splitter's inverter of 1.5/3.75 um and its pass gate into an inverter of 3.05/10 um: 32.0 fF at tt, 38.0 fF with the drawn phase generator (`phasegen`, the charge over CLK's high half over VDD) |
+| B0 to B5 | input | amplitude code, B5 the MSB, CMOS levels; 1.85 fF each at tt (`step`), 4.3 to 4.5 fF with the drawn drivers; edges of at most 250 ps, 10 to 90 %, with the schematic blocks (with the drawn blocks extracted, 292 ps edges leave -47 ps of margin to UP's rise at tt, `step`); change only inside the code window |
 | RFOUT | output | into 50 ohm; DC-blocked by the array; swings 1.19 V peak around 0 V at code 63 at tt, 1.13 to 1.19 V over the corners (`codes`) |
 
 RFOUT swings below VSS, so the pad and its ESD protection must allow about -1.3 V.
@@ -99,30 +99,40 @@ and the pfet drains forward-bias their wells by up to 0.27 V. The design points 
 against it are in the design notes (Switch stress, and Design point with equal phases);
 the rows stay open.
 
-The model at every code, and against the transistors at code 32 (`model`, which runs
-the block decks at the corner, the model at 64 codes, then the whole amplifier at
-code 32 on transistors with the `codes` bench's settling and window):
+The model at every code, and against the transistors at codes 8, 32 and 63 (`model`,
+which runs the block decks at the corner, the model at 64 codes, then the whole
+amplifier at those codes on transistors with the `codes` bench's settling and window;
+`signoff sim signoff/danvera.toml model` at the four corners, the present model):
 
 | figure | tt | ss_hot | ss_cold | ff_cold | source | limit |
 |---|---|---|---|---|---|---|
-| output power at code 32, model | 5.67 dBm | 5.21 dBm | 5.45 dBm | 5.69 dBm | model | |
+| output power at code 32, model | 5.68 dBm | 5.22 dBm | 5.45 dBm | 5.68 dBm | model | |
 | output power at code 32, transistors | 5.66 dBm | 5.19 dBm | 5.42 dBm | 5.67 dBm | extracted | |
-| model against transistors at code 32 | +0.01 dB | +0.02 dB | +0.03 dB | +0.02 dB | both | within 0.5 dB |
-| output power at code 63 | 11.56 dBm | 11.13 dBm | 11.30 dBm | 11.56 dBm | model | |
-| overall efficiency at code 63 | 30.7 % | 30.3 % | 32.4 % | 29.6 % | model | |
-| overall efficiency at code 32 | 16.3 % | 15.9 % | 17.4 % | 15.7 % | model | |
-| supply power at code 63 | 46.7 mW | 42.9 mW | 41.6 mW | 48.4 mW | model | |
-| INL over all 64 codes | 0.01 LSB | 0.13 LSB | 0.12 LSB | 0.06 LSB | model | stretch, within 0.5 LSB |
-| AM-PM over codes 8 to 63 | 1.65 deg | 2.69 deg | 3.46 deg | 1.14 deg | model | |
+| model against transistors at code 32 | +0.02 dB | +0.03 dB | +0.03 dB | +0.01 dB | both | within 0.5 dB |
+| INL at code 32, model | 0.080 LSB | 0.073 LSB | 0.274 LSB | 0.114 LSB | model | |
+| INL at code 32, transistors | 0.068 LSB | 0.017 LSB | 0.231 LSB | 0.112 LSB | extracted | |
+| model against transistors, INL at code 32 | 0.012 LSB | 0.055 LSB | 0.042 LSB | 0.002 LSB | both | project row, within 0.15 LSB |
+| AM-PM at code 8, model | -0.98 deg | -3.62 deg | -4.22 deg | -0.04 deg | model | |
+| AM-PM at code 8, transistors | -1.28 deg | -3.88 deg | -4.19 deg | -0.14 deg | extracted | |
+| model against transistors, AM-PM at code 8 | 0.30 deg | 0.26 deg | 0.03 deg | 0.10 deg | both | project row, within 1 deg |
+| output power at code 63 | 11.55 dBm | 11.08 dBm | 11.26 dBm | 11.54 dBm | model | |
+| overall efficiency at code 63 | 30.5 % | 30.5 % | 32.6 % | 29.1 % | model | |
+| overall efficiency at code 32 | 16.2 % | 15.9 % | 17.4 % | 15.4 % | model | |
+| supply power at code 63 | 46.8 mW | 42.1 mW | 41.0 mW | 48.9 mW | model | |
+| INL over all 64 codes | 0.08 LSB | 0.09 LSB | 0.27 LSB | 0.12 LSB | model | stretch, within 0.5 LSB |
+| AM-PM over codes 8 to 63 | 2.25 deg | 4.68 deg | 5.06 deg | 1.11 deg | model | |
 
-The model's output power agrees with the transistors within 0.06 dB and its efficiency
-within 1.1 points at every corner. This table is the previous model's (one selected
-group with bit 5's timing and linear switches), whose INL and AM-PM do not follow the
-transistors': read the transistor figures above for linearity, and take the stretch
-row's INL over 64 codes as the model's alone. The present model, a group a bit with
-switches that slew, reads INL at code 32 within 0.012 LSB and AM-PM at code 8 within
-0.30 deg of the transistors at tt (design notes, State-space model); an earlier state of
-it read 0.10 LSB and 0.91 deg at ss_cold, and it has not been run at the other corners.
+The model is a group of units a selected bit, each with that bit's own switch timing
+from the drivers' run at the corner, and switches on their static curves, so that they
+bend from their conductance into saturation (design notes, State-space model). It
+follows the transistors' INL at code 32 within 0.055 LSB and their AM-PM at code 8
+within 0.30 deg at every corner, so the stretch row's INL over 64 codes rests on a
+model that holds the bow at code 32 (0.27 LSB at ss_cold, where the transistors read
+0.23 LSB at code 32). Over all 64 codes it reads AM-PM up to 5.06 deg at ss_cold, at
+code 16, where the transistors read 3.81 deg (`codes`, ss_cold; 4.19 deg at code 8):
+its per-bit timing, taken at codes 63 and 4, misses the carry from 15 to 16 by a few
+picoseconds (design notes, State-space model). That figure is the model's; the AM-PM
+rows read the transistors.
 
 ## Curves
 
@@ -205,6 +215,37 @@ latest. The drivers keep their schematic sizes until they are resized for their 
 extraction beside the array (design notes, Bit driver layout).
 
 ![Bit driver layout](plots/drivers_layout.png)
+
+The phase generator is one cell of 24.5 x 18.2 um (signoff's phasegen.area_um2, 447
+um^2), drawn by layout/phasegen.py and signed off alone by signoff/phasegen.toml: the
+nfets in one row and the pfets in one, five metal 2 track levels between them, every
+device with its schematic's fingers. The two NANDs are one drawing placed twice in the
+same orientation, the splitter's CT and CB paths use the same footprints, and the two
+legs' stacked first stages are one drawing at their two sizes, so that the phases'
+duty and non-overlap depend on the sizes rather than on the wiring. CLK enters on the
+left edge and UP and DNB leave on the right, all on metal 2 (y = 8.65 um for CLK and
+UP, 7.73 um for DNB, VSS rail at y = 0 and VDD at 17.6 um). Its wiring is 90.1 fF in
+all (phasegen.wiring_fF): 8.3 fF on NA, 8.9 fF on NB, 6.2 fF on CT, 5.5 fF on CB, 7.0 fF
+on UP and 3.2 fF on DNB.
+
+![Phase generator layout](plots/phasegen_layout.png)
+
+**The core as assembled.** layout/core.py places the three drawn blocks: the drivers
+under the array's bus edge with each output below its metal 2 trunk line, and the
+phase generator at the drivers' left end with its UP level with the drivers' UP line.
+The core is then 184.0 x 139.2 um (25,600 um^2 as a bounding box; the blocks
+themselves 18107, 2976 and 447 um^2). The routes it prints are 10.8 to 21.6 um from
+each driver output to its trunk line (1.3 to 2.6 fF at 0.12 fF/um) and 2.5 and 4.8 um
+for UP and DNB (0.3 and 0.6 fF); the amplifier's rows still use the earlier estimates
+(5 fF a bit line, 20 fF on UP and DNB) with the schematics of the phase generator and
+drivers, whose drawn cells already hold the wiring inside them.
+
+![Core placement](plots/core_placement.png)
+
+Pin loads from the extractions, at tt: CLK 38.0 fF with the drawn phase generator
+(32.0 fF with its schematic; `phasegen`, the charge that the carrier source delivers
+over CLK's high half over VDD); B0 to B5 4.3 to 4.5 fF with the drawn drivers (1.85
+fF with their schematic; `step`).
 
 ## Code window
 
@@ -384,9 +425,9 @@ from the netlist as built. At tt: Cu 61.9 fF, a unit's bottom plate 20.8 fF, TOP
 67.3 fF, a unit's switches 150 ohm (pfet) and 149 ohm (nfet), Cm 3.84 pF, pull-up
 538.6 ps, dead times 1.2 and 3.5 ps.
 
-All 64 codes take 0.45 to 0.62 s at a corner, against 13.7 to 17.2 s for the one
-transistor transient at code 32 in the same run: 3.1 to 3.7 % of it (`model`,
-model_share_pct).
+All 64 codes take 1.4 to 2.7 times the one transistor transient at code 32 in the same
+run (`model`, model_share_pct); the bench takes 143 s of CPU at tt, against 54 s for the
+previous model with one group timed from bit 5 and linear switches.
 
 A designer's slip in the output network moves the model with the circuit: one of Cm's
 three squares typed 22.15 um in place of 25.15 um (tests/faults/cm_square_mistyped.patch)

@@ -645,6 +645,19 @@ at tt only; ss_cold, ss_hot and ff_cold are still to be run.
   10 to 20 %): the transistor runs of codes 8, 32 and 63 take 44 to 53 s, the timing
   deck's two transients about 61 s, the model's 64 codes 26 s. The timing deck runs on KLU, which gives Sparse
   1.3's 61 figures to six digits in 60.8 s against 75.0 s (scratch copy, tt).
+- **The 1.7 V corners.** The first run at ss_hot and ss_cold stopped in the bench:
+  the switch deck swept each drain over the supply, 0 to 1.7 V there, short of the
+  model's last break at 1.8 V, and the bench refused the curve. The drain sweeps now
+  span 1.9 V at every corner (an off switch sees more than VDD across it). With that,
+  at the four corners (`signoff sim signoff/danvera.toml model --corner
+  tt,ss_hot,ss_cold,ff_cold`, extracted array, the phase generator and drivers as
+  schematics): INL at code 32 against the transistors' 0.012 LSB (tt), 0.055 (ss_hot),
+  0.042 (ss_cold; 0.274 against 0.231 LSB) and 0.002 LSB (ff_cold); AM-PM at code 8
+  0.30, 0.26, 0.03 (-4.22 against -4.19 deg) and 0.10 deg; output power at code 32
+  within 0.032 dB. The stretch row inl64_model reads 0.27 LSB at ss_cold, where the
+  previous model read 0.12 LSB against the transistors' 0.23 at code 32. Over all 64
+  codes the model reads AM-PM 5.06 deg at ss_cold at code 16, where the transistors read
+  3.81 deg: the per-bit timing taken at codes 63 and 4 misses the carry from 15 to 16.
 
 ## Cost of the whole-amplifier transient
 
@@ -1102,6 +1115,48 @@ are equally long but run on different levels beside different nets, and differ b
 ff_cold, where the amplifier's sample rows read 0.89 ps on the schematic, and adds 38
 to 66 ps from CLK to UP, which the `step` rows will judge once the amplifier takes
 the extraction.
+
+## Drawn blocks in the amplifier's rows
+
+The phase generator and the drivers are drawn and signed off alone, but the amplifier's
+rows still simulate their schematics: with their extractions in every row, AM-PM at
+ss_cold goes over the specification's 5 deg in every attempt so far. Each attempt ran
+`codes` at ss_cold (extracted array; the blocks as named), against 4.19 deg for the
+schematic blocks (the sign-off run of the latch with its duty trim):
+
+| attempt | phase generator | drivers | AM-PM, ss_cold | other figures |
+|---|---|---|---|---|
+| 1: the drawn cells as they are | cut H, extracted | schematic sizes, extracted | 6.10 deg | H2 36.1 dB below the carrier; `bitdrv` at tt: skew 28.5 ps, path spread 13.3 ps, dead time 16.4 ps, phase generator 2.39 mW |
+| 2: drivers resized for their extraction | cut H, extracted | resized, extracted | 7.20 deg | H2 34.6 dB at ff_cold; `bitdrv`: skew 4.05 to 11.36 ps, path spread at most 8.2 ps, dead time 33.2 ps at ss_cold; phase generator 2.30 mW at tt |
+| 3: 2 with the phase generator trimmed for its extraction (below) | trimmed, extracted | resized, extracted | 6.84 deg | H2 38.8 dB at ff_cold; dead time 20.3 ps at ss_cold; duty and non-overlap held in 8 samples at every corner |
+| 3, the phase generator's schematic | trimmed, schematic | resized, extracted | 6.79 deg | |
+| 3, the drivers' schematic | trimmed, extracted | resized, schematic | 6.20 deg | |
+| 3, both schematics | trimmed, schematic | resized, schematic | 6.16 deg | |
+| cut H with the resized drivers, both schematics | cut H, schematic | resized, schematic | 6.21 deg | H2 39.8 dB |
+
+- **Resized drivers** (attempt 2): each node's load from the drivers' extraction in place of
+  the 8 fF estimate; the inverters at a fanout of 5.4 (at 3.5 with the NAND2 at 4 the
+  drivers' UP and DNB gates grew from 160 and 92 um to 224 and 133 um, and the phase
+  generator read 2.80 mW and -0.78 ps of non-overlap at tt), every NGI nfet at 0.8 of the
+  rule, bit 0's NGI inverter 1.6 times and PGI inverter 1.15 times, the NAND2s' code pfets
+  1.05 um; the cell 95.0 x 30.3 um. They meet path_spread and the skew at ss_hot, and
+  lower the drivers' power from 11.3 to 9.7 mW at tt, but on their schematic alone they
+  take AM-PM from 4.19 to 6.2 deg: the slower edges at the units' inputs make each
+  bit's gate timing follow the code's load on UP and DNB and the supply's droop more.
+- **Phase generator trimmed for its extraction** (attempt 3): the legs' first
+  inverters' stacked nfets (UP 0.64 times, DNB 1.25 times), UP's first pfet 0.7 times, DNB's
+  first pfet 1.1 times, CT's nfet 1.4 times and CB's trim 0.935 times cut H's. Into the
+  resized drivers it reads (`phasegen`, extracted) duty within 5.1 ps nominal,
+  non-overlap 5.7 ps at ff_cold on the DNB-rise edge and 25.2 ps at ss_cold on the
+  UP-fall edge, 2.31 mW at tt; an earlier trim of it held the duty within -6.7 to
+  +7.0 ps and the non-overlap above 3.3 ps in 8 samples at every corner.
+- **What sets AM-PM here.** Both the drawn blocks' wiring (attempt 1, 6.10 deg) and
+  the drivers' slower edges (the last row, 6.21 deg) add about 2 deg at ss_cold, the
+  phase generator's trim or extraction about 0.6 deg. The state-space model with every
+  bit's own timing finds the gates switching 5 to 11 ps earlier at low codes than at
+  code 63, mostly from the phase generator's load (section State-space model): a
+  driver that is faster from UP and DNB to the gates, so that the code's load on UP and
+  DNB moves less of the gate timing, is the next attempt.
 
 ## Open rows and their attempts
 
