@@ -1157,6 +1157,44 @@ schematic blocks (the sign-off run of the latch with its duty trim):
   code 63, mostly from the phase generator's load (section State-space model): a
   driver that is faster from UP and DNB to the gates, so that the code's load on UP and
   DNB moves less of the gate timing, is the next attempt.
+- **Attempt 4: each bit's wiring trim.** Attempt 1's phases at each code (`codes`,
+  ss_cold, the drivers extracted, the phase generator's schematic) against the
+  schematic's: code 15 (bits 0 to 3) 2.65 deg and code 8 (bit 3) 1.6 deg further behind
+  code 63, code 16 (bit 4) unmoved, code 32 (bit 5) 1.67 deg and code 48 1.0 deg ahead.
+  Solved for each bit's delay against code 63's weighted mean, that is bits 0 to 2 about
+  12 ps and bit 3 about 5 ps behind bit 4, and bit 5 5 ps ahead: the drawn wiring slows
+  the small bits, as into fixed loads (Bit driver layout). The drivers with each bit's
+  NAND2s and inverters at a trim of the rule's widths, with the phase generator's
+  schematic (`codes`, ss_cold, the drivers and the phase generator extracted, cut H):
+  trims 1.35, 1.35, 1.3, 1.15, 1.0 and 0.92 (bits 0 to 5) read AM-PM 4.10 deg; 1.5, 1.5,
+  1.45, 1.2, 1.03 and 0.9 read 3.64 deg (code 16 the worst), against 4.19 deg with the
+  schematic blocks. With those drivers, the wiring between blocks from the core's
+  placement (2.5 and 4.8 um for UP and DNB, 11 to 22 um a bit line, layout/core.py) and
+  the phase generator trimmed for its drawn cell (DNB's stacked first nfets 1.15 times,
+  UP's first pfet 0.9 times, CT's nfet 1.4 times and CB's trim 1.01 times cut H's),
+  `signoff run signoff/danvera.toml` with all three blocks extracted in every row
+  (2026-12-23, not yet landed) reads: every locked row met at the four corners, with
+  Pout63 11.06 dBm (ss_hot), eff63 27.6 % (ff_cold), Ps63 48.6 mW (tt), INL 0.29 LSB and
+  0.32 LSB in every sample (ss_cold), AM-PM 3.85 deg and 4.46 deg in every sample
+  (ss_cold), H2 36.2 dB and 35.6 dB in every sample (ff_cold); the phases apart in every
+  sample (3.6 ps at least, ff_cold), the dead time 36.8 ps (ss_cold), crowbar 1.8 %
+  (ff_cold), step margins 48 ps at least (ss_cold). Open there: the duty, -15.3 ps in
+  ss_cold sample 5 (the extraction renumbers the devices, so the samples draw other
+  mismatch: sample 5 moves the UP leg's second and third stages by 7 ps, the NANDs by
+  4 ps; nominal -3.7 to +5.0 ps); bit skew 18.0 ps and path spread 14.5 ps (ss_cold);
+  the phase generator 2.35 mW at tt; switch_vds 2.27 V and the plate 0.38 V above VDD
+  (ff_cold); eff32 14.9 % (ff_cold, stretch). Widening the UP leg's second stage 1.8
+  times to lower its mismatch took both edges' non-overlap below zero (-7.1 ps at
+  ff_cold), so the legs' stages are to be widened together, with their turn-off lag.
+  The same run's model rows: INL at code 32 within 0.054 LSB and AM-PM at code 8
+  within 0.50 deg of the transistors at tt, ss_hot and ff_cold, output power within
+  0.031 dB; at ss_cold the `model` bench had not finished after 30 minutes with the
+  three blocks extracted and a second sign-off run sharing the machine, so its rows
+  gave no value there. Its faults: the CB patch no longer applies to the trimmed
+  splitter, and NAND A's feedback nfet typed 60 um no longer takes the non-overlap
+  below zero (the trim leaves 5.5 ps at ff_cold nominal), so both phase generator
+  faults are to be planted again on that design; the run ends SIGNOFF FAIL for those
+  and the model's time-out, which landing it must mend first.
 
 ## Open rows and their attempts
 
