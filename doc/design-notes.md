@@ -1173,7 +1173,8 @@ schematic blocks (the sign-off run of the latch with its duty trim):
   the phase generator trimmed for its drawn cell (DNB's stacked first nfets 1.15 times,
   UP's first pfet 0.9 times, CT's nfet 1.4 times and CB's trim 1.01 times cut H's),
   `signoff run signoff/danvera.toml` with all three blocks extracted in every row
-  (2026-12-23, not yet landed) reads: every locked row met at the four corners, with
+  (2026-12-23, not yet landed) reads: every locked transistor row met at the four
+  corners (the model's below), with
   Pout63 11.06 dBm (ss_hot), eff63 27.6 % (ff_cold), Ps63 48.6 mW (tt), INL 0.29 LSB and
   0.32 LSB in every sample (ss_cold), AM-PM 3.85 deg and 4.46 deg in every sample
   (ss_cold), H2 36.2 dB and 35.6 dB in every sample (ff_cold); the phases apart in every
