@@ -1,5 +1,7 @@
 # Danvera layout: the kit's rules, layers and device drawing, shared by the block scripts
 
+import sys
+
 import gdstk
 
 # SkyWater periphery and MIM rules used, um
@@ -122,3 +124,14 @@ def stripe(cell, x, y0, y1):
 
 def label(cell, layer, text, x, y):
     cell.add(gdstk.Label(text, (snap(x), snap(y)), layer=TEXT[layer][0], texttype=TEXT[layer][1]))
+
+
+def write_top(build_top):
+    """A block script's main: its top cell, built into a new library, to the GDS named
+    by the first argument."""
+    out = sys.argv[1]
+    lib = gdstk.Library("danvera", unit=1e-6, precision=1e-9)
+    top = build_top(lib)
+    lib.write_gds(out)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    print(f"wrote {out}: cell {top.name}, {x1 - x0:.2f} x {y1 - y0:.2f} um")

@@ -1,9 +1,5 @@
 # Danvera bit driver layout
 
-import sys
-
-import gdstk
-
 from devices import *  # noqa: F401,F403 (the kit's rules, layers and device drawing)
 
 # device sizes of the drivers schematic, um: code stage and its pad (nfet, pfet), then
@@ -190,14 +186,5 @@ def drivers_top(lib):
     return top
 
 
-def main():
-    out = sys.argv[1]
-    lib = gdstk.Library("danvera", unit=1e-6, precision=1e-9)
-    top = drivers_top(lib)
-    lib.write_gds(out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {out}: cell {top.name}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
-
-
 if __name__ == "__main__":
-    main()
+    write_top(drivers_top)

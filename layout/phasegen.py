@@ -1,7 +1,6 @@
 # Danvera phase generator layout
 
 import math
-import sys
 
 import gdstk
 
@@ -302,14 +301,5 @@ def phasegen_top(lib):
     return top
 
 
-def main():
-    out = sys.argv[1]
-    lib = gdstk.Library("danvera", unit=1e-6, precision=1e-9)
-    top = phasegen_top(lib)
-    lib.write_gds(out)
-    (x0, y0), (x1, y1) = top.bounding_box()
-    print(f"wrote {out}: cell {top.name}, {x1 - x0:.2f} x {y1 - y0:.2f} um")
-
-
 if __name__ == "__main__":
-    main()
+    write_top(phasegen_top)

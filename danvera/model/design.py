@@ -137,15 +137,21 @@ HEADING = ("r_opt    Cu  Pout63    Ps63  eff63  eff63  eff32  eff32  bounds\n"
            "  ohm    fF dBm slow   mW tt   % tt % slow   % tt % slow")
 
 
+def read_corners(paths):
+    """The typical and slow parameter files, which must be one design at two corners."""
+    tt, slow = (params.read(path) for path in paths)
+    for key in ("f0_hz", "units", "rl_ohm"):
+        if tt[key] != slow[key]:
+            raise ModelError(f"{paths[0]} and {paths[1]} differ in {key}: not one design at two corners")
+    return tt, slow
+
+
 def main(argv):
     if len(argv) != 2:
         print("usage: python3 -m danvera.model.design TT_PARAMS SLOW_PARAMS", file=sys.stderr)
         return 2
     try:
-        tt, slow = (params.read(path) for path in argv)
-        for key in ("f0_hz", "units", "rl_ohm"):
-            if tt[key] != slow[key]:
-                raise ModelError(f"{argv[0]} and {argv[1]} differ in {key}: not one design at two corners")
+        tt, slow = read_corners(argv)
         rows = sweep(tt, slow)
         built = as_built(tt, slow)
     except (params.ParameterError, ModelError) as error:

@@ -19,7 +19,7 @@ import sys
 
 from . import params
 from .amplifier import code_figures
-from .design import BOUNDS, point
+from .design import BOUNDS, point, read_corners
 from .network import ModelError
 
 WIDTHS = (0.5, 0.75, 1.0, 1.25, 1.5)
@@ -79,10 +79,7 @@ def main(argv):
         print("usage: python3 -m danvera.model.switchwidth TT_PARAMS SLOW_PARAMS", file=sys.stderr)
         return 2
     try:
-        tt, slow = (params.read(path) for path in argv)
-        for key in ("f0_hz", "units", "rl_ohm"):
-            if tt[key] != slow[key]:
-                raise ModelError(f"{argv[0]} and {argv[1]} differ in {key}: not one design at two corners")
+        tt, slow = read_corners(argv)
         rows = [row(tt, slow, r_opt, cu_ff, width) for r_opt in R_OPTS for cu_ff in CUS_FF for width in WIDTHS]
     except (params.ParameterError, ModelError) as error:
         print(f"switchwidth: {error}", file=sys.stderr)
