@@ -56,7 +56,7 @@ project's Python environment and found no scipy).
 |---|---|---|
 | VDD, VSS | supply | 1.8 V (1.7 to 1.9 V), one domain for every block |
 | CLK | input | carrier, a 0 to VDD square wave at 915 MHz, 50 % duty; the splitter's inverter of 1.5/3.75 um and its pass gate into an inverter of 3.05/10 um: 32.0 fF at tt, 38.0 fF with the drawn phase generator (`phasegen`, the charge over CLK's high half over VDD) |
-| B0 to B5 | input | amplitude code, B5 the MSB, CMOS levels; 1.85 fF each at tt (`step`), 4.3 to 4.5 fF with the drawn drivers; edges of at most 250 ps, 10 to 90 %, with the schematic blocks (with the drawn blocks extracted, 292 ps edges leave -47 ps of margin to UP's rise at tt, `step`); change only inside the code window |
+| B0 to B5 | input | amplitude code, B5 the MSB, CMOS levels; 1.85 fF each at tt (`step`), 4.3 to 4.5 fF with the drawn drivers; edges of at most 250 ps, 10 to 90 %, with the schematic blocks (with the drawn drivers and phase generator extracted as they are, attempt 1 of the design notes' Drawn blocks in the amplifier's rows, 292 ps edges leave -47 ps of margin to UP's rise at tt, `step`); change only inside the code window |
 | RFOUT | output | into 50 ohm; DC-blocked by the array; swings 1.19 V peak around 0 V at code 63 at tt, 1.13 to 1.19 V over the corners (`codes`) |
 
 RFOUT swings below VSS, so the pad and its ESD protection must allow about -1.3 V.
@@ -243,8 +243,8 @@ drivers, whose drawn cells already hold the wiring inside them.
 ![Core placement](plots/core_placement.png)
 
 Pin loads from the extractions, at tt: CLK 38.0 fF with the drawn phase generator
-(32.0 fF with its schematic; `phasegen`, the charge that the carrier source delivers
-over CLK's high half over VDD); B0 to B5 4.3 to 4.5 fF with the drawn drivers (1.85
+extracted (attempt 1's configuration; 32.0 fF with its schematic; `phasegen`, the charge that the carrier source delivers
+over CLK's high half over VDD); B0 to B5 4.3 to 4.5 fF with the drawn drivers as they are, extracted (`step`, tt, attempt 1 of the design notes' Drawn blocks in the amplifier's rows; 1.85
 fF with their schematic; `step`).
 
 ## Code window
