@@ -233,8 +233,8 @@ array only there.
 CI's CPU time must stay within 200 core-minutes, so that a 2-core machine finishes
 inside CI's 120 minutes: 80 core-minutes on an idle machine take about 40 min on two
 cores; the build with the present model takes 120 core-minutes on an idle machine, about an
-hour on two cores, as the model bench now times every bit and runs the transistors at
-codes 8, 32 and 63 at each corner. The build
+hour on two cores. The model bench at tt alone went from 54 to 143 s of CPU; the rest of
+the rise from 80 core-minutes was not measured apart. The build
 before the latch read 89 core-minutes (66340b0, idle machine) and 98 to 102
 core-minutes while other simulations shared the machine. The CPU time of a simulation
 grows with the machine's load: one `codes` run at tt took 93 s of CPU alone and 101 to
