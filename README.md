@@ -74,9 +74,11 @@ they are now one cell with the same widths on the 5 nm grid, which moves `bitdrv
 the array is its C-only extraction from layout/array.py, while the phase generator,
 bit drivers and output network are schematics with estimated wire loads (signoff's
 table says "on the schematic" for such a mix): the phase generator and the drivers are
-drawn and signed off alone, but not yet simulated in these rows (design notes, Drawn
-blocks in the amplifier's rows). The switches and final inverters are 0.875 times the first drawn width, and the
-phase generator is the specification's cross-coupled NAND latch.
+drawn and signed off alone, but not in these rows: with their extractions as they
+are, AM-PM fails at ss_cold (6.10 deg against 5 deg) and at ss_hot (design notes,
+Drawn blocks in the amplifier's rows). The switches and final inverters are 0.875
+times the first drawn width, and the phase generator is the specification's
+cross-coupled NAND latch.
 
 | figure | limit | result | where | bench | source | status |
 |---|---|---|---|---|---|---|

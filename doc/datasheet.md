@@ -10,7 +10,11 @@ code into B5 to B0, changed once a carrier cycle inside the code window.
 Every figure names its source and its run:
 - **extracted**: the whole amplifier on transistors, with the switch array as its
   C-only extraction from layout/array.py and the phase generator, the bit drivers and
-  the output network as schematics with estimated wire loads;
+  the output network as schematics with estimated wire loads. The drawn phase
+  generator and drivers are not in these figures: with their extractions as they are,
+  AM-PM fails at ss_cold (6.10 deg against 5 deg) and at ss_hot, and the CLK-to-UP
+  delay, the code window's margins, H2 and the phase generator's power are worse than
+  given here (design notes, Drawn blocks in the amplifier's rows);
 - **schematic**: a block alone, on its schematic;
 - **model**: the state-space model (danvera/model), with its parameters from block
   runs at the same corner.
