@@ -227,16 +227,18 @@ array only there.
 | `signoff run -j 2 signoff/drivers.toml` (DRC, LVS, extraction, `drivers_cell` at four corners) | 18 s |
 | `signoff run -j 2 signoff/phasegen.toml` (DRC, LVS, extraction, `phasegen_cell` at four corners, one fault) | 10 s wall |
 | `make crossings` (`CROSSING_JOBS=6`, beside other jobs) | 22 min |
-| CI (`.ci/run`), a fresh clone of 27ed7ec (the drawn blocks signed off alone, the model with a group a bit) with an empty HOME, four simulations at once, nothing else running | 32 min 6 s wall, 120 core-minutes (user 7087 s + sys 87 s) |
+| CI (`.ci/run`), a fresh clone of 9fd70f9 (the same circuits as 27ed7ec, documents changed) with ../shared beside it and an empty HOME, nothing else running | 21 min 45 s wall, 80 core-minutes (user 4716 s + sys 78 s) |
+| CI, a fresh clone of 27ed7ec (the drawn blocks signed off alone, the model with a group a bit) with an empty HOME, four simulations at once, nothing else running | 32 min 6 s wall, 120 core-minutes (user 7087 s + sys 87 s) |
 | CI, a fresh clone of 5c68fa6 (the same circuits), while a sign-off run of three more simulations shared the machine | 32 min 1 s wall, 120 core-minutes (user 7121 s + sys 95 s) |
 | CI, a fresh clone of be86bb2 (the latch with its duty trim), while other design jobs shared the machine | 27 min 3 s wall, 99 core-minutes (user 5845 s + sys 75 s) |
 | CI, a fresh clone of c0ef4b6 (the latch before its duty trim), nothing else running | 21 min 1 s wall, 80 core-minutes (user 4723 s + sys 76 s) |
 
 CI's CPU time must stay within 200 core-minutes, so that a 2-core machine finishes
 inside CI's 120 minutes: 80 core-minutes on an idle machine take about 40 min on two
-cores; the build with the present model takes 120 core-minutes on an idle machine, about an
-hour on two cores. The model bench at tt alone went from 54 to 143 s of CPU; the rest of
-the rise from 80 core-minutes was not measured apart. The build
+cores. The build with the present model read 120 core-minutes on 27ed7ec and 80 on
+9fd70f9 (the same circuits), each on an idle machine, so it takes 40 min to about an hour
+on two cores. The model bench at tt alone went from 54 to 143 s of CPU; the cause of the
+spread between those two runs was not measured. The build
 before the latch read 89 core-minutes (66340b0, idle machine) and 98 to 102
 core-minutes while other simulations shared the machine. The CPU time of a simulation
 grows with the machine's load: one `codes` run at tt took 93 s of CPU alone and 101 to
